@@ -1,0 +1,35 @@
+* ============================================================================
+* analog_fixture.spice    Supply, reference and drivers around scull_analog
+* ============================================================================
+
+.csparam vsup = {vdd}
+
+* supplies
+Vsupply  supply   0  {vdd}
+Vref     refsup   0  {vdd}
+Lfeed    supply   feed  1n
+Rfeed    feed     vdda  0.2
+
+* IREF from a pfet_01v8 mirror on its own supply. An open pin then draws
+* only the mirror's leakage.
+Iref     refdiode 0  100u
+Xrefd    refdiode refdiode refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=24.6 ps=24.6
+Xrefo    iref     refdiode refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=24.6 ps=24.6
+
+* static control levels through kit buffers
+Vbiasen  biasen_in 0  {vdd}
+Vsteer1  steer1_in 0  0
+Vsteer2  steer2_in 0  0
+Vsteer3  steer3_in 0  0
+Vsteer4  steer4_in 0  0
+Xbuf_biasen biasen_in 0 0 supply supply bias_en sky130_fd_sc_hd__buf_2
+Xbuf_steer1 steer1_in 0 0 supply supply steer1  sky130_fd_sc_hd__buf_2
+Xbuf_steer2 steer2_in 0 0 supply supply steer2  sky130_fd_sc_hd__buf_2
+Xbuf_steer3 steer3_in 0 0 supply supply steer3  sky130_fd_sc_hd__buf_2
+Xbuf_steer4 steer4_in 0 0 supply supply steer4  sky130_fd_sc_hd__buf_2
+
+* pads
+Cpad_in  rfin   0  100f
+Cpad_out rfout  0  100f
+
+Xdut vdda 0 rfin rfout iref bias_en steer1 steer2 steer3 steer4 scull_analog

@@ -1,0 +1,35 @@
+* sparam: S-parameters of scull_analog over every gain code
+
+.include ../spice/scull_analog.spice
+.include analog_fixture.spice
+
+* 50 Ohm ports
+Vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit1 = $code - 2*floor($code/2)
+  let bit2 = floor($code/2) - 2*floor($code/4)
+  let bit3 = floor($code/4) - 2*floor($code/8)
+  let bit4 = floor($code/8)
+  alter vsteer1 dc = bit1*vsup
+  alter vsteer2 dc = bit2*vsup
+  alter vsteer3 dc = bit3*vsup
+  alter vsteer4 dc = bit4*vsup
+
+  sp lin 10 2.4g 2.4835g
+  wrdata band_{$code}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+
+  sp dec 40 0.1g 10g
+  wrdata wide_{$code}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,110 @@
+* ============================================================================
+* scull_bias.spice    Low-voltage cascode mirror and power-down
+* ============================================================================
+
+* Junction estimate: nf+1 strips of wf x 0.29 um, drain gets the inner share.
+
+.subckt scull_bias VDDA VSS IREF BIAS_EN VB VCAS
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+
+* local inverter
+XMinp  enb    BIAS_EN  VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMinn  enb    BIAS_EN  VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.5   nf=1   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* IREF series switch
+* The pfet carries IREF at ss_cold, where the nfet has no overdrive left.
+* Both are long, because an open 0.15 um pfet leaks about 0.9 uA at ff_hot.
+XMswn  IREF   BIAS_EN  mg     VSS   sky130_fd_pr__nfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMswp  mg     enb      IREF   VDDA  sky130_fd_pr__pfet_01v8  w=48    nf=24  l=0.35  ad=6.96   as=7.54   pd=54.96  ps=59.54
+
+* power-down clamps
+XMdmg  mg     enb      VSS    VSS   sky130_fd_pr__nfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMdcr  vcref  enb      VSS    VSS   sky130_fd_pr__nfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMdca  VCAS   enb      VSS    VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMupp  pg     BIAS_EN  VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Reference mirror
+* ----------------------------------------------------------------------------
+
+XMrc   mg     vcref    ref    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.15  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 1/3 of a unit cascode
+XMref  ref    mg       VSS    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.15  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 1/3 of a unit
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+
+* feed current from IREF
+XMfs   pg     mg       VSS    VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1/4 of Mref, about 25 uA
+XMpd   pg     pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMpr   vcref  pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16    $ 1:1
+XMpb   VCAS   pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.5   ad=11.6   as=12.18  pd=91.6   ps=96.18   $ 20:1, about 0.5 mA
+
+* VCAS_REF stack
+* The diode is a cascode replica at the same current density. The short
+* device under it stands in for Mref's drain voltage, about 0.25 V.
+XMrt   vcref  vcref    rstk   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMrb   rstk   vcref    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XCcr   vcref  VSS      sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2                                                           $ 1 pF
+
+* VCAS buffer
+* A source follower cannot reach VCAS_REF at 1.62 V, because an nfet_01v8
+* follower needs its gate near 1.9 V. A 20x copy of the VCAS_REF stack
+* shunts the output instead, at the same density, so it tracks VCAS_REF
+* and sources up to its bias when the gate lines connect. The stacks are
+* repeated rather than made multi-finger, because 0.42 um fingers fall
+* outside the model bins.
+XMbt1  VCAS   VCAS     bstk1  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt2  VCAS   VCAS     bstk2  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt3  VCAS   VCAS     bstk3  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt4  VCAS   VCAS     bstk4  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt5  VCAS   VCAS     bstk5  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt6  VCAS   VCAS     bstk6  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt7  VCAS   VCAS     bstk7  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt8  VCAS   VCAS     bstk8  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt9  VCAS   VCAS     bstk9  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt10 VCAS   VCAS     bstk10 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt11 VCAS   VCAS     bstk11 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt12 VCAS   VCAS     bstk12 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt13 VCAS   VCAS     bstk13 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt14 VCAS   VCAS     bstk14 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt15 VCAS   VCAS     bstk15 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt16 VCAS   VCAS     bstk16 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt17 VCAS   VCAS     bstk17 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt18 VCAS   VCAS     bstk18 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt19 VCAS   VCAS     bstk19 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt20 VCAS   VCAS     bstk20 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbb1  bstk1  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb2  bstk2  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb3  bstk3  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb4  bstk4  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb5  bstk5  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb6  bstk6  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb7  bstk7  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb8  bstk8  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb9  bstk9  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb10 bstk10 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb11 bstk11 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb12 bstk12 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb13 bstk13 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb14 bstk14 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb15 bstk15 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb16 bstk16 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb17 bstk17 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb18 bstk18 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb19 bstk19 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMbb20 bstk20 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XCca   VCAS   VSS      sky130_fd_pr__cap_mim_m3_1  w=44.6  l=44.6                                                           $ 4 pF
+
+* ----------------------------------------------------------------------------
+* Gate feed
+* ----------------------------------------------------------------------------
+
+XRf    mg     mgf      VSS    sky130_fd_pr__res_high_po  w=1.41  l=7.47                                                     $ 2 kOhm
+XCf    mgf    VSS      sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56                                                          $ 10 pF
+XRfd   mgf    VB       VSS    sky130_fd_pr__res_high_po  w=1.41  l=11.8                                                     $ 3 kOhm
+
+.ends scull_bias

@@ -1,0 +1,143 @@
+* ============================================================================
+* scull_core.spice    Split input units, cascodes and steering drivers
+* ============================================================================
+* Junction estimate for every MOS: 0.29 um diffusions, (nf+1) strips shared,
+* the odd strip to the source, pd/ps = 2 x (finger width + 0.29) per strip.
+
+.subckt scull_core VDDA VSS RFG SRC TANK VCAS STEER1 STEER2 STEER3 STEER4
++ CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
+
+* ----------------------------------------------------------------------------
+* Input units
+* ----------------------------------------------------------------------------
+* 24 um as 12 fingers of 2 um, 300 uA each. The bias reference is exactly
+* 1/3 of this unit, so the size must change together with the bias block.
+
+* slice 0
+Xinput0   drain0   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* slice 1
+Xinput1   drain1   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* slice 2
+Xinput2   drain2   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput3   drain3   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* slice 3
+Xinput4   drain4   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput5   drain5   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput6   drain6   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput7   drain7   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* slice 4
+Xinput8   drain8   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput9   drain9   RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput10  drain10  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput11  drain11  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput12  drain12  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput13  drain13  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput14  drain14  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xinput15  drain15  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* ----------------------------------------------------------------------------
+* Signal cascodes
+* ----------------------------------------------------------------------------
+* same size as the unit
+
+Xsignal0   TANK  CGS0  drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal1   TANK  CGS1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal2   TANK  CGS2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal3   TANK  CGS2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal4   TANK  CGS3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal5   TANK  CGS3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal6   TANK  CGS3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal7   TANK  CGS3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal8   TANK  CGS4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal9   TANK  CGS4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal10  TANK  CGS4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal11  TANK  CGS4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal12  TANK  CGS4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal13  TANK  CGS4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal14  TANK  CGS4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal15  TANK  CGS4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* ----------------------------------------------------------------------------
+* Dump cascodes
+* ----------------------------------------------------------------------------
+* Same size as the unit. Slice 0 never dumps. Its dump cascode stays, gate
+* on VSS, so every unit drain carries the same load.
+
+Xdump0   VDDA  VSS   drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump1   VDDA  CGD1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump2   VDDA  CGD2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump3   VDDA  CGD2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump4   VDDA  CGD3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump5   VDDA  CGD3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump6   VDDA  CGD3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump7   VDDA  CGD3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump8   VDDA  CGD4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump9   VDDA  CGD4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump10  VDDA  CGD4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump11  VDDA  CGD4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump12  VDDA  CGD4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump13  VDDA  CGD4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump14  VDDA  CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump15  VDDA  CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* ----------------------------------------------------------------------------
+* Gate line resistors
+* ----------------------------------------------------------------------------
+* About 4.7 kOhm at tt. The lines settle to 2% in about 40 ns at tt with the
+* 2 pF decap of scull_decap on the port side, and 10 kOhm would take 85 ns.
+
+Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal2  signal_drive2   CGS2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal3  signal_drive3   CGS3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal4  signal_drive4   CGS4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_dump1    dump_drive1     CGD1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_dump2    dump_drive2     CGD2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_dump3    dump_drive3     CGD3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+
+* ----------------------------------------------------------------------------
+* Steering drivers
+* ----------------------------------------------------------------------------
+* The line drivers are inverters with the pfet source on VCAS. The pfet body
+* sits on VDDA, 0.6 V above its source at ss_cold, which raises |Vtp| to
+* about 1.06 V with VCAS at 1.0 V, so the pass pfet is just below threshold
+* there. It is 128 um wide to keep it near 2 kOhm at ss_cold and so to settle
+* a line in 80 ns. The dump pfet gate hangs on STEERk directly.
+
+* local inverter, 4/2 um for the 128 um pass gate
+* pull-down nfet, 2 um, well under the line resistor at ss_cold
+
+* slice 1
+Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_p1   signal_drive1  steer_b1  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n1   signal_drive1  steer_b1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p1     dump_drive1    STEER1    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n1     dump_drive1    STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* slice 2
+Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_p2   signal_drive2  steer_b2  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n2   signal_drive2  steer_b2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p2     dump_drive2    STEER2    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n2     dump_drive2    STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* slice 3
+Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_p3   signal_drive3  steer_b3  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n3   signal_drive3  steer_b3  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p3     dump_drive3    STEER3    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n3     dump_drive3    STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* slice 4
+Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_p4   signal_drive4  steer_b4  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n4   signal_drive4  steer_b4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p4     dump_drive4    STEER4    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n4     dump_drive4    STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+.ends scull_core

@@ -1,0 +1,50 @@
+* ============================================================================
+* scull_decap.spice    Gate-line decaps, input DC block, VDDA decoupling
+* ============================================================================
+
+* MIM area estimate: C = 2 fF/um2 x (w + 0.15) x (l + 0.15).
+
+.subckt scull_decap VDDA VSS RFIN VB CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
+
+* gate-line decaps, 2 pF each
+XCs0  CGS0  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCs1  CGS1  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCs2  CGS2  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCs3  CGS3  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCs4  CGS4  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCd1  CGD1  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCd2  CGD2  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCd3  CGD3  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCd4  CGD4  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+
+* input DC block, 5 pF
+XCin  RFIN  VB     sky130_fd_pr__cap_mim_m3_1  w=49.85  l=49.85
+
+* VDDA decoupling, 4 x 12.5 pF
+XCv1  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+XCv2  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+XCv3  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+
+* damped section, 8 x (6.9 pF + 47 Ohm)
+* Together 55 pF and 5.8 Ohm, the smallest section that holds the resonance
+* with the 1 nH supply feed to a Q of 2. The resistor is wide and short
+* because its head resistance dominates.
+XCr1  VDDA  damp1  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr2  VDDA  damp2  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr3  VDDA  damp3  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr4  VDDA  damp4  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr5  VDDA  damp5  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr6  VDDA  damp6  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr7  VDDA  damp7  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr8  VDDA  damp8  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XRd1  damp1 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd2  damp2 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd3  damp3 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd4  damp4 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd5  damp5 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd6  damp6 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd7  damp7 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd8  damp8 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+
+.ends scull_decap

@@ -1,0 +1,308 @@
+# ============================================================================
+# test_measure.py    Tests of the bench measurements
+# ============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+
+import macro  # noqa: E402
+import noise  # noqa: E402
+import rf  # noqa: E402
+import sparam  # noqa: E402
+import standby  # noqa: E402
+import steps  # noqa: E402
+import supply  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+BAND = np.linspace(2.4e9, 2.4835e9, 10)
+
+
+def write_table(path, columns):
+    """A file in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.array(data).T:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_read_table_joins_complex_columns(tmp_path):
+    path = tmp_path / "sp.txt"
+    write_table(path, {"frequency": BAND, "s_2_1": np.full(10, 0.5 - 0.25j)})
+    table = rf.read_table(str(path))
+    assert table["s_2_1"][3] == pytest.approx(0.5 - 0.25j)
+    assert table["frequency"][0] == pytest.approx(2.4e9)
+
+
+def test_read_table_refuses_missing_file(tmp_path):
+    with pytest.raises(rf.MeasureError):
+        rf.read_table(str(tmp_path / "absent.txt"))
+
+
+def test_read_table_refuses_garbled_number(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 one\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_table(str(path))
+
+
+def test_read_table_refuses_short_row(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_table(str(path))
+
+
+def test_read_table_refuses_header_only(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("time v(a)\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_table(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Two-port figures
+# ----------------------------------------------------------------------------
+
+def test_rollett_k_of_matched_attenuator():
+    # 6 dB matched pad: K = (1 + |S21|^4) / (2 |S21|^2)
+    assert rf.rollett_k(0, 0.5, 0.5, 0) == pytest.approx(2.125)
+
+
+def test_rollett_k_of_unstable_two_port():
+    # delta = 0.81 - 0.5 = 0.31, K = (1 - 0.81 - 0.81 + 0.0961) / 1
+    assert rf.rollett_k(0.9, 0.1, 5.0, 0.9) == pytest.approx(-0.5239)
+
+
+def test_noise_figure_of_twice_the_source_noise():
+    density = math.sqrt(2 * 4 * rf.BOLTZMANN * 290 * 50)
+    assert rf.noise_figure_db(density) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_noise_figure_refuses_zero():
+    with pytest.raises(rf.MeasureError):
+        rf.noise_figure_db([0.0])
+
+
+def test_in_band_needs_nine_points():
+    assert rf.in_band(BAND).sum() == 10
+    with pytest.raises(rf.MeasureError):
+        rf.in_band(np.linspace(2.4e9, 2.4835e9, 8))
+    assert rf.in_band(np.linspace(2.0e9, 3.0e9, 1001)).sum() == 84
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_picks_either_order(order):
+    values = {1: [3.0, 5.0], 2: [1.0, 9.0]}
+    entries = {key: values[key] for key in order}
+    assert rf.worst(entries, "min") == (1.0, 2)
+    assert rf.worst(entries, "max") == (9.0, 2)
+    low = {1: [4.0, 2.0], 2: [6.0, 7.0]}
+    assert rf.worst({key: low[key] for key in order}, "min") == (2.0, 1)
+    assert rf.worst({key: low[key] for key in order}, "max") == (7.0, 2)
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(rf.MeasureError):
+        rf.worst({}, "min")
+    with pytest.raises(rf.MeasureError):
+        rf.worst({1: [1.0, float("nan")]}, "min")
+    with pytest.raises(rf.MeasureError):
+        rf.worst({1: [1.0]}, "median")
+
+
+# ----------------------------------------------------------------------------
+# Transient figures
+# ----------------------------------------------------------------------------
+
+def wake_waveforms(tau, ready_at, enable_at=100e-9, vdd=1.8):
+    time = np.sort(np.concatenate([np.linspace(0, 3e-6, 3001), [enable_at, ready_at]]))
+    enable = np.where(time >= enable_at, vdd, 0.0)
+    ready = np.where(time >= ready_at, vdd, 0.0)
+    current = 5e-3 * (1 - np.exp(-np.clip(time - enable_at, 0, None) / tau))
+    return time, enable, ready, current
+
+
+def test_wake_time_set_by_ready():
+    time, enable, ready, current = wake_waveforms(100e-9, 700e-9)
+    wake, final = rf.wake_time(time, enable, ready, current, 1.8)
+    assert wake == pytest.approx(600e-9, abs=2e-9)
+    assert final == pytest.approx(5e-3, rel=1e-6)
+
+
+def test_wake_time_set_by_current():
+    # 2% of final is reached after tau ln 50, 782 ns for tau = 200 ns
+    time, enable, ready, current = wake_waveforms(200e-9, 400e-9)
+    wake, _ = rf.wake_time(time, enable, ready, current, 1.8)
+    assert wake == pytest.approx(200e-9 * math.log(50), abs=3e-9)
+
+
+def test_wake_time_refuses_ready_that_falls():
+    time, enable, ready, current = wake_waveforms(100e-9, 700e-9)
+    ready = np.where(time > 1.5e-6, 0.0, ready)
+    with pytest.raises(rf.MeasureError):
+        rf.wake_time(time, enable, ready, current, 1.8)
+
+
+def test_wake_time_refuses_enable_that_never_rises():
+    time, _, ready, current = wake_waveforms(100e-9, 700e-9)
+    with pytest.raises(rf.MeasureError):
+        rf.wake_time(time, np.zeros_like(time), ready, current, 1.8)
+
+
+def test_transducer_gain_of_known_tone():
+    frequency = 2.44e9
+    time = np.sort(np.random.default_rng(7).uniform(0, 40e-9, 6000))
+    source = 2e-3 * np.sin(2 * np.pi * frequency * time)
+    output = 5e-3 * np.sin(2 * np.pi * frequency * time + 1.0) + 3e-3 * np.sin(4 * np.pi * frequency * time)
+    gain = rf.transducer_gain_db(time, source, output, frequency, 5e-9, 48)
+    assert gain == pytest.approx(20 * math.log10(5 / 1), abs=0.01)
+
+
+def test_window_mean_of_ramp():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert rf.window_mean(time, time, 1.0, 3.0) == pytest.approx(2.0)
+    with pytest.raises(rf.MeasureError):
+        rf.window_mean(time, time, 1.0, 5.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench scripts on made-up runs
+# ----------------------------------------------------------------------------
+
+def unit_gain(code):
+    return 10 ** (15 / 20) * (code + 1) / 16
+
+
+def test_steps_of_ideal_law(tmp_path):
+    for code in range(16):
+        write_table(tmp_path / f"band_{code}.txt", {"frequency": BAND, "s_2_1": np.full(10, unit_gain(code) + 0j)})
+    figures = steps.measure(str(tmp_path))
+    assert figures["range_db"] == pytest.approx(20 * math.log10(16), abs=1e-6)
+    assert figures["step_min_db"] == pytest.approx(20 * math.log10(16 / 15), abs=1e-6)
+    assert figures["step_worst_code"] == 14
+    assert figures["code0_error_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_steps_finds_a_falling_step(tmp_path):
+    for code in range(16):
+        gain = unit_gain(code if code != 6 else 4)
+        write_table(tmp_path / f"band_{code}.txt", {"frequency": BAND, "s_2_1": np.full(10, gain + 0j)})
+    figures = steps.measure(str(tmp_path))
+    assert figures["step_min_db"] == pytest.approx(20 * math.log10(5 / 6), abs=1e-6)
+    assert figures["step_worst_code"] == 5
+
+
+def test_steps_refuses_missing_code(tmp_path):
+    for code in range(15):
+        write_table(tmp_path / f"band_{code}.txt", {"frequency": BAND, "s_2_1": np.full(10, unit_gain(code) + 0j)})
+    with pytest.raises(rf.MeasureError):
+        steps.measure(str(tmp_path))
+
+
+def test_sparam_worst_code(tmp_path):
+    wide = np.logspace(8, 10, 41)
+    for code in range(16):
+        s11 = 0.1 if code != 9 else 0.4
+        write_table(tmp_path / f"band_{code}.txt", {
+            "frequency": BAND, "s_1_1": np.full(10, s11 + 0j), "s_2_1": np.full(10, unit_gain(code) + 0j),
+            "s_1_2": np.full(10, 0.01 + 0j), "s_2_2": np.full(10, 0.2 + 0j)})
+        s12 = 0.01 if code != 3 else 0.05
+        write_table(tmp_path / f"wide_{code}.txt", {
+            "frequency": wide, "s_1_1": np.full(41, 0.1 + 0j), "s_2_1": np.full(41, 2.0 + 0j),
+            "s_1_2": np.full(41, s12 + 0j), "s_2_2": np.full(41, 0.2 + 0j)})
+    figures = sparam.measure(str(tmp_path))
+    assert figures["s21_min_db"] == pytest.approx(15.0, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+    assert figures["s11_worst_code"] == 9
+    assert figures["k_worst_code"] == 3
+    assert figures["k_min"] == pytest.approx(float(rf.rollett_k(0.1, 0.05, 2.0, 0.2)))
+
+
+def test_noise_rise(tmp_path):
+    base = math.sqrt(4 * rf.BOLTZMANN * 290 * 50)
+    write_table(tmp_path / "noise_15.txt", {"frequency": BAND, "inoise_spectrum": np.full(10, base * 10 ** (2 / 20)),
+                                            "onoise_spectrum": np.full(10, 1e-9)})
+    rising = np.linspace(5, 6, 10)
+    write_table(tmp_path / "noise_5.txt", {"frequency": BAND, "inoise_spectrum": base * 10 ** (rising / 20),
+                                           "onoise_spectrum": np.full(10, 1e-9)})
+    figures = noise.measure(str(tmp_path))
+    assert figures["nf_max_db"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["nf_rise_db"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_supply_reads_every_code(tmp_path):
+    time = np.linspace(0, 1.5e-6, 1501)
+    for code in range(16):
+        enable = np.where(time >= 100e-9, 1.8, 0.0)
+        ready = np.where(time >= 700e-9, 1.8, 0.0)
+        analog = np.full_like(time, 5e-3 + (1e-4 if code == 12 else 0))
+        write_table(tmp_path / f"supply_{code}.txt", {
+            "time": time, "v(supply)": np.full_like(time, 1.8), "v(en)": enable, "v(ready)": ready,
+            "i(vmeter_a)": analog, "i(vmeter_d)": np.full_like(time, 1e-5), "i(vmeter_r)": np.full_like(time, 1e-4)})
+    figures = supply.measure(str(tmp_path))
+    assert figures["power_max_mw"] == pytest.approx(1.8 * (5.1e-3 + 1.1e-4) * 1e3)
+    assert figures["power_max_code"] == 12
+
+
+def test_standby_sums_three_pins(tmp_path):
+    time = np.linspace(0, 2e-6, 201)
+    write_table(tmp_path / "standby.txt", {
+        "time": time, "v(supply)": np.full_like(time, 1.98), "i(vmeter_a)": np.full_like(time, 2e-7),
+        "i(vmeter_d)": np.full_like(time, 3e-8), "i(vmeter_r)": np.full_like(time, 1e-9)})
+    figures = standby.measure(str(tmp_path))
+    assert figures["idd_ua"] == pytest.approx(0.231)
+    assert figures["vdda_ua"] == pytest.approx(0.2)
+
+
+def test_macro_figures(tmp_path):
+    frequency, vdd = 2.44e9, 1.8
+    time = np.sort(np.concatenate([np.linspace(0, 2.5e-6, 2501), np.linspace(2.5e-6, 2.56e-6, 6001)[1:]]))
+    enable = np.where(time >= 200e-9, vdd, 0.0)
+    ready = np.where(time >= 790e-9, vdd, 0.0)
+    current = 5e-3 * (1 - np.exp(-np.clip(time - 200e-9, 0, None) / 80e-9))
+    tone = np.where(time >= 2.5e-6, 1e-3 * np.sin(2 * np.pi * frequency * (time - 2.5e-6)), 0.0)
+    write_table(tmp_path / "macro.txt", {
+        "time": time, "v(en)": enable, "v(ready)": ready, "i(vmeter_a)": current, "i(vmeter_d)": current * 0,
+        "i(vmeter_r)": current * 0, "v(tone)": tone, "v(rfout)": -4 * tone})
+    figures = macro.measure(str(tmp_path))
+    assert figures["wake_us"] == pytest.approx(0.59, abs=0.002)
+    assert figures["ready_us"] == pytest.approx(0.59, abs=0.002)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Noise method on a circuit with a known answer
+# ----------------------------------------------------------------------------
+
+def test_attenuator_noise_figure_equals_its_loss(tmp_path):
+    # A matched 6.02 dB pad (loss 4) at 85 C. With the source held at 290 K
+    # and the pad hot, F = 1 + (L - 1) T / 290.
+    shutil.copy(os.path.join(CASES, "attenuator_noise.sp"), tmp_path)
+    subprocess.run(["ngspice", "-b", "attenuator_noise.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    table = rf.read_table(str(tmp_path / "noise_pad.txt"))
+    figure = rf.noise_figure_db(table["inoise_spectrum"])
+    loss = 4.0
+    expected = 10 * math.log10(1 + (loss - 1) * (273.15 + 85) / 290)
+    assert figure == pytest.approx(np.full(3, expected), abs=0.01)
