@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 2.526u 0 10n
 wrdata macro.txt v(en) v(ready) i(vmeter_a) i(vmeter_d) i(vmeter_r) v(tone) v(rfout)
-rusage totalcputime
+rusage time
 .endc
 
 .end

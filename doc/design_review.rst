@@ -68,9 +68,10 @@ stands on signoff/pending.
      - Code 0 at tt. Weak VDDA decoupling lets the 15 dumping units inject
        current into TANK through Ld, and the feed resonates with a Q of 35.
      - medium
-     - 50 pF of direct VDDA decoupling (1.33 Ohm at 2.44 GHz) and a 55 pF
-       section damped by 5.8 Ohm, which holds the feed resonance to a Q of 2
-       at tt.
+     - 50 pF of direct VDDA decoupling and a 62 pF section damped by 5.2
+       Ohm. An AC run of the decap block behind the feed gave |Z(VDDA)| of
+       1.31 Ohm (tt) and 1.42 Ohm (ff) at 2.44 GHz, and a feed resonance near
+       555 MHz whose peak is 1.79 (tt) and 1.97 (ff) times sqrt(1 nH / 50 pF).
      - Now: steps bench prints codes 0 to 3 against 20·log10(n/16) at every
        corner. sparam bench takes Rollett K from 0.1 to 10 GHz at every code
        (row rollett_k).

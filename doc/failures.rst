@@ -35,6 +35,12 @@ built, with its cause and the fix that was made.
    transmission gate's pfet was widened to 48 um. The IREF pin then sits at
    1.26 V at ss_cold, and the system reference must comply to that voltage.
 
+1.5 The VDDA feed resonance passed a Q of 2 at ff
+   With eight damped sections (55 pF behind 5.8 Ohm) the resonance of the
+   1 nH feed with the VDDA decoupling peaked at 2.14 times sqrt(1 nH / 50 pF)
+   at ff, where the MIM capacitance is low. A ninth section (62 pF behind 5.2
+   Ohm) brings it to 1.97 at ff and 1.79 at tt.
+
 2. Core
 =======
 

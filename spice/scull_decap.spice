@@ -26,10 +26,11 @@ XCv2  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv3  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 
-* damped section, 8 x (6.9 pF + 47 Ohm)
-* Together 55 pF and 5.8 Ohm, the smallest section that holds the resonance
-* with the 1 nH supply feed to a Q of 2. The resistor is wide and short
-* because its head resistance dominates.
+* damped section, 9 x (6.9 pF + 47 Ohm)
+* Together 62 pF and 5.2 Ohm, which hold the resonance with the 1 nH supply
+* feed to a Q of 2 at the low capacitor corner too (eight sections gave 2.14
+* there). The resistor is wide and short because its head resistance
+* dominates.
 XCr1  VDDA  damp1  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XCr2  VDDA  damp2  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XCr3  VDDA  damp3  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
@@ -38,6 +39,7 @@ XCr5  VDDA  damp5  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XCr6  VDDA  damp6  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XCr7  VDDA  damp7  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XCr8  VDDA  damp8  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
+XCr9  VDDA  damp9  sky130_fd_pr__cap_mim_m3_1  w=58.6   l=58.6
 XRd1  damp1 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 XRd2  damp2 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 XRd3  damp3 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
@@ -46,5 +48,6 @@ XRd5  damp5 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 XRd6  damp6 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 XRd7  damp7 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 XRd8  damp8 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
+XRd9  damp9 VSS VSS  sky130_fd_pr__res_high_po  w=16  l=1
 
 .ends scull_decap

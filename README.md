@@ -45,7 +45,7 @@ kit cells by flow/netlist.py into build/seq/.
 |---|---|
 | scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes, steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm |
 | scull_core_wires | estimated wire capacitance of the core's nets, until the core is drawn |
-| scull_decap | 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and a 55 pF damped section |
+| scull_decap | 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section |
 | scull_bias | low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, IREF switch and power-down clamps, RC filter and Rfeed |
 | scull_tank | Ld of 5 nH, Ct of 0.27 pF and the series match Cm of 0.35 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz |
