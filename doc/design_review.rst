@@ -91,8 +91,8 @@ stands on signoff/pending.
      - No global step limit. The tone is a piecewise-linear sine whose
        breakpoints set the step only while it runs, after the final-current
        window.
-     - Now: macro bench at every corner. Its CPU time at ss_cold was 99 s on
-       one thread.
+     - Now: macro bench at every corner. ngspice reported 121 s of analysis
+       time at ss_cold on one thread in the CI run.
    * - 8
      - Wake to code 15 at ss_hot. Four signal lines at 0 V connect to VCAS at
        once and ask for 440 uA, which a 50 uA VCAS branch cannot give, so the

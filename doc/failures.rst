@@ -72,7 +72,8 @@ built, with its cause and the fix that was made.
 3.2 The macro bench ran for 5.4 minutes at tt
    A sign-off option of reltol = 1e-4 and a 16-point tone over 55 ns made
    26,000 steps. The option was dropped and the tone cut to 8 points over
-   25 ns, so the run takes 2.0 minutes at tt and 1.6 minutes at ss_cold.
+   25 ns, so the run takes about 2 minutes at tt and ss_cold and 3.6 minutes
+   at ff_cold, as ngspice reports its analysis time.
 
 3.3 A sine source does not set the step
    A SIN tone of 1 mV did not limit the step, and the 55 ns tone window got

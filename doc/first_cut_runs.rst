@@ -62,8 +62,7 @@ idd_ua (standby)              0.0014    0.0007    0.0109
 ============================  ========  ========  ========
 
 The supply bench's 16 codes lie within 0.01 mW of each other at every corner.
-The tt power and the ff_hot standby current come from earlier runs of the
-same benches, made before a ninth damped section was added to the VDDA
-decoupling, which carries no DC current. The standby
+The tt power and the ff_hot standby current are from the sign-off run of CI,
+since the supply row is held at tt alone and the standby row at ff_hot alone. The standby
 current at ff_hot splits into 5.3 nA of VDDA, 5.5 nA of VDDD and 0.02 nA at
 the IREF pin.

@@ -73,8 +73,8 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The figures below are from `signoff run signoff/scull.toml` on the first-cut
-schematic (every block as transistors, the sequencer as its kit-cell netlist,
+The figures below are from `signoff run signoff/scull.toml`, run by .ci/run
+on a clean clone, on the first-cut schematic (every block as transistors, the sequencer as its kit-cell netlist,
 estimated wire loads, no layout). Each is the worst over the corners that the
 row names, and over the 20 mismatch samples where the row has them.
 
@@ -87,9 +87,9 @@ rows without a bench are not measured yet and stand on signoff/pending.
 | s21_max_code | ≥ 10 dB | 17.9 | 16.4 (ss_hot) | met |
 | nf_max_code | ≤ 4.5 dB | 1.86 | 2.29 (ss_hot) | met |
 | gain_range | ≥ 18 dB | 23.3 | 23.2 (ss_cold) | met |
-| gain_range_mismatch | ≥ 18 dB | 23.0 to 23.7 over 20 samples | 23.0 (tt sample 17) | met |
+| gain_range_mismatch | ≥ 18 dB | 23.0 to 23.6 over 20 samples | 23.0 (tt sample 17) | met |
 | gain_steps | ≥ 0 dB | 0.40 | 0.40 (tt) | met |
-| gain_steps_mismatch | ≥ 0 dB | 0.38 to 0.42 over 20 samples | 0.38 (tt sample 2) | met |
+| gain_steps_mismatch | ≥ 0 dB | 0.38 to 0.41 over 20 samples | 0.38 (tt sample 2) | met |
 | nf_rise_6_units | ≤ 6.5 dB | 2.52 | 2.88 (ss_hot) | met |
 | nf_rise_6_units_stretch | ≤ 4.5 dB | 2.52 | 2.88 (ss_hot) | met (stretch) |
 | s11_every_code | ≤ -7 dB | -15.5 | -14.2 (ff_cold) | met |
@@ -109,8 +109,9 @@ rows without a bench are not measured yet and stand on signoff/pending.
 In the macro bench READY rose 0.581 us after EN at every corner, and the
 VDDA current settled within 2% some 40 to 70 ns later, as the gate lines
 charged. The tone gain at tt (17.9 dB) lies 0.3 dB under the .sp figure at
-2.44 GHz (18.2 dB). The macro bench took 99 s of CPU time at ss_cold, and the
-whole sign-off run took 11 minutes on 8 cores, most of it the supply bench.
+2.44 GHz (18.2 dB). ngspice reported 121 s of analysis time for the macro
+bench at ss_cold (217 s at ff_cold), and the whole CI run took 11 minutes on
+8 cores, most of it the supply bench.
 At code 0 the gain relative to code 15 lies between 0.80 dB under (ff_cold)
 and 0.76 dB over (ss_cold) the ideal 20·log10(1/16), and 0.35 dB over at tt.
 
