@@ -29,8 +29,8 @@ stands on signoff/pending.
        feed into Cin and the gates) needs six poles of 140 to 160 ns to bring
        the current within 2%, so wake-up reaches 1.09 to 1.17 us.
      - high
-     - The slowest pole Rf·Cf + (Rf + Rfeed)·(Cin + Cgate) is held near 50 ns
-       at tt (2 kOhm, 10 pF, 3 kOhm feed, 5 pF Cin). The final current is
+     - The slowest pole Rf·Cf + (Rf + Rfeed)·(Cin + Cgate) is estimated at
+       48 ns at tt (2 kOhm, 10 pF, 3 kOhm feed, 5 pF Cin, 0.6 pF of gates). The final current is
        taken from 2.0 to 2.3 us after EN, before the tone.
      - Now: macro bench, wake_us at every corner (row wake_up). Later: a
        committed bias-only transient that prints when the mirror gate is

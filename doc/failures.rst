@@ -7,7 +7,10 @@ SCULL design failures
 =======================
 
 Each note below is a failure seen in simulation while the first cut was
-built, with its cause and the fix that was made.
+built, with its cause and the fix that was made. The notes of sections 1, 2
+and 4 come from block testbenches run while each block was sized, which are
+not kept in the repository. Those of section 3 come from the benches in
+benches/.
 
 1. Bias
 =======

@@ -65,7 +65,7 @@ The macro's ports are listed below.
 | VSS | ground | common ground and substrate |
 | RFIN | input | 50 Ohm, DC blocked inside |
 | RFOUT | output | 50 Ohm, DC blocked by Cm |
-| IREF | input | 100 uA into the pin, open in power-down; the pin sits at up to 1.26 V (ss_cold) |
+| IREF | input | 100 uA into the pin from the system reference, open in power-down |
 | CLK | input | 32 MHz clock, running while EN is high |
 | EN | input | asynchronous enable and the only reset, low while the supplies rise |
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
