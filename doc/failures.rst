@@ -69,8 +69,9 @@ benches/.
    VDDD reached the cells only through the 1 nH bench feed, so every CLK
    edge rang the supply and the macro bench took small steps. A damped VDDD
    decoupling block, scull_seqdecap (5 pF direct, 8.1 pF behind 15.7 Ohm,
-   Q about 1.6 with the feed), was added. A 0.4 us run of the macro fell
-   from 37 s to 25 s.
+   Q about 1.6 with the feed in an ideal-element estimate), was added. In a
+   0.4 us run of the macro, ideal capacitors of a similar size on VDDD cut
+   the time from 37 s to 25 s.
 
 3.2 The macro bench ran for 5.4 minutes at tt
    A sign-off option of reltol = 1e-4 and a 16-point tone over 55 ns made
@@ -79,8 +80,8 @@ benches/.
    at ff_cold, as ngspice reports its analysis time.
 
 3.3 A sine source does not set the step
-   A SIN tone of 1 mV did not limit the step, and the 55 ns tone window got
-   five time points. The tone is a piecewise-linear sine repeated from its
+   In a test circuit of a source, a coil and a tank, a SIN tone of 1 mV did
+   not limit the step, and a 50 ns tone window got five time points. The tone is a piecewise-linear sine repeated from its
    start, whose breakpoints set the step only while it runs.
 
 3.4 The temp instance parameter did not set the source noise temperature

@@ -10,10 +10,12 @@ SCULL first-cut bench records
 =======
 
 Each bench of the first-cut schematic was run with
-``signoff sim signoff/scull.toml BENCH --corner tt,ss_cold,ff_hot`` and its
-printed figures are recorded below. All figures are from
-the schematic, with every block as transistors and the sequencer as its
-kit-cell netlist. The steps bench also ran its 20 mismatch samples at each of
+``signoff sim signoff/scull.toml BENCH --corner CORNERS`` at tt, ss_cold and
+ff_hot, and its printed figures are recorded below. The supply bench ran at
+ss_cold and ff_hot this way and at tt in the sign-off run of CI, and the
+standby bench at tt and ss_cold this way and at ff_hot in that run. All
+figures are from the schematic, with every block as transistors and the
+sequencer as its kit-cell netlist. The steps bench also ran its 20 mismatch samples at each of
 the three corners.
 
 2. AC benches
@@ -62,7 +64,5 @@ idd_ua (standby)              0.0014    0.0007    0.0109
 ============================  ========  ========  ========
 
 The supply bench's 16 codes lie within 0.01 mW of each other at every corner.
-The tt power and the ff_hot standby current are from the sign-off run of CI,
-since the supply row is held at tt alone and the standby row at ff_hot alone. The standby
-current at ff_hot splits into 5.3 nA of VDDA, 5.5 nA of VDDD and 0.02 nA at
-the IREF pin.
+The standby current at ff_hot splits into 5.3 nA of VDDA, 5.5 nA of VDDD and
+0.02 nA at the IREF pin.

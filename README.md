@@ -107,13 +107,14 @@ rows without a bench are not measured yet and stand on signoff/pending.
 | flow_routing | ≤ 0 | | | not measured, pending |
 
 In the macro bench READY rose 0.581 us after EN at every corner, and the
-VDDA current settled within 2% some 40 to 70 ns later, as the gate lines
+VDDA current settled within 2% some 35 to 70 ns later, as the gate lines
 charged. The tone gain at tt (17.9 dB) lies 0.3 dB under the .sp figure at
 2.44 GHz (18.2 dB). ngspice reported 121 s of analysis time for the macro
 bench at ss_cold (217 s at ff_cold), and the whole CI run took 11 minutes on
 8 cores, most of it the supply bench.
-At code 0 the gain relative to code 15 lies between 0.80 dB under (ff_cold)
-and 0.76 dB over (ss_cold) the ideal 20·log10(1/16), and 0.35 dB over at tt.
+At code 0 the gain relative to code 15 lies between 0.73 dB under (ff_cold)
+and 0.78 dB over (ss_cold) the ideal 20·log10(1/16), and 0.39 dB over at tt
+(steps bench at the five corners, after the ninth damped section).
 
 ## 4. Benches
 
