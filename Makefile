@@ -8,9 +8,9 @@ SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 CONFIG  := signoff/scull.toml
 CORNER  ?= tt
 
-.PHONY: all seq venv macro bench signoff test clean
+.PHONY: all seq venv macro bench signoff schematic test clean
 
-all: seq venv
+all: seq venv layout fold
 
 # ----------------------------------------------------------------------------
 # Sequencer gate netlist
@@ -38,6 +38,36 @@ $(VENV)/.done:
 	touch $@
 
 # ----------------------------------------------------------------------------
+# Core layout, its folded extraction and its picture
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE    := signoff/scull_core.toml
+
+.PHONY: layout fold picture
+
+layout: build/layout/scull_core.mag
+fold: build/layout/scull_core_folded.spice
+picture: doc/scull_core.png
+
+# Magic exits 0 after a script error and saves nothing, so its log is read.
+build/layout/scull_core.mag: layout/scull_core.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/scull_core.tcl > magic.log 2>&1
+	! grep -q "Error" build/layout/magic.log
+	test -s $@
+
+build/extracted/scull_core.spice build/extracted/scull_core.gds &: build/layout/scull_core.mag spice/scull_core.spice $(CORE)
+	$(SIGNOFF) extract $(CORE) scull_core
+
+build/layout/scull_core_folded.spice: build/extracted/scull_core.spice layout/fold.py
+	python3 layout/fold.py $< -o $@
+
+doc/scull_core.png: build/extracted/scull_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< -o $@
+
+# ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
 
@@ -51,6 +81,28 @@ bench: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# every row on the schematic core, for the README's schematic column
+schematic: all
+	mkdir -p build/schematic
+	sed -e '/^mag_path/d; /^layout /d; /^extracted /d' $(CONFIG) > build/schematic/scull.toml
+	$(SIGNOFF) run build/schematic/scull.toml --only spec --out build/schematic/run
+
+# ----------------------------------------------------------------------------
+# Crossings and mismatch, run outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings mismatch
+
+# sparam, steps, noise, standby and macro at each crossing, two runs at a time
+crossings: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/crossings.py
+
+# 200 fixed-seed mismatch samples of the steps bench at tt
+mismatch: all
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) steps --corner tt --samples 200 -j 2 --out build/mismatch/run \
+		> build/mismatch/mismatch.log 2>&1; status=$$?; cat build/mismatch/mismatch.log; exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q tests

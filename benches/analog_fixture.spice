@@ -10,11 +10,16 @@ Vref     refsup   0  {vdd}
 Lfeed    supply   feed  1n
 Rfeed    feed     vdda  0.2
 
-* IREF from a pfet_01v8 mirror on its own supply. An open pin then draws
-* only the mirror's leakage.
-Iref     refdiode 0  100u
-Xrefd    refdiode refdiode refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=24.6 ps=24.6
-Xrefo    iref     refdiode refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=24.6 ps=24.6
+* IREF from a low-voltage cascode pfet_01v8 mirror on its own supply. The
+* cascode holds 100 uA with the pin anywhere from 0.6 to 1.1 V at ss_cold,
+* and an open pin draws only the mirror's leakage.
+Iref     refgate  0  100u
+Rrefb    refbias  refgate  4k
+Xrefd    refmid1  refbias  refsup   refsup sky130_fd_pr__pfet_01v8 w=80 l=1   nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xrefdc   refbias  refgate  refmid1  refsup sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xrefo    refmid2  refbias  refsup   refsup sky130_fd_pr__pfet_01v8 w=80 l=1   nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xrefoc   irefsrc  refgate  refmid2  refsup sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Vmeter_r irefsrc  iref     0
 
 * static control levels through kit buffers
 Vbiasen  biasen_in 0  {vdd}

@@ -30,6 +30,11 @@ Vtone  tone     0  pwl(
 Rsource tone  rfin  50
 Rload   rfout 0     50
 
+* The default trapezoidal rule can step 0.6 ns across a CLK edge and flip a
+* flop of the sequencer whose D is steady. Gear integration resolves the
+* edges at about the same run time.
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

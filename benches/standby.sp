@@ -14,6 +14,11 @@ Vgain3 gain3_in 0  {vdd}
 Rsource rfin  0  50
 Rload   rfout 0  50
 
+* EN is low and CLK stopped, yet the run starts the sequencer's flops from
+* their operating point, so it takes the same Gear integration as the
+* benches that clock them.
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

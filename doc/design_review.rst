@@ -9,11 +9,13 @@ SCULL design review table
 1. Findings that held
 =====================
 
-The plan was reviewed by reading before any circuit existed, and a second
-reading added two cases. Each finding that held is listed below with its fix
-and the run that covers it. "Now" means the run is in the sign-off of the
-first-cut schematic, "later" means the run is not built yet and its part
-stands on signoff/pending.
+The plan was reviewed by reading before any circuit existed, a second
+reading added two cases, and a reading of the plan for the corners, layout,
+model and logic work added rows 10 to 12. Each finding that held is listed
+below with its fix and the run that covers it. "Now" means the run is in the
+sign-off of signoff/scull.toml or signoff/scull_core.toml, "record" that it
+was run once and recorded in the document named, and "later" that the run
+is not built yet and its part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +34,10 @@ stands on signoff/pending.
      - The slowest pole Rf·Cf + (Rf + Rfeed)·(Cin + Cgate) is estimated at
        48 ns at tt (2 kOhm, 10 pF, 3 kOhm feed, 5 pF Cin, 0.6 pF of gates). The final current is
        taken from 2.0 to 2.3 us after EN, before the tone.
-     - Now: macro bench, wake_us at every corner (row wake_up). Later: a
-       committed bias-only transient that prints when the mirror gate is
-       within 0.3% of final at ss_cold and ss_hot.
+     - Now: macro bench, wake_us at every corner (row wake_up), and the bias
+       bench, which prints when VB and the mirror gate stay within 0.3% of
+       final (VB after 322 ns at tt, 379 ns at ss_cold and 401 ns at ss_hot,
+       doc/bias_runs.rst section 4).
    * - 2
      - Standby at ff_hot. A grounded mirror gate sinks IREF, so the macro
        draws 100 uA in power-down.
@@ -43,8 +46,9 @@ stands on signoff/pending.
        and both cascode biases are clamped behind it. The bench reference is
        a pfet_01v8 mirror, so an open pin draws only leakage.
      - Now: standby bench at ff_hot, printing the VDDA, VDDD and IREF
-       currents (row standby_current_stretch). Later: one wake-up at tt after
-       standby.
+       currents (row standby_current_stretch). Record: one wake-up at tt
+       after standby, 0.637 us and then 0.643 us, with the IREF current back
+       within 1% in 95 ns (doc/bias_runs.rst section 5).
    * - 3
      - Any code at tt. A cascoded diode reference leaves its cascode in
        triode, so the 1:48 ratio errs by 16 to 35% and power reaches 10.4 to
@@ -52,9 +56,10 @@ stands on signoff/pending.
      - medium
      - A low-voltage cascode mirror. The reference cascode takes a generated
        VCAS_REF, and the unit cascodes take a VCAS branch that tracks it.
-     - Now: supply bench at tt (row power). Later: a VDDA sweep from 1.62 to
-       1.98 V at tt, ss_cold and ff_hot printing the unit current over
-       48·IREF.
+     - Now: supply bench at tt, one run for each code (row power). Record: a
+       VDDA sweep from 1.62 to 1.98 V at tt, ss_cold and ff_hot, where the
+       unit current over 48·IREF moves by 0.0023 to 0.0026
+       (doc/bias_runs.rst section 6).
    * - 4
      - Model agreement at code 15. A model that takes the input stage with
        TANK at AC ground misses the cascode drains, so its tank resonates
@@ -112,6 +117,42 @@ stands on signoff/pending.
        its corner, and the model's noise figure at codes 15 and 5 is
        compared with the noise bench.
      - Later: model bench, listed on signoff/pending with this rule.
+   * - 10
+     - CI with the core drawn. Magic extracts each finger as its own device,
+       so the core grows from 72 MOS to about 1,100 and a 16-wake-up supply
+       bench passes its time-out.
+     - high
+     - The power row runs the supply bench once for each code, in parallel.
+       The extracted core is folded back to one instance a device by
+       layout/fold.py. The unfolded extraction timed the macro bench out at
+       15 minutes at ff_cold, while the folded one took 291 s against 245 s
+       for the schematic.
+     - Now: signoff run of signoff/scull.toml on the extracted core took 5.0
+       minutes on 8 cores in this session. The CI time is recorded with the
+       commit that lands it.
+   * - 11
+     - The planted faults once the core is drawn. A patch to the core's
+       schematic changes no figure of scull.toml, whose benches simulate the
+       extracted core, and a patch to the layout script changes nothing in a
+       copy that carries the built .mag.
+     - high
+     - The circuit fault moves the CGS4 decap of scull_decap onto CGS3, a
+       block that stays a schematic. The layout fault cuts the gate joiner
+       of unit 0 in layout/scull_core.tcl, and its entry redraws the core
+       with make layout.
+     - Now: the [[fault]] of signoff/scull.toml (row gain_steps) and of
+       signoff/scull_core.toml (lvs), in CI.
+   * - 12
+     - The IREF switch at ss_cold. The mirror node sits at 0.88 V, where
+       neither device of a transmission gate has overdrive.
+     - high
+     - One pfet_01v8_lvt, 80/1 um, with its n-well on the pin. The pin sits
+       51 to 69 mV above the mirror node at every corner, and the bench
+       reference is a low-voltage cascode pfet mirror that holds 100 uA
+       there.
+     - Now: the bias bench prints the pin voltage, the mirror node and the
+       reference current at every corner (doc/bias_runs.rst section 3), and
+       the standby bench the open pin's leakage at ff_hot.
 
 2. Findings checked and not held
 ================================
@@ -131,5 +172,90 @@ The claims below were checked and did not hold.
      - The isnoisy lines of the kit's resistor models are comments. A .noise
        run of one res_high_po (w 0.35 um, l 10 um) at tt gave 13.4
        nV/sqrt(Hz) from 1 to 10 MHz, the thermal noise of about 10.9 kOhm,
-       so the resistor makes noise. The noise bench does not yet print the
-       poly resistors' share of the noise figure, which is left for later.
+       so the resistor makes noise. At code 15 the poly resistors carry
+       3.2% of the excess noise factor at tt and 3.5% at ff_hot
+       (doc/bias_runs.rst section 7).
+
+3. Repairs after the first cut
+==============================
+
+Reading the first cut's runs showed the failures below. Each was fixed at
+its cause, and the run named beside it shows the fix. Figures are from the
+schematic unless the run is said to use the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Run or figure that shows it
+   * - R1
+     - A CLK edge flipped a flop in a macro run. At one crossing of the
+       ranges the default trapezoidal rule took a 0.6 ns step across an
+       edge, sync_first fell, and the sequencer restarted with EN high, so
+       wake_us read 1.80 us.
+     - Every transient that runs the sequencer uses Gear integration, with
+       the reason beside it in the deck. The macro and supply scripts count
+       READY's rising edges after EN, print ready_rises, and refuse a run
+       where it is not 1.
+     - Macro bench at every corner and the supply bench at every code
+       (ready_rises 1), the macro bench at the eight crossings
+       (doc/crossings.rst section 4), and the tests of the restart refusal in
+       tests/test_measure.py.
+   * - R2
+     - The IREF pin needed 1.26 V at ss_cold, where the bench reference left
+       saturation and gave 92.7 uA.
+     - The lvt switch of row 12 and a low-voltage cascode bench reference.
+     - Bias bench at every corner: pin 0.83 to 0.96 V, 51 to 69 mV above the
+       mirror node, 99.96 to 100.00 uA (doc/bias_runs.rst section 3).
+   * - R3
+     - Applying the code starved the units. Each dump line fell in about 1
+       ns while its signal line rose slowly, so the VDDA current fell to 15
+       to 26% of final and took 35 to 63 ns to come back.
+     - Make-before-break steering. The dump pull-down has a weak nfet in
+       series whose gate is the slice's signal line, so a dump line falls
+       only once its signal line has risen.
+     - codestep bench (codes 0 to 15 at once), on the extracted core at the
+       five corners: from 5 ns after the edge the VDDA current stays at 98.3
+       to 99.4% of final, and it is within 2% of final 3.4 to 3.8 ns after
+       the edge. The first-cut core gave 15 to 26% and 35 to 63 ns (tt,
+       ss_cold, ff_hot). The tank current, and with it the gain, settles
+       within 1% in 61 to 110 ns. The macro bench prints code_dip_share,
+       which holds the drivers' own switching spike of less than 1 ns at
+       the code edge (0.90 to 0.94, extracted).
+   * - R4
+     - The gain law was compressed. At tt code 3 lay 1.42 dB above
+       20·log10(4/16), and the step from code 14 to 15 was 0.40 dB.
+     - The active cascodes' output conductance loaded the tank by up to
+       about 2 kOhm at code 15. Signal and dump cascodes are now 0.25 um
+       long, which took code 3 to 0.64 dB, the last step to 0.50 dB and
+       S21 up by 0.4 dB at tt, for 0.26 dB more noise figure. The bias
+       replicas of the cascode were lengthened with them.
+     - steps bench prints S21 at 2.44 GHz and the error of every code
+       (doc/crossings.rst section 6 for 200 samples at tt).
+   * - R5
+     - The output match held only at tt (S22 of -5.4 dB at ss and -3.8 dB
+       at ff), and K alone was printed.
+     - The MIM corner moved the tank's reactance. A 0.81 kOhm res_high_po
+       across the tank now holds its Q near 5, for about 2 dB of S21, Cm is
+       0.61 pF, and Ct is a 0.03 pF trim, cut from 0.10 pF once the
+       extracted core showed 126 fF at TANK.
+     - sparam bench prints s22_max_db, delta_max and mu_min at every
+       corner. On the extracted core S22 is -10.4 dB or better, the
+       magnitude of Delta at most 0.977 and mu above 1.
+   * - R6
+     - The runs that the first cut left for later.
+     - Run and recorded.
+     - Bias bench (settling), and doc/bias_runs.rst sections 5 to 7 (wake-up
+       after standby, VDDA sweep, noise share of the poly resistors).
+   * - R7
+     - The drawn core was unstable. Its extraction put 5.1 fF between each
+       cascode's drain and source strips, and with the unit drain's
+       capacitance the signal cascodes became a negative conductance at
+       TANK: Rollett K of -6.5 at 10 GHz at tt, with S22 above 1.
+     - The cascodes' metal1 strips cover only the half of each finger where
+       their own bar crosses (3.3 fF a cascode).
+     - sparam bench on the extracted core: K of 5.7 (ss_hot) to 7.7
+       (ff_cold), mu above 1 at every code and corner.

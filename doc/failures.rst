@@ -6,11 +6,13 @@
 SCULL design failures
 =======================
 
-Each note below is a failure seen in simulation while the first cut was
-built, with its cause and the fix that was made. The notes of sections 1, 2
-and 4 come from block testbenches run while each block was sized, which are
-not kept in the repository. Those of section 3 come from the benches in
-benches/.
+Each note below is a failure seen in simulation or sign-off, with its cause
+and the fix that was made. Notes 1.1 to 1.5, 2.1 to 2.3 and section 4 come
+from block testbenches run while the first cut was sized, which are not
+kept in the repository. Section 3 comes from the benches in benches/. The
+later notes of sections 1 and 2 and sections 5 and 6 were met while the
+first cut was repaired and the core drawn, in the benches named or in
+scratch copies of them.
 
 1. Bias
 =======
@@ -44,6 +46,39 @@ benches/.
    at ff, where the MIM capacitance is low. A ninth section (62 pF behind 5.2
    Ohm) brings it to 1.97 at ff and 1.79 at tt.
 
+1.6 A standard pfet switch still dropped too much
+   A pfet_01v8 of 40 um with its n-well on the pin, so without body effect,
+   dropped 0.34 V at ss_cold, because its threshold is near the mirror
+   node's voltage. The switch is a pfet_01v8_lvt.
+
+1.7 The lvt switch leaked at ff_hot
+   At 0.35 um long the open lvt switch leaked 3.5 to 6.4 uA with the whole
+   supply across it. At 1 um it leaks 0.15 uA in the standby bench, and the
+   drop on stays under 70 mV.
+
+1.8 The bench reference ran out of headroom
+   The first-cut reference, a 20/2 um pfet_01v8 mirror, needed 1.57 V of
+   source-gate voltage at tt and was forced to its rail at ss_cold. A wider
+   simple mirror still gave 98.8 to 99.4 uA, because its two drains sat at
+   different voltages. The fixtures now use a low-voltage cascode pfet
+   mirror.
+
+1.9 The mirror lost its replica when the cascodes grew
+   Lengthening the unit cascodes to 0.25 um (note 2.4) left the reference
+   cascode and the VCAS stacks at 0.15 um, so the units' drains sat below
+   the reference's and the VDDA current fell from 5.20 to 4.94 mA at tt.
+   The reference cascode, the VCAS_REF diode and the twenty VCAS diodes are
+   now 0.25 um long too.
+
+1.10 The units carry 6% less than 48·IREF
+   The bias bench gives a ratio of 0.94 at tt. The source coil's model
+   puts its series resistance (about 1.07 Ohm, wL/10) in the DC path too,
+   so the units' common source sits 4.9 mV above VSS while the reference
+   device's source does not. With the coil shorted by a 0 V source in a
+   scratch copy of the bench, the ratio is 1.013. This is left as it is,
+   because a real coil's DC resistance is lower than its series loss at
+   2.44 GHz, and the power and gain rows hold with it.
+
 2. Core
 =======
 
@@ -61,6 +96,43 @@ benches/.
 2.3 One pfet geometry warned on every model load
    pfet_01v8 of w = 4 um in two fingers printed "A2 larger than 1" and
    "Pdibl2 negative". The local inverters use one finger of 4 um.
+
+2.4 The gain law was compressed
+   At tt code 3 lay 1.42 dB above 20·log10(4/16), and the last step was
+   0.40 dB against 0.56 dB. The active signal cascodes' output conductance
+   loads the tank, by about 2 kOhm at code 15 and four times less at code
+   3. Lengthening the signal and dump cascodes from 0.15 to 0.25 um took
+   code 3 to 0.64 dB and the last step to 0.50 dB at tt (steps bench), and
+   0.20 um gave 0.99 dB and 0.45 dB.
+
+2.5 Applying the code starved the units
+   A dump line fell in about 1 ns while its signal line rose slowly through
+   the pass pfet, so for 20 to 30 ns a unit had both cascodes off and the
+   VDDA current fell to 15 to 26% of final (codestep bench on the first-cut
+   core). The dump pull-down now has a series nfet gated by the slice's
+   signal line.
+
+2.6 A strong series nfet still let the current dip by 14%
+   With a 2/0.15 um series nfet the dump line fell as soon as the signal
+   line passed the nfet's threshold, and at the crossing both cascode gates
+   sat about 0.1 V under VCAS. The units' drains fell by 50 mV, and the
+   0.15 um input devices, whose output conductance is high, lost 14% of
+   their current. A weak 0.42/1 um series nfet lets the dump line fall
+   slowly until the signal line is near VCAS. The dip from 5 ns after the
+   edge is now 1 to 2%, and the gain settles within 1% in 58 to 106 ns
+   against 41 to 71 ns before (codestep bench at the five corners).
+
+2.7 The kit's corner shift depends on the instance's width
+   At ff_cold one nfet of w = 24 um in 12 fingers carried 51.8 uA at 0.7 V
+   on the gate, while twelve single 2 um fingers carried 59.3 uA. At tt the
+   two agree exactly. The kit's model scales the corner's threshold shift
+   (delvto) with 1/w of the instance, so a device written with nf sees the
+   shift of a wide device and its fingers as separate instances that of a
+   narrow one. Magic extracts every finger as its own device, and the
+   folded netlist writes each device back in the schematic's nf form, so
+   the folded extraction and the schematic agree. The per-finger extraction
+   ran the supply bench at code 15 at ff_cold at 11.45 mW, against 10.70 mW
+   folded.
 
 3. Macro and benches
 ====================
@@ -97,6 +169,21 @@ benches/.
    80 time steps of the whole macro. The run stays in CI, which has room for
    it, and the budget miss stands until the bench is made shorter.
 
+3.6 A trapezoidal step across a CLK edge restarted the sequencer
+   At one crossing of the ranges the default trapezoidal rule took a 0.6 ns
+   step across a CLK edge, and sync_first, whose D is tied high, fell to 0.
+   The sequencer restarted with EN high and wake_us read 1.80 us. Every
+   transient that runs the sequencer now uses Gear integration, and the
+   macro and supply scripts refuse a run in which READY rises more than
+   once.
+
+3.7 The output match held only at tt
+   S22 in band was -9.7 dB at tt, -5.4 dB at ss and -3.8 dB at ff. The
+   MIM capacitor corner of about 11% moved the tank's reactance, and the
+   coil's Q of 10 left too little bandwidth. Ct is now 0.10 pF, Cm 0.60 pF,
+   and 0.81 kOhm across the tank holds its Q near 5, so S22 is -10.2 dB or
+   better at every corner for about 2 dB of S21.
+
 4. Sequencer
 ============
 
@@ -118,3 +205,64 @@ benches/.
    macro benches set no global limit, and their READY time and gain were
    checked against the expected count and the S-parameter gain at each
    corner that was run.
+
+5. Layout
+=========
+
+5.1 Via rows between the cascode strips
+   The 0.25 um cascodes have a strip pitch of 0.54 um, not that of the 0.15
+   um units, and the script's via rows landed between strips (1,344 met1.2
+   errors). The pitch is now set for each device.
+
+5.2 Drive nets open at the resistors
+   The lower contact of the res_high_po generator lies 1.82 to 3.93 um below
+   its centre, and the via stacks missed it. They now land 2.3 um below the
+   centre.
+
+5.3 A Tcl procedure hid a Magic command
+   A procedure named port hid Magic's own port command, which then failed
+   with "wrong # args". It was renamed.
+
+5.4 Single-finger devices are not centred
+   A one-finger nfet drawn without a bottom gate contact has its strips
+   w/2 + 0.155 um below its centre. The offsets are in the script.
+
+5.5 A via on the channel of the series nfet
+   Tcl's integer division made 1/2 equal 0, and a via landed on the series
+   nfet's channel. The script divides by 2.0.
+
+5.6 psdm.1 at the series nfet's ring
+   The wider series nfet's ring came 0.375 um from its neighbour's implant,
+   against 0.38 um. Only the KLayout deck reported it. The nfet was moved
+   0.3 um.
+
+5.7 The unfolded extraction timed out the macro bench
+   With every finger as its own device (1,189 devices in the core), the
+   macro bench passed its 15 minutes at ff_cold. The folded netlist runs it
+   in 291 s against 245 s for the schematic.
+
+5.8 The extracted core oscillated at 10 GHz
+   Each cascode's metal1 strips ran the whole finger, so its drain and
+   source strips and bars coupled by 5.1 fF. A cascode with drain-source
+   capacitance and a capacitive source node is a negative conductance at
+   its drain, of about w²·Cds·Cs/gm, and the sixteen signal cascodes gave
+   Rollett K of -6.5 at 10 GHz at tt, with S22 above 1 from 8 GHz (sparam
+   bench on the extracted core). With the coupling caps between TANK and
+   the unit drains removed from the netlist, K was 12, and with them
+   halved 8.9. The cascodes' metal1 strips now cover half of each finger,
+   source above and drain below, which gives 3.3 fF and K of 5.7 or more.
+
+5.9 The extracted core detuned the output match
+   The drawn core puts 126 fF at TANK, against the 60 fF of the first
+   estimate, so S22 at ss rose to -7.4 dB. Ct was cut from 0.10 to 0.03 pF
+   and Cm kept at 0.61 pF, after a sweep of both on the extracted core,
+   which gives S22 of -10.4 dB or better at every corner.
+
+6. Sign-off
+===========
+
+6.1 A fault run reruns the whole specification
+   ``signoff run signoff/scull.toml --only faults`` ran the clean copy of
+   every row as well as the faulted row, which took 1,063 s with two jobs,
+   and it starts eight jobs unless told otherwise. Fault checks while
+   working were run with -j 2.

@@ -11,14 +11,15 @@
 * ----------------------------------------------------------------------------
 
 * local inverter
-XMinp  enb    BIAS_EN  VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMinn  enb    BIAS_EN  VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.5   nf=1   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMinp  enb    BIAS_EN  VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMinn  enb    BIAS_EN  VSS    VSS   sky130_fd_pr__nfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * IREF series switch
-* The pfet carries IREF at ss_cold, where the nfet has no overdrive left.
-* Both are long, because an open 0.15 um pfet leaks about 0.9 uA at ff_hot.
-XMswn  IREF   BIAS_EN  mg     VSS   sky130_fd_pr__nfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMswp  mg     enb      IREF   VDDA  sky130_fd_pr__pfet_01v8  w=48    nf=24  l=0.35  ad=6.96   as=7.54   pd=54.96  ps=59.54
+* An lvt pfet in its own n-well on the pin, so it keeps overdrive with the
+* mirror node at 0.88 V (ss_cold) and has no body effect. A transmission
+* gate has none there. The length is 1 um because the open switch sees
+* the whole supply at ff_hot, where a 0.35 um one leaked 3.5 uA.
+XMsw   mg     enb      IREF   IREF  sky130_fd_pr__pfet_01v8_lvt  w=80  nf=20  l=1  ad=11.6  as=12.76  pd=85.8  ps=94.38
 
 * power-down clamps
 XMdmg  mg     enb      VSS    VSS   sky130_fd_pr__nfet_01v8  w=1     nf=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -30,7 +31,7 @@ XMupp  pg     BIAS_EN  VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=1     nf=1   l=0.
 * Reference mirror
 * ----------------------------------------------------------------------------
 
-XMrc   mg     vcref    ref    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.15  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 1/3 of a unit cascode
+XMrc   mg     vcref    ref    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.25  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 1/3 of a unit cascode
 XMref  ref    mg       VSS    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.15  ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 1/3 of a unit
 
 * ----------------------------------------------------------------------------
@@ -46,7 +47,7 @@ XMpb   VCAS   pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.
 * VCAS_REF stack
 * The diode is a cascode replica at the same current density. The short
 * device under it stands in for Mref's drain voltage, about 0.25 V.
-XMrt   vcref  vcref    rstk   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMrt   vcref  vcref    rstk   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMrb   rstk   vcref    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XCcr   vcref  VSS      sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2                                                           $ 1 pF
 
@@ -57,26 +58,26 @@ XCcr   vcref  VSS      sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2               
 * and sources up to its bias when the gate lines connect. The stacks are
 * repeated rather than made multi-finger, because 0.42 um fingers fall
 * outside the model bins.
-XMbt1  VCAS   VCAS     bstk1  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt2  VCAS   VCAS     bstk2  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt3  VCAS   VCAS     bstk3  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt4  VCAS   VCAS     bstk4  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt5  VCAS   VCAS     bstk5  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt6  VCAS   VCAS     bstk6  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt7  VCAS   VCAS     bstk7  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt8  VCAS   VCAS     bstk8  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt9  VCAS   VCAS     bstk9  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt10 VCAS   VCAS     bstk10 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt11 VCAS   VCAS     bstk11 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt12 VCAS   VCAS     bstk12 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt13 VCAS   VCAS     bstk13 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt14 VCAS   VCAS     bstk14 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt15 VCAS   VCAS     bstk15 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt16 VCAS   VCAS     bstk16 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt17 VCAS   VCAS     bstk17 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt18 VCAS   VCAS     bstk18 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt19 VCAS   VCAS     bstk19 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt20 VCAS   VCAS     bstk20 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt1  VCAS   VCAS     bstk1  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt2  VCAS   VCAS     bstk2  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt3  VCAS   VCAS     bstk3  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt4  VCAS   VCAS     bstk4  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt5  VCAS   VCAS     bstk5  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt6  VCAS   VCAS     bstk6  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt7  VCAS   VCAS     bstk7  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt8  VCAS   VCAS     bstk8  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt9  VCAS   VCAS     bstk9  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt10 VCAS   VCAS     bstk10 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt11 VCAS   VCAS     bstk11 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt12 VCAS   VCAS     bstk12 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt13 VCAS   VCAS     bstk13 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt14 VCAS   VCAS     bstk14 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt15 VCAS   VCAS     bstk15 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt16 VCAS   VCAS     bstk16 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt17 VCAS   VCAS     bstk17 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt18 VCAS   VCAS     bstk18 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt19 VCAS   VCAS     bstk19 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMbt20 VCAS   VCAS     bstk20 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMbb1  bstk1  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMbb2  bstk2  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMbb3  bstk3  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42

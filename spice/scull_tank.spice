@@ -2,8 +2,16 @@
 * scull_tank.spice    Output tank, coil Ld and L-match
 * ============================================================================
 
-* Ct sits across Ld, so the circulating current stays local. Ct assumes
-* 0.25 pF of signal cascode drains at TANK and the 100 fF output pad.
+* Ct sits across Ld, so the circulating current stays local. With the
+* signal cascode drains, the extracted core's 126 fF at TANK, the 20 fF run
+* to the tank and Cm it tunes the tank. Ct is kept small, because a MIM
+* corner across the tank detunes the match far more than through Cm, which
+* moves only its own series reactance. It was 0.10 pF against an estimated
+* 60 fF of core wiring, and it fell to a 30 fF trim when the core was drawn.
+
+* Rd holds the tank's Q near 5. With the coil's Q of 10 alone, the MIM
+* corners of +-11% detuned the match to an S22 of -4 dB. Rd costs about
+* 2 dB of S21.
 
 .subckt scull_tank VDDA VSS TANK RFOUT
 
@@ -11,9 +19,12 @@
 XLd   TANK  VDDA   scull_coil                  l=5n
 
 * tank capacitor
-XCt   TANK  VDDA   sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5   $ 0.27 pF, resonance at 2.44 GHz
+XCt   TANK  VDDA   sky130_fd_pr__cap_mim_m3_1  w=3.72   l=3.72    $ 0.03 pF
+
+* damping resistor
+XRd   TANK  VDDA   VSS  sky130_fd_pr__res_high_po  w=1.41  l=2.3   $ 0.81 kOhm
 
 * series match
-XCm   TANK  RFOUT  sky130_fd_pr__cap_mim_m3_1  w=13.1  l=13.1   $ 0.35 pF, 50 Ohm seen as 770 Ohm
+XCm   TANK  RFOUT  sky130_fd_pr__cap_mim_m3_1  w=17.31  l=17.31   $ 0.61 pF, 50 Ohm seen as about 290 Ohm
 
 .ends scull_tank

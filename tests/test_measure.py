@@ -252,18 +252,41 @@ def test_noise_rise(tmp_path):
     assert figures["nf_rise_db"] == pytest.approx(4.0, abs=1e-9)
 
 
-def test_supply_reads_every_code(tmp_path):
+def supply_run(folder, ready, analog=5e-3):
     time = np.linspace(0, 1.5e-6, 1501)
-    for code in range(16):
-        enable = np.where(time >= 100e-9, 1.8, 0.0)
-        ready = np.where(time >= 700e-9, 1.8, 0.0)
-        analog = np.full_like(time, 5e-3 + (1e-4 if code == 12 else 0))
-        write_table(tmp_path / f"supply_{code}.txt", {
-            "time": time, "v(supply)": np.full_like(time, 1.8), "v(en)": enable, "v(ready)": ready,
-            "i(vmeter_a)": analog, "i(vmeter_d)": np.full_like(time, 1e-5), "i(vmeter_r)": np.full_like(time, 1e-4)})
+    write_table(folder / "supply.txt", {
+        "time": time, "v(supply)": np.full_like(time, 1.8), "v(en)": np.where(time >= 100e-9, 1.8, 0.0),
+        "v(ready)": ready(time), "i(vmeter_a)": np.full_like(time, analog),
+        "i(vmeter_d)": np.full_like(time, 1e-5), "i(vmeter_r)": np.full_like(time, 1e-4)})
+
+
+def test_supply_sums_three_pins(tmp_path):
+    supply_run(tmp_path, lambda time: np.where(time >= 700e-9, 1.8, 0.0), analog=5.2e-3)
     figures = supply.measure(str(tmp_path))
-    assert figures["power_max_mw"] == pytest.approx(1.8 * (5.1e-3 + 1.1e-4) * 1e3)
-    assert figures["power_max_code"] == 12
+    assert figures["power_mw"] == pytest.approx(1.8 * (5.2e-3 + 1.1e-4) * 1e3)
+    assert figures["ready_rises"] == 1
+
+
+def test_supply_refuses_a_restart(tmp_path):
+    # READY rises, falls as the sequencer restarts, and rises again
+    supply_run(tmp_path, lambda time: np.where((time >= 500e-9) & ((time < 600e-9) | (time >= 700e-9)), 1.8, 0.0))
+    with pytest.raises(rf.MeasureError):
+        supply.measure(str(tmp_path))
+
+
+def test_supply_refuses_missing_run(tmp_path):
+    with pytest.raises(rf.MeasureError):
+        supply.measure(str(tmp_path))
+
+
+def test_rising_edges_counts_after_the_time_given():
+    # rises at 2 and 6, falls at 4 and 8
+    time = np.linspace(0, 9.5, 951)
+    signal = np.where((time % 4) >= 2, 1.0, 0.0)
+    assert rf.rising_edges(time, signal, 0.5, 0.0) == 2
+    assert rf.rising_edges(time, signal, 0.5, 3.0) == 1
+    assert rf.rising_edges(time, 1.0 - signal, 0.5, 0.0) == 2
+    assert rf.rising_edges(time, np.zeros_like(time), 0.5, 0.0) == 0
 
 
 def test_standby_sums_three_pins(tmp_path):
@@ -276,20 +299,44 @@ def test_standby_sums_three_pins(tmp_path):
     assert figures["vdda_ua"] == pytest.approx(0.2)
 
 
-def test_macro_figures(tmp_path):
+def macro_run(folder, ready, current):
     frequency, vdd = 2.44e9, 1.8
     time = np.sort(np.concatenate([np.linspace(0, 2.5e-6, 2501), np.linspace(2.5e-6, 2.56e-6, 6001)[1:]]))
-    enable = np.where(time >= 200e-9, vdd, 0.0)
-    ready = np.where(time >= 790e-9, vdd, 0.0)
-    current = 5e-3 * (1 - np.exp(-np.clip(time - 200e-9, 0, None) / 80e-9))
     tone = np.where(time >= 2.5e-6, 1e-3 * np.sin(2 * np.pi * frequency * (time - 2.5e-6)), 0.0)
-    write_table(tmp_path / "macro.txt", {
-        "time": time, "v(en)": enable, "v(ready)": ready, "i(vmeter_a)": current, "i(vmeter_d)": current * 0,
-        "i(vmeter_r)": current * 0, "v(tone)": tone, "v(rfout)": -4 * tone})
+    write_table(folder / "macro.txt", {
+        "time": time, "v(en)": np.where(time >= 200e-9, vdd, 0.0), "v(ready)": ready(time),
+        "i(vmeter_a)": current(time), "i(vmeter_d)": time * 0, "i(vmeter_r)": time * 0,
+        "v(tone)": tone, "v(rfout)": -4 * tone})
+
+
+def test_macro_figures(tmp_path):
+    macro_run(tmp_path, lambda time: np.where(time >= 790e-9, 1.8, 0.0),
+              lambda time: 5e-3 * (1 - np.exp(-np.clip(time - 200e-9, 0, None) / 80e-9)))
     figures = macro.measure(str(tmp_path))
     assert figures["wake_us"] == pytest.approx(0.59, abs=0.002)
     assert figures["ready_us"] == pytest.approx(0.59, abs=0.002)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+    assert figures["ready_rises"] == 1
+    assert figures["code_dip_share"] == pytest.approx(1.0, abs=0.001)
+
+
+def test_macro_dip_after_the_code_edge(tmp_path):
+    # the current falls to 40% for 20 ns after READY, a dip before READY is not counted
+    def current(time):
+        dip = (time >= 600e-9) & (time < 620e-9)
+        early = (time >= 300e-9) & (time < 320e-9)
+        return np.where(dip, 2e-3, np.where(early, 1e-3, 5e-3))
+    macro_run(tmp_path, lambda time: np.where(time >= 600e-9, 1.8, 0.0), current)
+    figures = macro.measure(str(tmp_path))
+    assert figures["code_dip_share"] == pytest.approx(0.4, abs=0.01)
+    assert figures["wake_us"] == pytest.approx(0.42, abs=0.002)
+
+
+def test_macro_refuses_a_restart(tmp_path):
+    macro_run(tmp_path, lambda time: np.where((time >= 700e-9) & ((time < 1.2e-6) | (time >= 1.7e-6)), 1.8, 0.0),
+              lambda time: np.full_like(time, 5e-3))
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
 
 
 # ----------------------------------------------------------------------------

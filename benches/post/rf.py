@@ -127,6 +127,14 @@ def crossing(time, signal, level, rising=True, last=False):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def rising_edges(time, signal, level, after):
+    """How many times signal rises through level after the time given."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal >= level
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    return int(np.count_nonzero(time[edges + 1] > after))
+
+
 def window_mean(time, signal, start, stop):
     """Time-weighted mean of signal from start to stop."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -137,14 +145,41 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def settle_time(time, signal, start, final, tolerance):
+    """Time after start at which signal enters final's band for good.
+
+    The band is tolerance times |final| either side. The entry is
+    interpolated between the last sample outside and the next one.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if final == 0:
+        raise MeasureError("final value is zero, so the band is empty")
+    band = tolerance * abs(final)
+    after = time >= start
+    error = np.abs(signal - final)
+    outside = np.nonzero(after & (error > band))[0]
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= time.size:
+        raise MeasureError("the signal is outside its band at the end of the run")
+    fraction = (error[index] - band) / (error[index] - error[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
 def wake_time(time, enable, ready, current, vdd, final_from=2.0e-6, final_to=2.3e-6, tolerance=0.02):
     """Enable edge to READY high with the current within tolerance of its final value.
 
     The final value is the mean from final_from to final_to after the enable
     edge. The current is settled from the last time it lay outside the band.
+    READY must rise exactly once after the enable edge, because a second rise
+    is a restart of the sequencer, not a wake-up.
     """
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     edge = crossing(time, enable, vdd / 2, rising=True)
+    rises = rising_edges(time, ready, vdd / 2, edge)
+    if rises != 1:
+        raise MeasureError(f"READY rose {rises} times after EN, not once")
     ready_at = crossing(time, ready, vdd / 2, rising=True, last=True)
     if np.interp(edge + final_to, time, np.asarray(ready, dtype=float)) < vdd / 2:
         raise MeasureError("READY is not high at the end of the final-current window")

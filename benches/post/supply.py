@@ -1,5 +1,5 @@
 # ============================================================================
-# supply.py    Highest supply power over the gain codes
+# supply.py    Supply power of the macro at one gain code
 # ============================================================================
 
 import os
@@ -8,28 +8,27 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rf  # noqa: E402
 
-CODES = range(16)
 WINDOW = (0.75e-6, 0.95e-6)
 METERS = ("i(vmeter_a)", "i(vmeter_d)", "i(vmeter_r)")
 
 
-def code_power(path):
+def measure(folder):
     """Mean power over the window after EN: VDDA, VDDD and the IREF pin, each at the supply voltage."""
+    path = os.path.join(folder, "supply.txt")
     table = rf.read_table(path)
     time = rf.column(table, "time", path)
     supply = rf.column(table, "v(supply)", path)
-    edge = rf.crossing(time, rf.column(table, "v(en)", path), supply.max() / 2)
+    ready = rf.column(table, "v(ready)", path)
+    level = supply.max() / 2
+    edge = rf.crossing(time, rf.column(table, "v(en)", path), level)
+    rises = rf.rising_edges(time, ready, level, edge)
+    if rises != 1:
+        raise rf.MeasureError(f"{path}: READY rose {rises} times after EN, not once")
     start, stop = edge + WINDOW[0], edge + WINDOW[1]
-    if rf.window_mean(time, rf.column(table, "v(ready)", path), start, stop) < supply.max() / 2:
+    if rf.window_mean(time, ready, start, stop) < level:
         raise rf.MeasureError(f"{path}: READY is low while power is measured")
-    return sum(rf.window_mean(time, supply * rf.column(table, meter, path), start, stop) for meter in METERS)
-
-
-def measure(folder):
-    power = {code: code_power(os.path.join(folder, f"supply_{code}.txt")) for code in CODES}
-    highest, code = rf.worst(power, "max")
-    lowest, _ = rf.worst(power, "min")
-    return {"power_max_mw": highest * 1e3, "power_max_code": code, "power_min_mw": lowest * 1e3}
+    power = sum(rf.window_mean(time, supply * rf.column(table, meter, path), start, stop) for meter in METERS)
+    return {"power_mw": power * 1e3, "ready_rises": rises}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,180 @@
+.. ===========================================================================
+.. bias_runs.rst    Bias block records: IREF pin, settling, wake-up, noise
+.. ===========================================================================
+
+====================
+SCULL bias records
+====================
+
+1. Design
+=========
+
+The bias block copies the reference current at the IREF pin into the 16
+units at 1:48 through a low-voltage cascode mirror. The IREF path runs
+through one series switch, a pfet_01v8_lvt (80 um by 1 um) in its own
+n-well, which is tied to the pin. The well on the pin removes the body
+effect, and the low threshold leaves overdrive with the mirror node at
+0.89 V (ss_cold), where a transmission gate has none. With BIAS_EN low the
+switch gate is at VDDA, the mirror gate and VCAS are grounded behind the
+switch, and the pin draws only the switch's leakage.
+
+The testbenches take IREF from a low-voltage cascode pfet_01v8 mirror
+(80/1 um devices under 80/0.5 um cascodes, 4 kOhm bias resistor) on its own
+supply at the corner's vdd, fed by an ideal 100 uA. In a DC sweep of the
+reference alone it held 100 uA within 0.1% with the pin anywhere from 0.6
+to 1.1 V at ss_cold, tt and ff_hot.
+
+2. Runs
+=======
+
+Every figure below comes from the schematic, with each block as
+transistors, and from one run of the command given in each section. The
+bias bench is part of the sign-off configuration. The other decks are
+records, kept out of CI because of their run time or because they carry no
+row, and are run through their own configuration.
+
+The figures were taken with the working netlists of all blocks at the time
+of the runs. A later change to the core or the bias can move them, and the
+commands in each section repeat them.
+
+3. IREF pin and reference
+=========================
+
+The bias bench (``signoff sim signoff/scull.toml bias --corner CORNER
+--samples 0``) steps BIAS_EN from low to high at 100 ns through the
+analog-level fixture at code 0, and takes each final value as the mean from
+1.6 to 1.95 us after the edge. The table lists the pin voltage, the mirror
+node (v(xdut.xbias.mg)), the drop across the switch, the reference current
+into the pin and the units' current over 48 times that current.
+
+========  ==========  ========  ========  ========  ========
+Corner    Pin (V)     Mirror    Drop (V)  IREF      Ratio
+                      node (V)            (uA)
+========  ==========  ========  ========  ========  ========
+tt        0.881       0.823     0.057     99.98     0.944
+ss_cold   0.955       0.886     0.069     99.96     0.947
+ss_hot    0.886       0.823     0.063     99.97     0.958
+ff_cold   0.878       0.827     0.051     99.99     0.926
+ff_hot    0.828       0.776     0.052     100.00    0.940
+========  ==========  ========  ========  ========  ========
+
+The drop stays under 70 mV at every corner, against 0.15 V allowed. The
+pin sits from 0.83 V (ff_hot) to 0.96 V (ss_cold) while the bias is on, so
+a system reference must deliver 100 uA at up to 1.0 V. The units carry 4 to
+7.5% less than 48·IREF at code 0. The source coil's model puts its series
+resistance of about 1.07 Ohm in the DC path too, so the units' common source
+sits 4.9 mV above VSS while the reference device's source does not. In a
+scratch copy of this bench at tt with the coil shorted by a 0 V source, the
+ratio was 1.013.
+
+The standby bench (``signoff sim signoff/scull.toml standby --corner
+ff_hot --samples 0``) pulls the open pin to the reference's supply. The
+table lists its currents at ff_hot.
+
+==========================  ==========
+Current                     ff_hot
+==========================  ==========
+VDDA (uA)                   0.0044
+VDDD (uA)                   0.0055
+IREF pin (uA)               0.151
+Sum, idd_ua (uA)            0.161
+==========================  ==========
+
+The IREF pin current is the switch's leakage with the whole supply across
+it. In an operating point of the bias block alone at ff_hot, a 20 um lvt
+switch 0.35 um long leaked 3.5 uA, and one 1 um long leaked 0.09 uA for a
+drop of 73 mV at ss_cold, which set the length.
+
+4. Settling after BIAS_EN
+=========================
+
+The same bias bench gives the time from the BIAS_EN edge until a node stays
+within 0.3% of its final value. The units' gate (VB, behind the RC filter
+and Rfeed) is the slow node, and the mirror node is listed beside it.
+
+========  ============  ==============
+Corner    VB (ns)       Mirror node
+                        (ns)
+========  ============  ==============
+tt        322           235
+ss_cold   379           270
+ss_hot    401           290
+========  ============  ==============
+
+ss_hot is the slowest, as the high resistor and capacitor corner makes the
+filter's pole the longest there.
+
+5. Wake-up after standby
+========================
+
+The deck benches/bias_wake.sp runs the whole macro at code 15 with gear
+integration. EN rises at 200 ns, falls at 2.6 us, and rises again at 4.6
+us, with CLK running throughout. It was run with ``signoff sim
+benches/bias_records.toml wake --corner tt --samples 0``. Wake-up is
+counted as in the macro bench, from the EN edge until READY is high and the
+VDDA current stays within 2% of its final value. The table lists both
+wake-ups and the IREF pin.
+
+=====================================  ==========  ==========
+Figure                                 First       Second
+=====================================  ==========  ==========
+Wake-up (us)                           0.637       0.643
+Final VDDA current (mA)                5.201       5.201
+IREF pin after wake-up (V)             0.881       0.881
+IREF current after wake-up (uA)                    99.99
+=====================================  ==========  ==========
+
+During the 2 us of standby the pin rose to 1.80 V and drew 0.7 nA. After
+the second edge its current came back within 1% of its final value in 95
+ns.
+
+6. Mirror ratio over VDDA
+=========================
+
+The deck benches/bias_vdda.sp holds the bench supply of VDDA at five levels
+for 3 us each, with 100 ns ramps between, while the IREF reference stays on
+the corner's vdd. Each ratio is the mean over the last 1 us of its level,
+taken from the transient at code 0. It was run with ``signoff sim
+benches/bias_records.toml vdda --corner CORNER --samples 0``. The table
+lists the units' current over 48·IREF.
+
+========  ========  ========  ========  ========  ========  ==========
+Corner    1.62 V    1.71 V    1.80 V    1.89 V    1.98 V    Spread
+========  ========  ========  ========  ========  ========  ==========
+tt        0.9428    0.9434    0.9439    0.9445    0.9451    0.0023
+ss_cold   0.9471    0.9477    0.9484    0.9490    0.9497    0.0026
+ff_hot    0.9374    0.9379    0.9385    0.9391    0.9397    0.0023
+========  ========  ========  ========  ========  ========  ==========
+
+The unit current moves by less than 0.3% over the supply range at each of
+the three corners.
+
+7. Noise of the poly resistors
+==============================
+
+The deck benches/bias_noise.sp runs .noise at code 15 as the noise bench
+does, three times: with every resistor noisy, with the gate feed resistors
+Rf and Rfeed made noiseless, and with every res_high_po of scull_analog made
+noiseless (the gate feed, the nine gate lines and the nine VDDA damping
+resistors). It was run with ``signoff sim benches/bias_records.toml
+poly_noise --corner CORNER --samples 0``. Each noise figure is the highest
+in band, and a share is the part of the excess noise factor (F - 1) that
+the resistors named contribute.
+
+The same deck first checks the kit's resistor. A lone res_high_po of about
+2 kOhm into a noiseless 2 kOhm gives the output noise of an ideal resistor
+of the same value at the corner's temperature, to within 0.1%, so the poly
+resistors do make thermal noise in .noise.
+
+=====================================  ==========  ==========
+Figure                                 tt          ff_hot
+=====================================  ==========  ==========
+Noise figure, all noisy (dB)           2.083       2.471
+Gate feed noiseless (dB)               2.031       2.405
+Every poly resistor noiseless (dB)     2.030       2.404
+Share of the gate feed                 3.1%        3.5%
+Share of every poly resistor           3.2%        3.5%
+=====================================  ==========  ==========
+
+The gate feed costs about 0.05 to 0.07 dB of noise figure, and the other
+poly resistors almost nothing, because their nodes are decoupled.

@@ -1,0 +1,57 @@
+# ============================================================================
+# test_crossings.py    Tests of the crossings script's configuration and reading
+# ============================================================================
+
+import os
+import sys
+import tomllib
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import crossings  # noqa: E402
+
+
+def load(name):
+    with open(os.path.join(ROOT, name), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_scratch_config_has_crossings_and_no_rows():
+    text = crossings.scratch_config(load(crossings.CONFIG), load(crossings.LIMITS))
+    config = tomllib.loads(text)
+    assert "include" not in config and "spec" not in config
+    assert config["kind"] == "models" and config["kit"] == "sky130"
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert corners["ss_cold_1v98"] == {"name": "ss_cold_1v98", "process": "ss", "vdd": 1.98, "temp": -40,
+                                       "res": "high", "cap": "high"}
+    assert corners["ff_hot_1v62"]["vdd"] == 1.62 and corners["ff_hot_1v62"]["cap"] == "low"
+    assert corners["ss_hot_low_rc"]["res"] == "low" and corners["ff_cold_high_rc"]["cap"] == "high"
+    assert "res" not in corners["tt_1v62"]
+    assert {bench["name"] for bench in config["bench"]} >= set(crossings.BENCHES)
+
+
+def test_summary_line_with_more_figures():
+    text = "steps tt_cold: range_db=25.342, s21_2g44_code11_db=14.364 and 4 more\nrow x\n"
+    assert crossings.parse_summary("steps", "tt_cold", text) == {"range_db": 25.342, "s21_2g44_code11_db": 14.364}
+
+
+def test_summary_of_another_corner_is_not_taken():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_summary("steps", "tt_hot", "steps tt_cold: range_db=25.342\n")
+
+
+def test_garbled_summary_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_summary("noise", "tt_hot", "noise tt_hot: nf_max_db=two\n")
+
+
+def test_post_lines(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("mu_min = 1.00012\nnote without a value\nk_min = 12.8\n")
+    assert crossings.parse_post(str(path)) == {"mu_min": 1.00012, "k_min": 12.8}
+    path.write_text("mu_min = one\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_post(str(path))

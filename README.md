@@ -12,21 +12,21 @@ bias on, holds every switchable slice on its dump for 16 clock cycles, then
 applies the latched gain code and raises READY.
 
 ```
-make macro     # builds the sequencer netlist and a Python venv, runs the whole macro at tt
-make test      # the tests of the bench measurements
+make macro     # builds the sequencer netlist, the drawn core and a Python venv, runs the whole macro at tt
+make test      # the tests of the bench measurements and scripts
 ```
 
 Both commands install what they need. They call `signoff`, the sign-off
 command of this machine, which the project needs and does not contain. Only a
-run that ends in SIGNOFF PASS is signed off. The present design ends in
-SIGNOFF OPEN, and signoff/pending lists what is still open.
+run that ends in SIGNOFF PASS is signed off. The macro's configuration ends
+in SIGNOFF OPEN, and signoff/pending lists what is still open.
 
-## 1. Block diagram
+## 1. Design
 
 ```
  RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes --- TANK -+- Cm -- RFOUT
            |            |        |           |                             |
-        Rfeed          Cgs      SRC          +-- dump cascodes -- VDDA    Ld, Ct
+        Rfeed          Cgs      SRC          +-- dump cascodes -- VDDA   Ld, Ct, Rd
            |                     |                    ^                    |
  IREF -- bias mirror -- VB      Ls                    |                   VDDA
             ^                    |        CGS0..4, CGD1..4 gate lines
@@ -39,20 +39,26 @@ SIGNOFF OPEN, and signoff/pending lists what is still open.
 The blocks are hand-written SPICE subcircuits in spice/, one a file, with the
 reason for each size beside the device. The sequencer is SystemVerilog in
 rtl/, synthesised by Yosys (flow/synth.tcl) and written as a SPICE netlist of
-kit cells by flow/netlist.py into build/seq/.
+kit cells by flow/netlist.py into build/seq/. The core is drawn by
+layout/scull_core.tcl from the PDK's device generators, and make writes its
+.mag into build/layout/.
 
 | Cell | Contents |
 |---|---|
-| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes, steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm |
-| scull_core_wires | estimated wire capacitance of the core's nets, until the core is drawn |
+| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm; drawn |
 | scull_decap | 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section |
-| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, IREF switch and power-down clamps, RC filter and Rfeed |
-| scull_tank | Ld of 5 nH, Ct of 0.27 pF and the series match Cm of 0.35 pF |
+| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, lvt IREF switch and power-down clamps, RC filter and Rfeed |
+| scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 0.81 kOhm damping resistor and the series match Cm of 0.61 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
 | scull_seq | sequencer gate netlist, 36 sky130_fd_sc_hd cells, generated |
-| scull_analog | level above: core, wires, decap, bias, tank, Lg of 8.5 nH and Ls of 0.7 nH |
+| scull_analog | level above: core, decap, bias, tank, Lg of 8.5 nH, Ls of 0.7 nH and the wire loads between blocks |
 | scull | the macro: scull_analog, scull_seq and scull_seqdecap |
+
+The steering is make-before-break. The dump line of a slice is pulled down
+through a weak nfet whose gate is the slice's own signal line, so a dump line
+falls only once its signal line has risen, and no unit is left without a
+current path while the code is applied.
 
 ## 2. Ports
 
@@ -65,56 +71,78 @@ The macro's ports are listed below.
 | VSS | ground | common ground and substrate |
 | RFIN | input | 50 Ohm, DC blocked inside |
 | RFOUT | output | 50 Ohm, DC blocked by Cm |
-| IREF | input | 100 uA into the pin from the system reference, open in power-down |
+| IREF | input | 100 uA into the pin from the system reference, which must comply from 0.8 to 1.0 V; open in power-down, drawing under 0.2 uA |
 | CLK | input | 32 MHz clock, running while EN is high |
 | EN | input | asynchronous enable and the only reset, low while the supplies rise |
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
 | READY | output | high once the gain code is applied, never high while the bias is off |
 
+While the bias is on, the IREF pin sits between 0.83 V (ff_hot) and 0.96 V
+(ss_cold), 51 to 69 mV above the mirror node (bias bench, schematic).
+
 ## 3. Results
 
-The figures below are from `signoff run signoff/scull.toml`, run by .ci/run
-on a clean clone, on the first-cut schematic (every block as transistors, the sequencer as its kit-cell netlist,
-estimated wire loads, no layout). Each is the worst over the corners that the
-row names, and over the 20 mismatch samples where the row has them.
+The table below gives each row's worst figure over the corners it names, and
+over the 20 mismatch samples where the row has them, in two runs of this
+design:
 
-The table gives the typical-corner figure and the worst figure with where it
-occurred. Every row that has a bench is met at every corner it names. The
+- Extracted: `signoff run signoff/scull.toml`, in which scull_core is its
+  extraction from the drawn layout with the fingers folded back
+  (build/layout/scull_core_folded.spice, 1,677 fF of wiring), and every other
+  block is its schematic. This is the sign-off, and CI repeats it.
+- Schematic: `make schematic`, the same configuration with scull_core as its
+  schematic. The core's own wiring is then missing, because its estimated
+  loads left the netlist when the core was drawn. The wire loads between
+  blocks stay.
+
+Every row that has a bench is met at every corner it names in both runs. The
 rows without a bench are not measured yet and stand on signoff/pending.
 
-| Row | Limit | tt | Worst (where) | Status |
-|---|---|---|---|---|
-| s21_max_code | ≥ 10 dB | 17.9 | 16.4 (ss_hot) | met |
-| nf_max_code | ≤ 4.5 dB | 1.86 | 2.29 (ss_hot) | met |
-| gain_range | ≥ 18 dB | 23.3 | 23.2 (ss_cold) | met |
-| gain_range_mismatch | ≥ 18 dB | 23.0 to 23.6 over 20 samples | 23.0 (tt sample 17) | met |
-| gain_steps | ≥ 0 dB | 0.40 | 0.40 (tt) | met |
-| gain_steps_mismatch | ≥ 0 dB | 0.38 to 0.41 over 20 samples | 0.38 (tt sample 2) | met |
-| nf_rise_6_units | ≤ 6.5 dB | 2.52 | 2.88 (ss_hot) | met |
-| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.52 | 2.88 (ss_hot) | met (stretch) |
-| s11_every_code | ≤ -7 dB | -15.5 | -14.2 (ff_cold) | met |
-| rollett_k | ≥ 1 | 3.59 | 3.10 (ff_cold) | met |
-| function_tt | ≥ 10 dB | 17.9 | 17.9 (tt) | met |
-| function | ≥ 10 dB | 17.9 | 16.5 (ss_hot) | met |
-| wake_up | ≤ 1.0 us | 0.628 | 0.649 (ss_cold) | met |
-| power | ≤ 12 mW | 9.56 | 9.56 (tt, the row's only corner) | met |
-| standby_current_stretch | ≤ 1.0 uA | (row at ff_hot only) | 0.0109 (ff_hot) | met (stretch) |
-| model_agreement | ≤ 0.7 dB | | | not measured, pending |
-| logic_bench | ≤ 0 | | | not measured, pending |
-| logic_reset | ≤ 0 | | | not measured, pending |
-| flow_setup | ≥ 0 ns | | | not measured, pending |
-| flow_hold | ≥ 0 ns | | | not measured, pending |
-| flow_routing | ≤ 0 | | | not measured, pending |
+| Row | Limit | Schematic, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
+|---|---|---|---|---|---|
+| s21_max_code | ≥ 10 dB | 14.74 (ff_hot) | 15.40 | 14.65 (ff_hot) | met |
+| nf_max_code | ≤ 4.5 dB | 2.56 (ss_hot) | 2.41 | 2.97 (ss_hot) | met |
+| gain_range | ≥ 18 dB | 25.58 (ss_cold) | 25.61 | 25.52 (ss_cold) | met |
+| gain_range_mismatch | ≥ 18 dB | 25.40 (tt sample 8) | | 25.16 (tt sample 8) | met |
+| gain_steps | ≥ 0 dB | 0.546 (ss_cold) | 0.552 | 0.540 (ff_cold) | met |
+| gain_steps_mismatch | ≥ 0 dB | 0.528 (tt sample 20) | | 0.537 (tt sample 3) | met |
+| nf_rise_6_units | ≤ 6.5 dB | 3.09 (ss_hot) | 3.04 | 3.41 (ss_hot) | met |
+| nf_rise_6_units_stretch | ≤ 4.5 dB | 3.09 (ss_hot) | 3.04 | 3.41 (ss_hot) | met (stretch) |
+| s11_every_code | ≤ -7 dB | -12.39 (ss_cold) | -17.08 | -16.32 (ff_hot) | met |
+| rollett_k | ≥ 1 | 10.89 (ff_cold) | 6.60 | 5.74 (ss_hot) | met |
+| function_tt | ≥ 10 dB | 15.72 (tt) | 15.12 | 15.12 (tt) | met |
+| function | ≥ 10 dB | 14.72 (ff_hot) | 15.12 | 14.35 (ff_hot) | met |
+| wake_up | ≤ 1.0 us | 0.642 (ss_cold) | 0.585 | 0.586 (ss_cold) | met |
+| power | ≤ 12 mW | 9.552 (tt code 3) | 9.552 (code 0) | 9.552 (tt code 0) | met |
+| standby_current_stretch | ≤ 1.0 uA | 0.161 (ff_hot) | | 0.161 (ff_hot) | met (stretch) |
+| model_agreement | ≤ 0.7 dB | | | | not measured, pending |
+| logic_bench | ≤ 0 | | | | not measured, pending |
+| logic_reset | ≤ 0 | | | | not measured, pending |
+| flow_setup | ≥ 0 ns | | | | not measured, pending |
+| flow_hold | ≥ 0 ns | | | | not measured, pending |
+| flow_routing | ≤ 0 | | | | not measured, pending |
 
-In the macro bench READY rose 0.581 us after EN at every corner, and the
-VDDA current settled within 2% some 35 to 70 ns later, as the gate lines
-charged. The tone gain at tt (17.9 dB) lies 0.3 dB under the .sp figure at
-2.44 GHz (18.2 dB). ngspice reported 121 s of analysis time for the macro
-bench at ss_cold (217 s at ff_cold), and the whole CI run took 11 minutes on
-8 cores, most of it the supply bench.
-At code 0 the gain relative to code 15 lies between 0.73 dB under (ff_cold)
-and 0.78 dB over (ss_cold) the ideal 20·log10(1/16), and 0.39 dB over at tt
-(steps bench at the five corners, after the ninth damped section).
+The extracted core's TANK carries 126 fF against the 60 fF first estimated,
+so the trim capacitor Ct was cut from 0.10 to 0.03 pF when the core was
+drawn. The schematic run, which lacks that wiring, is therefore tuned high,
+and its S11 and S22 read worse than the extracted core's. Every figure of
+the power row lies within 0.003 mW of 9.55 mW over the 16 codes. In the
+macro bench READY rose 0.582 us after EN at every corner and the VDDA current
+was within 2% of final 3 to 5 ns later (extracted). The tone gain lies 0.3
+dB under the .sp gain at 2.44 GHz, because the tone is an 8-point
+piecewise-linear sine.
+
+The drawn core has its own configuration, signoff/scull_core.toml, whose
+`signoff run` ends in SIGNOFF PASS: zero DRC errors in the KLayout deck and
+Magic's full rules, an LVS match of 85 devices and 19 ports, a
+capacitance-only extraction, and its row on the slice weights (DC current of
+slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) met at every
+corner with errors under 0.003%. The core is 329.5 by 23.0 um (7,562 um²).
+
+`signoff run signoff/scull.toml` took 5.0 minutes on 8 cores in this
+session, with the macro bench's analysis at 139 to 228 s a corner
+(ff_cold slowest) and each code of the supply bench about 80 s. The whole of
+.ci/run on a clean clone is recorded in doc/design_review.rst, row 10.
 
 ## 4. Benches
 
@@ -122,29 +150,60 @@ The benches are plain ngspice decks in benches/, with scripts in
 benches/post/ that turn each run's data into figures. The AC benches drive
 scull_analog with its steering and bias-enable pins on sky130_fd_sc_hd__buf_2
 cells from static sources. The transient benches run the whole macro with the
-sequencer on transistors.
+sequencer on transistors, with Gear integration, because the trapezoidal rule
+can step across a CLK edge and flip a flop.
 
 | Bench | Circuit | Analysis | Figures |
 |---|---|---|---|
-| sparam | scull_analog, 16 codes | .sp 2.4 to 2.4835 GHz (10 points) and 0.1 to 10 GHz | s21_min_db, s11_max_db, k_min |
-| steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, code0 to code3 error |
+| sparam | scull_analog, 16 codes | .sp 2.4 to 2.4835 GHz (10 points) and 0.1 to 10 GHz | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, mu_min |
+| steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, S21 at 2.44 GHz and the error of every code |
 | noise | scull_analog, codes 15 and 5 | .noise in band, source at 290 K, noiseless load | nf_max_db, nf_rise_db |
-| macro | scull, code 15 | transient: wake-up, then a 2.44 GHz tone | wake_us, gain_db |
-| supply | scull, 16 codes | 16 transients | power_max_mw |
+| macro | scull, code 15 | transient: wake-up, then a 2.44 GHz tone | wake_us, gain_db, ready_rises, code_dip_share |
+| supply | scull, one code a run (16 runs) | transient | power_mw, ready_rises |
 | standby | scull, EN low, CLK stopped | transient | idd_ua and the three pin currents |
+| bias | scull_analog, BIAS_EN stepped | transient | IREF pin voltage and current, mirror ratio, settling (no row) |
+| codestep | scull_analog, code 0 to 15 at once | transient | current dip and settling, tank current settling (no row) |
+| core_weights | scull_core alone (signoff/scull_core.toml) | transient | weight_error_pct |
 
 Every bench sees 50 Ohm ports with 100 fF pads, a 1 nH and 0.2 Ohm feed on
-each supply, and an IREF from a pfet_01v8 mirror on its own supply. Power is
-the sum of the VDDA, VDDD and IREF pin currents times the supply voltage.
-Wake-up runs from the EN edge until READY is high and the VDDA current stays
-within 2% of its mean from 2.0 to 2.3 us after EN.
+each supply, and an IREF from a low-voltage cascode pfet_01v8 mirror on its
+own supply. Power is the sum of the VDDA, VDDD and IREF pin currents times
+the supply voltage. Wake-up runs from the EN edge until READY is high and the
+VDDA current stays within 2% of its mean from 2.0 to 2.3 us after EN. The
+macro and supply scripts refuse a run in which READY rises more than once
+after EN, because that is a restart of the sequencer.
 
 Any bench can be run at one corner with `make bench BENCH=sparam
-CORNER=ss_cold`. The sign-off of the whole configuration is `make signoff`,
-and CI runs .ci/run.
+CORNER=ss_cold`. The sign-off of the macro is `make signoff`, and CI runs
+.ci/run, which signs off every configuration in signoff/.
 
-## 5. Not yet built
+## 5. Layout
 
-The real-number model, the logic and flow benches, the drawn core with its
-configuration of kind analog, the planted faults and the IIP3 record are not
-built yet. signoff/pending lists each of them.
+layout/scull_core.tcl draws the 16 units in one row in the slice order
+4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, with a dummy unit at each end, both
+cascodes above each unit, and the four driver slices with their gate
+resistors to the right. `make layout` runs it in Magic, `make fold` extracts
+the core with `signoff extract` and folds each device's fingers back into
+one instance (layout/fold.py), and `make picture` draws doc/scull_core.png
+from the GDS with layout/picture.py.
+
+![Drawn core](doc/scull_core.png)
+
+## 6. Records
+
+These runs are kept out of CI and recorded in doc/:
+
+- doc/crossings.rst: each block's bench at the crossings of the
+  specification's ranges (`make crossings`), and 200 mismatch samples of the
+  steps bench at tt (`make mismatch`).
+- doc/bias_runs.rst: the IREF pin, bias settling, a wake-up after standby,
+  the mirror ratio over VDDA and the poly resistors' noise share.
+- doc/design_review.rst: the review's findings and the repairs after the
+  first cut, each with the run that covers it.
+- doc/failures.rst: the failures met on the way, with cause and fix.
+
+## 7. Not yet built
+
+The real-number model, the logic and flow benches, the planted faults of the
+model and the logic, and the IIP3 record are not built yet. signoff/pending
+lists each of them.
