@@ -46,24 +46,22 @@ specification's rows, checks it with ``signoff validate``, and then runs
 ``signoff sim build/crossings/crossings.toml BENCH --corner NAME -j 1``
 
 for the sparam, steps, noise, standby and macro benches at every crossing,
-two runs at a time. The steps bench runs without mismatch samples. The
-tables are written to build/crossings/figures.rst, and
-``benches/crossings.py --record-only`` writes them again from the runs
-already made.
+two runs at a time unless ``--jobs`` asks for more. The steps bench runs
+without mismatch samples. The tables are written to
+build/crossings/figures.rst, and ``benches/crossings.py --record-only``
+writes them again from the runs already made.
 
-Every figure below is from the schematic, with every block as transistors,
-the sequencer as its kit-cell netlist and estimated wire loads, on the
-design with the damped output tank (Ct of 0.10 pF, Cm of 0.60 pF and Rd of
-0.81 kOhm across the 5 nH coil) and the 0.25 um signal and dump cascodes.
-They were made by ``python3 benches/crossings.py``, which is what ``make
-crossings`` runs. The steps bench was run again with ``--benches steps``
-once the script read the bench's longer summary line, and the macro bench
-at ss_cold_1v98, ff_hot_1v62, tt_1v62 and tt_1v98 was run again with
-``--benches macro`` because the bias netlist was edited while those four
-ran. The tables were then written with ``--record-only``. The limit column gives the
+Every figure below comes from one run of ``python3 benches/crossings.py
+--jobs 6`` on the design as committed with this document: scull_core is its
+extraction from the drawn layout with the fingers folded back, as in
+signoff/scull.toml, and every other block is its schematic, with the
+sequencer as its kit-cell netlist. The limit column gives the
 specification's row on that figure. The rows bind at the five sign-off
 corners only, so at a crossing the limit is a reference and no sign-off.
 Figures with no limit are printed for the record.
+
+An earlier run of the same script on the schematic core, before the core
+was drawn, also met every limit at every crossing. Its figures are not kept.
 
 3. AC benches
 =============
@@ -76,78 +74,81 @@ S11·S22 - S12·S21 and mu_min the least Edwards-Sinsky mu, both from 0.1 to
 ================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
 Figure            Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot   ss_hot_low_rc  ff_cold_high_rc
 ================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
-s21_min_db        ≥ 10   16.69         15.33        16.06    16.23    16.66    15.8     15.23          16.9
-s11_max_db        ≤ -7   -15.56        -18.25       -17.27   -16.64   -16.07   -17.45   -15.76         -17.36
-s11_worst_code           0             0            0        0        0        0        0              0
-s22_max_db               -10.81        -10.84       -17.16   -16.35   -16.83   -16.54   -12.56         -11.28
-s22_worst_code           0             0            0        0        0        0        0              0
-k_min             ≥ 1    12.53         12.71        12.59    12.96    11.7     13.63    15.11          10.54
+s21_min_db        ≥ 10   16.1          14.49        15.3     15.47    15.94    15       14.45          16.22
+s11_max_db        ≤ -7   -18.41        -15.64       -16.75   -17.31   -17.71   -16.62   -18.36         -16.55
+s11_worst_code           15            15           15       15       15       15       15             15
+s22_max_db               -11.01        -11.21       -17.04   -16.13   -16.67   -16.32   -13.06         -11.46
+s22_worst_code           0             15           7        7        7        7        15             0
+k_min             ≥ 1    5.747         7.611        6.637    6.562    6.706    6.415    9.421          2.223
 k_worst_code             15            15           15       15       15       15       15             15
-delta_max                0.9753        0.9719       0.9738   0.9738   0.9732   0.9745   0.9714         0.9757
+delta_max                0.9759        0.9729       0.9746   0.9746   0.974    0.9753   0.9723         0.9763
 delta_worst_code         15            15           15       15       15       15       15             15
 mu_min                   1.00015       1.00009      1.00012  1.00012  1.00012  1.00012  1.00009        1.00015
 mu_worst_code            15            15           15       15       15       15       15             15
 mu_worst_ghz             0.1           0.1          0.1      0.1      0.1      0.1      0.1            0.1
-s21_code0_db             -8.554        -10.41       -9.356   -9.251   -8.775   -9.677   -10.53         -8.301
+s21_code0_db             -9.438        -11.36       -10.3    -10.16   -9.637   -10.64   -11.45         -9.229
 ================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
 
 mu is least at 0.1 GHz, the lowest point of the sweep, where both ports
 reflect nearly all the power and the two-port is nearly lossless. It stays
-above 1 there at every crossing, with the magnitude of Delta under 1 and
-K above 10.
+above 1 there at every crossing, with the magnitude of Delta under 1. K is
+least at ff_cold_high_rc (2.2), where the high MIM corner adds to the
+capacitance of the unit drains and so to the cascodes' negative conductance
+at high frequency (doc/failures.rst, note 5.8). It is 5.7 or more at the
+five sign-off corners.
 
 The steps bench gives the following figures. The code errors are the mean
 in-band gain of each code, relative to code 15, less the ideal
 20·log10((code + 1)/16). The S21 at 2.44 GHz is interpolated in decibels
 between the two band points around it (2.4371 and 2.4464 GHz).
 
-==================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
-Figure              Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62   tt_1v98   tt_cold   tt_hot    ss_hot_low_rc  ff_cold_high_rc
-==================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
-range_db            ≥ 18   25.25         25.47        25.35     25.38     25.34     25.39     25.5           25.21
-step_min_db         ≥ 0    0.5385        0.5393       0.5373    0.5385    0.537     0.5392    0.5398         0.5368
-step_worst_code            14            14           14        14        14        14        14             14
-code0_error_db             -1.259        -1.517       -1.38     -1.413    -1.374    -1.423    -1.545         -1.222
-code1_error_db             -0.3128       -0.4222      -0.3444   -0.3748   -0.3446   -0.3796   -0.4453        -0.2768
-code2_error_db             -0.03177      -0.09198     -0.03708  -0.06512  -0.03822  -0.06859  -0.1129        0.002033
-code3_error_db             0.1044        0.07275      0.1137    0.08668   0.1118    0.08428   0.05214        0.1374
-code4_error_db             0.1455        0.1195       0.1553    0.1325    0.1544    0.1296    0.1031         0.1736
-code5_error_db             0.1911        0.1793       0.2074    0.1853    0.206     0.1832    0.1628         0.2185
-code6_error_db             0.2119        0.2087       0.2312    0.2106    0.2298    0.2089    0.1929         0.2377
-code7_error_db             0.2268        0.2323       0.2494    0.2297    0.2478    0.2286    0.2165         0.2517
-code8_error_db             0.1175        0.09561      0.1186    0.1091    0.1197    0.1057    0.09149        0.1293
-code9_error_db             0.1186        0.1041       0.1223    0.1134    0.1229    0.1107    0.09979        0.1296
-code10_error_db            0.1087        0.09855      0.1129    0.1053    0.1134    0.1032    0.09476        0.1181
-code11_error_db            0.1001        0.09525      0.1056    0.09892   0.1058    0.09736   0.0914         0.1085
-code12_error_db            0.05946       0.05083      0.06018   0.05642   0.06053   0.05498   0.04998        0.06383
-code13_error_db            0.04413       0.03947      0.04532   0.04261   0.04549   0.0417    0.03864        0.04732
-code14_error_db            0.02031       0.01735      0.02048   0.01927   0.02057   0.0188    0.01724        0.02163
-s21_2g44_code0_db          -8.477        -10.22       -9.292    -9.175    -8.703    -9.608    -10.36         -8.241
-s21_2g44_code1_db          -1.509        -3.1         -2.235    -2.115    -1.651    -2.543    -3.237         -1.273
-s21_2g44_code2_db          2.295         0.7526       1.595     1.717     2.177     1.29      0.6173         2.528
-s21_2g44_code3_db          4.93          3.416        4.244     4.368     4.826     3.942     3.281          5.162
-s21_2g44_code4_db          6.909         5.402        6.224     6.352     6.807     5.926     5.271          7.137
-s21_2g44_code5_db          8.539         7.045        7.86      7.988     8.443     7.563     6.914          8.765
-s21_2g44_code6_db          9.898         8.414        9.223     9.353     9.806     8.928     8.283          10.12
-s21_2g44_code7_db          11.07         9.597        10.4      10.53     10.98     10.11     9.467          11.3
-s21_2g44_code8_db          11.99         10.48        11.29     11.43     11.88     11.01     10.37          12.2
-s21_2g44_code9_db          12.9          11.41        12.21     12.35     12.8      11.93     11.29          13.11
-s21_2g44_code10_db         13.72         12.23        13.03     13.17     13.62     12.75     12.11          13.93
-s21_2g44_code11_db         14.47         12.98        13.78     13.92     14.36     13.5      12.86          14.68
-s21_2g44_code12_db         15.12         13.63        14.43     14.58     15.01     14.15     13.52          15.33
-s21_2g44_code13_db         15.75         14.27        15.06     15.21     15.64     14.78     14.15          15.95
-s21_2g44_code14_db         16.33         14.84        15.63     15.78     16.22     15.36     14.73          16.53
-s21_2g44_code15_db         16.87         15.39        16.17     16.32     16.76     15.9      15.27          17.07
-==================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
+==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
+Figure              Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62   tt_1v98   tt_cold  tt_hot    ss_hot_low_rc  ff_cold_high_rc
+==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
+range_db            ≥ 18   25.54         25.64        25.59     25.62     25.57    25.64     25.73          25.44
+step_min_db         ≥ 0    0.5548        0.5465       0.5513    0.5516    0.5482   0.5543    0.553          0.5491
+step_worst_code            14            14           14        14        14       14        14             14
+code0_error_db             -1.531        -1.658       -1.599    -1.622    -1.576   -1.644    -1.749         -1.439
+code1_error_db             -0.4875       -0.4149      -0.4543   -0.4763   -0.4189  -0.507    -0.5138        -0.3946
+code2_error_db             -0.1646       -0.04791     -0.1072   -0.1277   -0.0729  -0.157    -0.1422        -0.07643
+code3_error_db             0.004731      0.1403       0.07379   0.05345   0.105    0.02705   0.05174        0.08819
+code4_error_db             0.05898       0.1862       0.123     0.1064    0.1541   0.08029   0.1046         0.1349
+code5_error_db             0.1301        0.2604       0.1973    0.1807    0.225    0.1576    0.1851         0.201
+code6_error_db             0.1695        0.2956       0.2357    0.2197    0.2606   0.199     0.227          0.2346
+code7_error_db             0.2065        0.3295       0.2724    0.2566    0.2942   0.2386    0.2672         0.2663
+code8_error_db             0.02688       0.09762      0.05737   0.05392   0.08149  0.03332   0.04577        0.07195
+code9_error_db             0.04729       0.1133       0.07675   0.07309   0.09707  0.05575   0.06841        0.08672
+code10_error_db            0.05031       0.1073       0.07612   0.07281   0.09286  0.05851   0.06985        0.08342
+code11_error_db            0.05934       0.1093       0.08275   0.07947   0.09596  0.06821   0.07881        0.08664
+code12_error_db            0.01837       0.04787      0.03083   0.02983   0.04114  0.02094   0.02639        0.03707
+code13_error_db            0.01952       0.04081      0.02883   0.02797   0.03566  0.02208   0.02634        0.03225
+code14_error_db            0.004789      0.01396      0.008588  0.008298  0.01194  0.005386  0.007003       0.01087
+s21_2g44_code0_db          -9.329        -11.22       -10.26    -10.13    -9.604   -10.6     -11.33         -9.135
+s21_2g44_code1_db          -2.264        -3.957       -3.092    -2.957    -2.424   -3.444    -4.076         -2.069
+s21_2g44_code2_db          1.582         -0.06741     0.7775    0.9139    1.444    0.428     -0.1825        1.772
+s21_2g44_code3_db          4.25          2.62         3.457     3.594     4.121    3.111     2.51           4.435
+s21_2g44_code4_db          6.242         4.604        5.445     5.585     6.108    5.103     4.502          6.42
+s21_2g44_code5_db          7.897         6.262        7.103     7.243     7.763    6.763     6.166          8.07
+s21_2g44_code6_db          9.276         7.636        8.48      8.621     9.137    8.144     7.546          9.442
+s21_2g44_code7_db          10.47         8.829        9.677     9.818     10.33    9.343     8.746          10.63
+s21_2g44_code8_db          11.32         9.621        10.48     10.64     11.14    10.16     9.548          11.46
+s21_2g44_code9_db          12.25         10.55        11.42     11.57     12.07    11.1      10.49          12.39
+s21_2g44_code10_db         13.08         11.37        12.25     12.4      12.9     11.93     11.32          13.22
+s21_2g44_code11_db         13.85         12.13        13.01     13.16     13.65    12.69     12.08          13.98
+s21_2g44_code12_db         14.5          12.77        13.65     13.81     14.29    13.34     12.72          14.62
+s21_2g44_code13_db         15.15         13.4         14.29     14.45     14.93    13.99     13.37          15.26
+s21_2g44_code14_db         15.73         13.97        14.87     15.03     15.51    14.57     13.95          15.84
+s21_2g44_code15_db         16.29         14.52        15.42     15.58     16.06    15.12     14.5           16.39
+==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
 
 The noise bench gives the following figures.
 
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
 Figure       Limit                   ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot  ss_hot_low_rc  ff_cold_high_rc
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
-nf_max_db    ≤ 4.5                   1.608         2.555        2.13     2.098    1.61     2.549   2.646          1.554
-nf_rise_db   ≤ 6.5, ≤ 4.5 (stretch)  2.375         2.988        2.755    2.736    2.329    3.042   3.154          2.205
-nf_code5_db                          3.983         5.543        4.885    4.834    3.939    5.591   5.8            3.758
+nf_max_db    ≤ 4.5                   1.828         2.91         2.429    2.388    1.825    2.912   3.014          1.763
+nf_rise_db   ≤ 6.5, ≤ 4.5 (stretch)  2.631         3.306        3.052    3.029    2.588    3.355   3.454          2.47
+nf_code5_db                          4.459         6.216        5.481    5.417    4.414    6.267   6.468          4.233
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
 
 4. Transient benches
@@ -158,9 +159,9 @@ The standby bench gives the following figures, with EN low and CLK stopped.
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
 Figure   Limit          ss_cold_1v98  ff_hot_1v62  tt_1v62    tt_1v98    tt_cold    tt_hot     ss_hot_low_rc  ff_cold_high_rc
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
-idd_ua   ≤ 1 (stretch)  0.00269       0.1426       0.001381   0.003802   0.001342   0.02715    0.004987       0.003391
-vdda_ua                 0.001834      0.002054     0.0002989  0.002168   0.0007838  0.001733   0.0008488      0.002448
-vddd_ua                 0.000854      0.003397     0.0004164  0.000894   0.000555   0.0007743  0.0004319      0.0009183
+idd_ua   ≤ 1 (stretch)  0.00269       0.1426       0.001381   0.003802   0.001342   0.02717    0.005006       0.003391
+vdda_ua                 0.001834      0.002068     0.000299   0.002168   0.0007837  0.001751   0.0008678      0.002448
+vddd_ua                 0.000854      0.003397     0.0004164  0.000894   0.0005551  0.0007743  0.0004319      0.0009183
 iref_ua                 2.045e-06     0.1371       0.0006653  0.0007399  2.953e-06  0.02465    0.003706       2.505e-05
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
 
@@ -174,23 +175,27 @@ gives the following figures.
 ==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
 Figure          Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot  ss_hot_low_rc  ff_cold_high_rc
 ==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
-wake_us         ≤ 1    0.6465        0.5848       0.5849   0.5828   0.5831   0.583   0.5852         0.6461
-gain_db         ≥ 10   16.38         14.98        15.69    15.87    16.3     15.41   14.85          16.57
+wake_us         ≤ 1    0.6473        0.5854       0.5857   0.585    0.5855   0.5851  0.5858         0.6472
+gain_db         ≥ 10   15.83         14.13        15       15.16    15.64    14.71   14.13          15.96
 ready_us               0.5816        0.5816       0.5817   0.5816   0.5816   0.5816  0.5819         0.5815
 ready_rises            1             1            1        1        1        1       1              1
 idda_final_ma          5.207         5.181        5.118    5.283    5.153    5.235   5.142          5.298
-code_dip_share         0.9198        0.9477       0.9368   0.9338   0.921    0.9411  0.9535         0.9251
+code_dip_share         0.8971        0.9324       0.9235   0.9098   0.9009   0.9206  0.9448         0.9006
 ==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
+
+At the two cold crossings at 1.98 V the VDDA current dips to 97.4 to 97.6%
+of final some 52 ns after READY, as the dump and signal lines cross, so
+wake_us ends about 65 ns after READY instead of within a few ns of it
+(tt_cold dips to 98.5%). code_dip_share holds the steering drivers' own
+switching spike of less than 1 ns at the code edge.
 
 5. Findings
 ===========
 
 Every block worked at every crossing, and every figure with a row met its
-limit there. The lowest S21 (15.23 dB at ss_hot_low_rc), the highest noise
-figure (2.65 dB at ss_hot_low_rc) and the slowest wake-up (0.646 us at
-ss_cold_1v98) all keep margin to their limits. The least S21 lies at the
-slow and hot crossing with low passives, 0.2 dB under the least of the five
-sign-off corners (15.47 dB at ff_hot).
+limit there. The lowest S21 is 14.45 dB (ss_hot_low_rc), the highest noise
+figure 3.01 dB (ss_hot_low_rc), the least K 2.22 (ff_cold_high_rc) and the
+slowest wake-up 0.647 us (ss_cold_1v98). No case needed a new row.
 
 6. Mismatch
 ===========
@@ -200,25 +205,25 @@ sign-off corners (15.47 dB at ff_hot).
 ``signoff sim signoff/scull.toml steps --corner tt --samples 200 -j 2 --out build/mismatch/run``
 
 and keeps its output in build/mismatch/mismatch.log. No seed is given, so the
-samples are signoff's own fixed-seed draws.
-The run took 2 minutes 26 seconds on two cores. The figures are from the
-schematic of the same design as section 2.
+samples are signoff's own fixed-seed draws. The run took 2 minutes 25
+seconds on two cores, with the same netlists as section 2 (the extracted
+core).
 
 The results are summarised below, with the nominal tt run beside them.
 
 ======================  =====  =======  ===============  =====  ================
 Figure                  Limit  Nominal  200 samples      Sigma  Worst sample
 ======================  =====  =======  ===============  =====  ================
-range_db                ≥ 18   25.37    24.96 to 25.84   0.19   24.96 (124)
-step_min_db             ≥ 0    0.538    0.506 to 0.562   0.010  0.506 (50)
-s21_2g44_code15_db             16.26    15.60 to 16.69
-code0_error_db                 -1.40    -1.87 to -0.99   0.20
+range_db                ≥ 18   25.61    25.05 to 26.41   0.21   25.05 (23)
+step_min_db             ≥ 0    0.552    0.517 to 0.572   0.009  0.517 (150)
+s21_2g44_code15_db             15.52    14.88 to 16.02   0.24
+code0_error_db                 -1.62    -2.42 to -1.05   0.21
 ======================  =====  =======  ===============  =====  ================
 
 Every one of the 200 samples ran, and each met both mismatch rows
 (gain_range_mismatch and gain_steps_mismatch), so there were no failures.
-The smallest step lay between codes 14 and 15 in 188 samples and between
-codes 13 and 14 in the other 12.
+The smallest step lay between codes 14 and 15 in 170 samples and between
+codes 13 and 14 in the other 30.
 
 7. Gain law at tt
 =================
@@ -230,27 +235,27 @@ to code 15, with its spread over the 200 samples.
 ====  =====  ====================  ==========  ==========  =======================
 Code  Units  S21 at 2.44 GHz (dB)  Ideal (dB)  Error (dB)  Error, 200 samples (dB)
 ====  =====  ====================  ==========  ==========  =======================
-0     1      -9.22                 -24.08      -1.40       -1.87 to -0.99
-1     2      -2.16                 -18.06      -0.36       -0.69 to -0.05
-2     3      1.67                  -14.54      -0.06       -0.28 to 0.23
-3     4      4.32                  -12.04      0.10        -0.12 to 0.31
-4     5      6.30                  -10.10      0.14        -0.02 to 0.28
-5     6      7.94                  -8.52       0.19        0.04 to 0.30
-6     7      9.30                  -7.18       0.22        0.09 to 0.32
-7     8      10.48                 -6.02       0.24        0.12 to 0.33
-8     9      11.38                 -5.00       0.11        0.02 to 0.21
-9     10     12.30                 -4.08       0.12        0.02 to 0.21
-10    11     13.12                 -3.25       0.11        0.04 to 0.19
-11    12     13.86                 -2.50       0.10        0.04 to 0.16
-12    13     14.52                 -1.80       0.06        0.00 to 0.11
-13    14     15.15                 -1.16       0.04        0.01 to 0.08
-14    15     15.72                 -0.56       0.02        0.00 to 0.05
-15    16     16.26                 0.00        0           0 (reference)
+0     1      -10.18                -24.08      -1.62       -2.42 to -1.05
+1     2      -3.01                 -18.06      -0.47       -0.83 to -0.07
+2     3      0.86                  -14.54      -0.12       -0.43 to 0.14
+3     4      3.54                  -12.04      0.06        -0.24 to 0.27
+4     5      5.53                  -10.10      0.11        -0.07 to 0.27
+5     6      7.19                  -8.52       0.19        0.06 to 0.30
+6     7      8.56                  -7.18       0.22        0.10 to 0.34
+7     8      9.76                  -6.02       0.26        0.13 to 0.37
+8     9      10.58                 -5.00       0.05        -0.05 to 0.18
+9     10     11.51                 -4.08       0.07        0.00 to 0.17
+10    11     12.34                 -3.25       0.07        -0.02 to 0.14
+11    12     13.10                 -2.50       0.08        0.01 to 0.13
+12    13     13.75                 -1.80       0.03        -0.02 to 0.10
+13    14     14.39                 -1.16       0.03        -0.02 to 0.08
+14    15     14.97                 -0.56       0.01        -0.02 to 0.04
+15    16     15.52                 0.00        0           0 (reference)
 ====  =====  ====================  ==========  ==========  =======================
 
-Code 0 lies 1.4 dB under the ideal law, where the undamped tank of the
-first cut left it 0.5 dB under in a steps run made at the same time. No run
-has isolated the cause. The likely one is the feedthrough of the 15 dumping
-units through VDDA, which the damping does not lower while it lowers the
-single unit's signal by about 2 dB. Codes 3 to 14 lie
-within 0.25 dB of the ideal law at tt and within 0.35 dB in every sample.
+Code 0 lies 1.6 dB under the ideal law. With the undamped tank of the first
+cut it lay 0.5 dB under, in a steps run on the schematic core. No run has
+isolated the cause. The likely one is the feedthrough of the 15 dumping
+units through VDDA, which the tank's damping does not lower while it lowers
+the single unit's signal by about 2 dB. Codes 2 to 14 lie within 0.26 dB of
+the ideal law at tt and within 0.43 dB in every sample.
