@@ -127,9 +127,10 @@ is not built yet and its part stands on signoff/pending.
        layout/fold.py. The unfolded extraction timed the macro bench out at
        15 minutes at ff_cold, while the folded one took 291 s against 245 s
        for the schematic.
-     - Now: signoff run of signoff/scull.toml on the extracted core took 5.0
-       minutes on 8 cores in this session. The CI time is recorded with the
-       commit that lands it.
+     - Now: .ci/run on a fresh clone with an empty HOME, the core drawn and
+       extracted, took 7.3 minutes on 8 cores (signoff run of
+       signoff/scull.toml 6 minutes, of signoff/scull_core.toml under 1
+       minute, then the tests).
    * - 11
      - The planted faults once the core is drawn. A patch to the core's
        schematic changes no figure of scull.toml, whose benches simulate the

@@ -164,10 +164,11 @@ scratch copies of them.
    tests/cases/attenuator_noise.sp checks this at 85 C.
 
 3.5 The supply bench misses its CPU budget
-   The 16 wake-ups of the supply bench take about 11 minutes at tt on one
-   thread against a budget of 6 minutes, because every CLK edge costs some
-   80 time steps of the whole macro. The run stays in CI, which has room for
-   it, and the budget miss stands until the bench is made shorter.
+   The 16 wake-ups of the first cut's supply bench took about 11 minutes at
+   tt on one thread, because every CLK edge costs some 80 time steps of the
+   whole macro. The power row now runs the bench once for each code, 16 runs
+   in parallel, and each took about 80 s on the extracted core in the
+   sign-off run, still over the budget of 1 minute a code.
 
 3.6 A trapezoidal step across a CLK edge restarted the sequencer
    At one crossing of the ranges the default trapezoidal rule took a 0.6 ns

@@ -128,8 +128,8 @@ drawn. The schematic run, which lacks that wiring, is therefore tuned high,
 and its S11 and S22 read worse than the extracted core's. Every figure of
 the power row lies within 0.003 mW of 9.55 mW over the 16 codes. In the
 macro bench READY rose 0.582 us after EN at every corner and the VDDA current
-was within 2% of final 3 to 5 ns later (extracted). The tone gain lies 0.3
-dB under the .sp gain at 2.44 GHz, because the tone is an 8-point
+was within 2% of final 3 to 5 ns later (extracted). The tone gain lies about
+0.3 dB under the .sp gain at 2.44 GHz, because the tone is an 8-point
 piecewise-linear sine.
 
 The drawn core has its own configuration, signoff/scull_core.toml, whose
@@ -139,10 +139,10 @@ capacitance-only extraction, and its row on the slice weights (DC current of
 slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) met at every
 corner with errors under 0.003%. The core is 329.5 by 23.0 um (7,562 um²).
 
-`signoff run signoff/scull.toml` took 5.0 minutes on 8 cores in this
-session, with the macro bench's analysis at 139 to 228 s a corner
-(ff_cold slowest) and each code of the supply bench about 80 s. The whole of
-.ci/run on a clean clone is recorded in doc/design_review.rst, row 10.
+.ci/run on a fresh clone with an empty HOME took 7.3 minutes on 8 cores,
+and its figures equal those of the extracted column above. The macro
+bench's analysis took 139 to 228 s a corner (ff_cold slowest), and each code
+of the supply bench about 80 s.
 
 ## 4. Benches
 
