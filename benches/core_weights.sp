@@ -3,7 +3,8 @@
 .include ../spice/scull_core.spice
 
 * The units are biased as in the macro: a diode-connected third of a unit on
-* 100 uA sets RFG, and VCAS sits at its nominal 1.0 V.
+* 100 uA sets RFG. VCAS is held at 1.0 V, a little under its value in the
+* macro, which leaves the weights unchanged.
 Vdda   vdda   0  {vdd}
 Vtank  tank   0  {vdd}
 Vcas   vcas   0  1.0

@@ -33,9 +33,12 @@ bias bench is part of the sign-off configuration. The other decks are
 records, kept out of CI because of their run time or because they carry no
 row, and are run through their own configuration.
 
-The figures were taken with the working netlists of all blocks at the time
-of the runs. A later change to the core or the bias can move them, and the
-commands in each section repeat them.
+The records of sections 5 to 7 were run on the schematic core before the
+weak series nfet of the steering and the damped output tank went in, so
+their wake-up and noise figures predate those changes. Sections 3 and 4 were
+repeated on the final design with the extracted core, and the pin voltages
+and reference currents agreed to three digits and the settling times within
+4 ns. The commands in each section repeat every run.
 
 3. IREF pin and reference
 =========================

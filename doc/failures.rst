@@ -119,8 +119,9 @@ scratch copies of them.
    0.15 um input devices, whose output conductance is high, lost 14% of
    their current. A weak 0.42/1 um series nfet lets the dump line fall
    slowly until the signal line is near VCAS. The dip from 5 ns after the
-   edge is now 1 to 2%, and the gain settles within 1% in 58 to 106 ns
-   against 41 to 71 ns before (codestep bench at the five corners).
+   edge is now 1 to 2%, and the gain settles within 1% in 61 to 110 ns
+   (codestep bench on the extracted core at the five corners), against 41
+   to 71 ns for the first-cut core at tt, ss_cold and ff_hot.
 
 2.7 The kit's corner shift depends on the instance's width
    At ff_cold one nfet of w = 24 um in 12 fingers carried 51.8 uA at 0.7 V
@@ -181,9 +182,11 @@ scratch copies of them.
 3.7 The output match held only at tt
    S22 in band was -9.7 dB at tt, -5.4 dB at ss and -3.8 dB at ff. The
    MIM capacitor corner of about 11% moved the tank's reactance, and the
-   coil's Q of 10 left too little bandwidth. Ct is now 0.10 pF, Cm 0.60 pF,
-   and 0.81 kOhm across the tank holds its Q near 5, so S22 is -10.2 dB or
-   better at every corner for about 2 dB of S21.
+   coil's Q of 10 left too little bandwidth. A 0.81 kOhm resistor across
+   the tank now holds its Q near 5, for about 2 dB of S21. With Ct at 0.10
+   pF and Cm at 0.61 pF, S22 was -10.2 dB or better at every corner on the
+   schematic core with its estimated wiring. Note 5.9 gives the retuning for
+   the drawn core.
 
 4. Sequencer
 ============
@@ -246,7 +249,7 @@ scratch copies of them.
    Each cascode's metal1 strips ran the whole finger, so its drain and
    source strips and bars coupled by 5.1 fF. A cascode with drain-source
    capacitance and a capacitive source node is a negative conductance at
-   its drain, of about w²·Cds·Cs/gm, and the sixteen signal cascodes gave
+   its drain, of about ω²·Cds·Cs/gm, and the sixteen signal cascodes gave
    Rollett K of -6.5 at 10 GHz at tt, with S22 above 1 from 8 GHz (sparam
    bench on the extracted core). With the coupling caps between TANK and
    the unit drains removed from the netlist, K was 12, and with them

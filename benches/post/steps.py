@@ -50,14 +50,11 @@ def measure(folder):
     step_min, step_code = rf.worst({code: s21[code + 1] - s21[code] for code in CODES if code < 15}, "min")
     figures = {"range_db": range_db, "step_min_db": step_min, "step_worst_code": step_code}
 
-    # every code against the ideal law, as the in-band mean
+    # every code against the ideal law as the in-band mean, and S21 at 2.44 GHz
     for code in CODES:
         if code < 15:
             figures[f"code{code}_error_db"] = float(np.mean(s21[code] - s21[15]) - ideal_db(code))
-
-    # the law at 2.44 GHz
-    for code in CODES:
-        figures[f"s21_2g44_code{code}_db"] = center[code]
+    figures.update({f"s21_2g44_code{code}_db": center[code] for code in CODES})
     return figures
 
 
