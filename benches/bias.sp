@@ -18,7 +18,7 @@ alter vbiasen dc = 0
 alter @vbiasen[pwl] = [ 0 0 100n 0 101n $&high ]
 
 tran 1n 2.1u 0 5n
-wrdata bias.txt v(bias_en) v(iref) v(xdut.xbias.mg) v(xdut.vb) i(vmeter_r) i(l.xdut.xls.l1)
+wrdata bias.txt v(bias_en) v(iref) v(xdut.xinput.xbias.mg) v(xdut.xinput.vb) i(vmeter_r) i(l.xdut.xinput.xls.l1)
 .endc
 
 .end

@@ -44,7 +44,7 @@ wrdata noise_all.txt inoise_spectrum
 destroy all
 
 * gate feed Rf and Rfeed quiet
-foreach name xbias.xrf xbias.xrfd
+foreach name xinput.xbias.xrf xinput.xbias.xrfd
   alter @r.xdut.{$name}.rhead[noisy] = 0
   alter @r.xdut.{$name}.rbody[noisy] = 0
 end
@@ -54,7 +54,7 @@ wrdata noise_feed.txt inoise_spectrum
 destroy all
 
 * every poly resistor quiet: gate lines and VDDA damping too
-foreach name xcore.xline_signal0 xcore.xline_signal1 xcore.xline_signal2 xcore.xline_signal3 xcore.xline_signal4 xcore.xline_dump1 xcore.xline_dump2 xcore.xline_dump3 xcore.xline_dump4 xdecap.xrd1 xdecap.xrd2 xdecap.xrd3 xdecap.xrd4 xdecap.xrd5 xdecap.xrd6 xdecap.xrd7 xdecap.xrd8 xdecap.xrd9
+foreach name xinput.xcore.xline_signal0 xinput.xcore.xline_signal1 xinput.xcore.xline_signal2 xinput.xcore.xline_signal3 xinput.xcore.xline_signal4 xinput.xcore.xline_dump1 xinput.xcore.xline_dump2 xinput.xcore.xline_dump3 xinput.xcore.xline_dump4 xinput.xdecap.xrd1 xinput.xdecap.xrd2 xinput.xdecap.xrd3 xinput.xdecap.xrd4 xinput.xdecap.xrd5 xinput.xdecap.xrd6 xinput.xdecap.xrd7 xinput.xdecap.xrd8 xinput.xdecap.xrd9
   alter @r.xdut.{$name}.rhead[noisy] = 0
   alter @r.xdut.{$name}.rbody[noisy] = 0
 end

@@ -18,7 +18,7 @@ alter vsupply dc = 1.62
 alter @vsupply[pwl] = [ 0 1.62 3u 1.62 3.1u 1.71 6.1u 1.71 6.2u 1.80 9.2u 1.80 9.3u 1.89 12.3u 1.89 12.4u 1.98 15.4u 1.98 ]
 
 tran 5n 15.4u 0 20n
-wrdata bias_vdda.txt v(supply) i(vmeter_r) i(l.xdut.xls.l1)
+wrdata bias_vdda.txt v(supply) i(vmeter_r) i(l.xdut.xinput.xls.l1)
 .endc
 
 .end

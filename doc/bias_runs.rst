@@ -47,7 +47,7 @@ The bias bench (``signoff sim signoff/scull.toml bias --corner CORNER
 --samples 0``) steps BIAS_EN from low to high at 100 ns through the
 analog-level fixture at code 0, and takes each final value as the mean from
 1.6 to 1.95 us after the edge. The table lists the pin voltage, the mirror
-node (v(xdut.xbias.mg)), the drop across the switch, the reference current
+node (v(xdut.xinput.xbias.mg)), the drop across the switch, the reference current
 into the pin and the units' current over 48 times that current.
 
 ========  ==========  ========  ========  ========  ========

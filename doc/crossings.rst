@@ -254,8 +254,39 @@ Code  Units  S21 at 2.44 GHz (dB)  Ideal (dB)  Error (dB)  Error, 200 samples (d
 ====  =====  ====================  ==========  ==========  =======================
 
 Code 0 lies 1.6 dB under the ideal law. With the undamped tank of the first
-cut it lay 0.5 dB under, in a steps run on the schematic core. No run has
-isolated the cause. The likely one is the feedthrough of the 15 dumping
-units through VDDA, which the tank's damping does not lower while it lowers
-the single unit's signal by about 2 dB. Codes 2 to 14 lie within 0.26 dB of
+cut it lay 0.5 dB under, in a steps run on the schematic core. The model
+bench isolates the cause. It measures the input stage with TANK at AC
+ground, so the current of the 15 dumping units that returns into VDDA does
+not reach TANK, and its code 0 lies 0.65 dB above the ideal law at tt
+(-7.91 dB). The dump current through VDDA and Ld therefore takes 2.3 dB off
+code 0 in the whole circuit, in antiphase with the single unit's signal. Codes 2 to 14 lie within 0.26 dB of
 the ideal law at tt and within 0.43 dB in every sample.
+
+8. Model at the crossings
+=========================
+
+The model bench (section 5 of the datasheet) was run once at each crossing
+with ``signoff sim build/model/cross/cross.toml model --corner NAME -j 1``,
+where cross.toml is the crossings configuration of section 2 with the model
+bench of signoff/scull.toml added. The core is its folded extraction. The
+table lists the model's errors against the whole analog level at the same
+crossing, and the model's own S21 at 2.44 GHz and wake-up.
+
+=================  =========  =========  ============  ===========  ==========  ==========  =========
+Crossing           S21 error  S21 error  Worst S11     NF error     NF error    Model S21   Model
+                   code 15    code 0     error (dB)    code 15      code 5      code 15     wake-up
+                   (dB)       (dB)                     (dB)         (dB)        (dB)        (us)
+=================  =========  =========  ============  ===========  ==========  ==========  =========
+ss_cold_1v98       0.006      2.14       0.003         0.0001       0.14        16.28       0.590
+ff_hot_1v62        0.019      2.53       0.004         0.0003       0.19        14.50       0.590
+tt_1v62            0.012      2.35       0.006         0.0002       0.17        15.41       0.590
+tt_1v98            0.012      2.35       0.005         0.0002       0.17        15.57       0.590
+tt_cold            0.012      2.33       0.001         0.0001       0.15        16.05       0.590
+tt_hot             0.011      2.37       0.008         0.0002       0.18        15.12       0.590
+ss_hot_low_rc      0.018      2.54       0.006         0.0003       0.19        14.48       0.590
+ff_cold_high_rc    0.007      2.14       0.004         0.0001       0.13        16.38       0.590
+=================  =========  =========  ============  ===========  ==========  ==========  =========
+
+The model holds code 15 within 0.02 dB at every crossing, against the
+specification's 0.7 dB. Its code-0 and code-5 errors are those of the dump
+current through VDDA, described in section 7.

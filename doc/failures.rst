@@ -270,3 +270,32 @@ scratch copies of them.
    every row as well as the faulted row, which took 1,063 s with two jobs,
    and it starts eight jobs unless told otherwise. Fault checks while
    working were run with -j 2.
+
+7. Model
+========
+
+7.1 A 1 F bias tee quantised the port currents
+   The model bench first held TANK at AC ground through a 1 F capacitor.
+   At 2.44 GHz its admittance is 1.5e10 S, so the port current came out as
+   the difference of two node voltages 1e-13 V apart, and the tank's
+   admittance read in steps of 3.8 uS (one part in 1,400), with the input
+   stage's reverse admittance Y12 about 3% off. The tee capacitors are now
+   1 uF, whose 65 uOhm is negligible against the ports and whose current
+   carries no such cancellation.
+
+7.2 Icarus functions take no outputs
+   The first model passed complex numbers through tasks and through
+   functions with output arguments, which Icarus 13 refuses inside a
+   function. Each complex operation now has a function for its real part and
+   one for its imaginary part, and the equations call those.
+
+7.3 The model misses the dump current through VDDA
+   The model's S21 at code 0 lies 2.1 to 2.5 dB above the transistors', and
+   its noise figure at code 5 0.14 to 0.17 dB under them (model bench, five
+   corners), while code 15 agrees within 0.02 dB. The input stage is
+   measured with TANK at AC ground, so the current that the dumping units
+   return into VDDA never reaches TANK through Ld as it does in the whole
+   circuit. Code 15 dumps nothing, so the row is unaffected. Taking VDDA as
+   a third port of both decks would need the correlation of two noise
+   currents, which ngspice's .noise does not give, so the error is printed
+   beside the row instead.

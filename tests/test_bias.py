@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import bias  # noqa: E402
 import rf  # noqa: E402
 
-COLUMNS = ["time", "v(bias_en)", "v(iref)", "v(xdut.xbias.mg)", "v(xdut.vb)", "i(vmeter_r)", "i(l.xdut.xls.l1)"]
+COLUMNS = ["time", "v(bias_en)", "v(iref)", "v(xdut.xinput.xbias.mg)", "v(xdut.xinput.vb)", "i(vmeter_r)", "i(l.xdut.xinput.xls.l1)"]
 EDGE = 100e-9
 TAU_VB = 50e-9
 TAU_MG = 20e-9
@@ -32,10 +32,10 @@ def settling_run(vdd=1.8, pin=0.88, mirror=0.82, gate=0.80, reference=100e-6, un
         "time": time,
         "v(bias_en)": vdd * rise,
         "v(iref)": pin + (vdd - pin) * (1 - step_mg),
-        "v(xdut.xbias.mg)": mirror * step_mg,
-        "v(xdut.vb)": gate * step_vb,
+        "v(xdut.xinput.xbias.mg)": mirror * step_mg,
+        "v(xdut.xinput.vb)": gate * step_vb,
         "i(vmeter_r)": reference * step_mg,
-        "i(l.xdut.xls.l1)": units * step_vb,
+        "i(l.xdut.xinput.xls.l1)": units * step_vb,
     }
 
 
@@ -130,7 +130,7 @@ def test_measure_fails_without_file(tmp_path):
 
 def test_measure_fails_on_missing_column(tmp_path):
     names = list(COLUMNS)
-    names[4] = "v(xdut.rfg)"
+    names[4] = "v(xdut.xinput.rfg)"
     write_run(tmp_path, settling_run(), names)
     with pytest.raises(rf.MeasureError):
         bias.measure(str(tmp_path))
@@ -223,7 +223,7 @@ def test_wake_fails_on_missing_column(tmp_path):
 # Mirror ratio over VDDA
 # ----------------------------------------------------------------------------
 
-VDDA_COLUMNS = ["time", "v(supply)", "i(vmeter_r)", "i(l.xdut.xls.l1)"]
+VDDA_COLUMNS = ["time", "v(supply)", "i(vmeter_r)", "i(l.xdut.xinput.xls.l1)"]
 
 
 def vdda_run(ratio_of=lambda level: 1.0, levels=bias.LEVELS):
@@ -242,7 +242,7 @@ def vdda_run(ratio_of=lambda level: 1.0, levels=bias.LEVELS):
         "time": time,
         "v(supply)": supply,
         "i(vmeter_r)": np.full(time.size, 100e-6),
-        "i(l.xdut.xls.l1)": np.array([48 * 100e-6 * ratio_of(level) for level in nearest]),
+        "i(l.xdut.xinput.xls.l1)": np.array([48 * 100e-6 * ratio_of(level) for level in nearest]),
     }
 
 

@@ -36,10 +36,10 @@ def measure(folder):
         return rf.window_mean(time, rf.column(table, name, path), edge + FINAL[0], edge + FINAL[1])
 
     pin = final("v(iref)")
-    mirror = final("v(xdut.xbias.mg)")
-    gate = final("v(xdut.vb)")
+    mirror = final("v(xdut.xinput.xbias.mg)")
+    gate = final("v(xdut.xinput.vb)")
     reference = final("i(vmeter_r)")
-    units = final("i(l.xdut.xls.l1)")
+    units = final("i(l.xdut.xinput.xls.l1)")
     if reference <= 0 or units <= 0:
         raise rf.MeasureError("reference or unit current is not positive")
 
@@ -50,8 +50,8 @@ def measure(folder):
         "iref_ua": reference * 1e6,
         "units_ma": units * 1e3,
         "ratio": units / (RATIO * reference),
-        "settle_ns": rf.settle_time(time, rf.column(table, "v(xdut.vb)", path), edge, gate, TOLERANCE) * 1e9,
-        "settle_mg_ns": rf.settle_time(time, rf.column(table, "v(xdut.xbias.mg)", path), edge, mirror, TOLERANCE) * 1e9,
+        "settle_ns": rf.settle_time(time, rf.column(table, "v(xdut.xinput.vb)", path), edge, gate, TOLERANCE) * 1e9,
+        "settle_mg_ns": rf.settle_time(time, rf.column(table, "v(xdut.xinput.xbias.mg)", path), edge, mirror, TOLERANCE) * 1e9,
     }
 
 
@@ -108,7 +108,7 @@ def measure_vdda(folder):
     time = rf.column(table, "time", path)
     supply = rf.column(table, "v(supply)", path)
     reference = rf.column(table, "i(vmeter_r)", path)
-    units = rf.column(table, "i(l.xdut.xls.l1)", path)
+    units = rf.column(table, "i(l.xdut.xinput.xls.l1)", path)
 
     figures, ratios = {}, []
     for level in LEVELS:

@@ -1,0 +1,172 @@
+// ============================================================================
+// logic_states_tb.sv    Sequencer recovery from every register state
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module logic_states_tb;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam realtime PERIOD        = 31.25;
+    localparam int      READY_EDGES   = 20;
+    localparam int      WAKE_EDGES    = 19;
+    localparam int      WATCH_EDGES   = 4;
+    localparam int      STATES        = 4096;
+    localparam int      LAST_EDGE     = 110000;
+    localparam int      SEED          = 1607;
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    // The model plays no part in these checks and costs most of the run
+    // time, so the sequencer runs alone here.
+    logic       CLK  = 1'b0;
+    logic       EN   = 1'b0;
+    logic [3:0] GAIN = 4'd0;
+    logic       BIAS_EN;
+    logic [4:1] STEER;
+    logic       READY;
+
+    scull_seq dut (.CLK, .EN, .GAIN, .BIAS_EN, .STEER, .READY);
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // ------------------------------------------------------------------------
+    // Failure count and monitors
+    // ------------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+
+    function automatic void check(input bit pass, input string reason);
+        checks++;
+        if (!pass) begin
+            failures++;
+            $display("fail at %0.3f ns: %s", $realtime, reason);
+        end
+    endfunction
+
+    // Checked 1 ps after a change, because READY and BIAS_EN follow bias_on
+    // through separate assignments, whose order within a time step is free.
+    always @(READY or BIAS_EN) begin
+        #0.001;
+        check(!(READY === 1'b1 && BIAS_EN !== 1'b1), "READY high while BIAS_EN is low");
+    end
+
+    always @(negedge EN) begin
+        #0.01;
+        check({BIAS_EN, STEER, READY} === 6'd0, "an output is still high after EN fell");
+    end
+
+    // cycle-count watchdog
+    initial begin
+        repeat (LAST_EDGE) @(posedge CLK);
+        $display("watchdog: %0d clock cycles passed", LAST_EDGE);
+        $fatal(1);
+    end
+
+    // ------------------------------------------------------------------------
+    // Random register states
+    // ------------------------------------------------------------------------
+
+    int seed = SEED;
+    int unbiased_ready_states = 0;
+    int order [STATES];
+
+    // every register state once, in a seeded random order
+    function automatic void shuffle;
+        int swap;
+        int other;
+        for (int index = 0; index < STATES; index++)
+            order[index] = index;
+        for (int index = STATES - 1; index > 0; index--) begin
+            other = {$random(seed)} % (index + 1);
+            swap         = order[index];
+            order[index] = order[other];
+            order[other] = swap;
+        end
+    endfunction
+
+    // A state is legal from READY_EDGES on if the sequencer counts with every
+    // slice dumped, or holds READY with a steady STEER that is the deposited
+    // code or a latched GAIN.
+    task automatic deposit(input logic [11:0] state);
+        logic [3:0]  deposited;
+        logic [3:0]  ready_steer;
+        bit          ready_seen;
+        bit          legal;
+
+        @(negedge CLK);
+        GAIN      = $random(seed);
+        deposited = state[11:8];
+        if (state[7] && !state[6])
+            unbiased_ready_states++;
+
+        dut.sync_first  = state[0];
+        dut.sync_second = state[1];
+        dut.count       = state[5:2];
+        dut.bias_on     = state[6];
+        dut.settled     = state[7];
+        dut.steer_held  = deposited;
+
+        ready_seen = 1'b0;
+        for (int edge_count = 1; edge_count <= READY_EDGES + WATCH_EDGES; edge_count++) begin
+            @(negedge CLK);
+            if (edge_count >= READY_EDGES) begin
+                if (READY === 1'b1 && !ready_seen) begin
+                    ready_seen  = 1'b1;
+                    ready_steer = STEER;
+                end
+                legal = BIAS_EN === 1'b1 && (READY === 1'b0 ? STEER === 4'd0
+                        : (STEER === ready_steer && (STEER === deposited || STEER === GAIN)));
+                check(legal, $sformatf("state %h: BIAS_EN %b READY %b STEER %0d %0d cycles on",
+                                       state, BIAS_EN, READY, STEER, edge_count));
+            end
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    initial begin
+        repeat (2) @(posedge CLK);
+        @(negedge CLK);
+        EN = 1'b1;
+        repeat (READY_EDGES) @(posedge CLK);
+
+        shuffle();
+        for (int index = 0; index < STATES; index++)
+            deposit(order[index]);
+        check(unbiased_ready_states == STATES / 4, "the states did not cover the register space");
+        $display("register states: %0d, with the count settled and the bias off: %0d",
+                 STATES, unbiased_ready_states);
+
+        // one reset cycle, then a plain wake-up
+        @(negedge CLK);
+        EN = 1'b0;
+        @(negedge CLK);
+        GAIN = 4'd6;
+        EN   = 1'b1;
+        begin
+            int edge_count;
+            edge_count = 0;
+            while (READY !== 1'b1 && edge_count < READY_EDGES + WATCH_EDGES) begin
+                @(posedge CLK);
+                #1;
+                edge_count++;
+            end
+            check(edge_count == WAKE_EDGES && READY === 1'b1 && BIAS_EN === 1'b1 && STEER === 4'd6,
+                  $sformatf("wake-up after the register states: READY %b after %0d cycles, STEER %0d",
+                            READY, edge_count, STEER));
+        end
+
+        $display("summary: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule
