@@ -104,8 +104,76 @@ mismatch: all
 	$(SIGNOFF) sim $(CONFIG) steps --corner tt --samples 200 -j 2 --out build/mismatch/run \
 		> build/mismatch/mismatch.log 2>&1; status=$$?; cat build/mismatch/mismatch.log; exit $$status
 
+# ----------------------------------------------------------------------------
+# Sequencer place and route
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# the stock OpenROAD flow on the synthesised sequencer, figures on stdout
+flow: seq
+	sh flow/flow.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet tables
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet
+
+DATASHEET := build/datasheet
+CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
+
+# the sign-off runs, the bias and standby benches at every corner, and the
+# tables of doc/characteristics.rst written from them
+datasheet: all
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	$(SIGNOFF) run $(CONFIG) --out $(DATASHEET)/run > $(DATASHEET)/run.log 2>&1; \
+		status=$$?; tail -n 1 $(DATASHEET)/run.log; exit $$status
+	for corner in $(CORNERS); do \
+		for bench in bias standby; do \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner \
+				--out $(DATASHEET)/records/$${bench}_$$corner || exit 1; \
+		done; \
+	done
+	$(PYTHON) doc/tables.py $(DATASHEET)/run $(DATASHEET)/records \
+		-o doc/characteristics.rst -m doc/model_figures.rst
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Records, plots and Touchstone files
+# ----------------------------------------------------------------------------
+
+.PHONY: iip3 touchstone plots
+
+# two-tone IIP3 of the extracted core at every gain code, at tt
+iip3: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/iip3_record.py
+
+# Touchstone files of every gain code at the five corners, from the wide sweep
+TOUCHSTONE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+touchstone: all
+	mkdir -p build/touchstone
+	$(SIGNOFF) sim $(CONFIG) sparam --corner $(TOUCHSTONE_CORNERS) -j 2 --out build/touchstone/run \
+		> build/touchstone/sparam.log 2>&1; status=$$?; cat build/touchstone/sparam.log; \
+	$(PYTHON) benches/post/touchstone.py build/touchstone/run --corners $(TOUCHSTONE_CORNERS) \
+		--source "extracted layout of scull_core with its fingers folded, every other block its schematic" \
+		-o build/touchstone || status=1; exit $$status
+
+# matplotlib comes from the package registry, for the plots alone
+$(VENV)/.matplotlib: $(VENV)/.done
+	$(PYTHON) -m pip install -q matplotlib
+	touch $@
+
+# datasheet plots from the sparam, noise and macro benches at tt
+plots: all $(VENV)/.matplotlib
+	mkdir -p build/plots
+	$(SIGNOFF) sim $(CONFIG) sparam noise macro --corner tt -j 2 --out build/plots/run \
+		> build/plots/sim.log 2>&1; status=$$?; cat build/plots/sim.log; \
+	$(PYTHON) benches/plots.py build/plots/run -o doc || status=1; exit $$status

@@ -11,7 +11,7 @@ SCULL design review table
 
 The plan was reviewed by reading before any circuit existed, a second
 reading added two cases, and a reading of the plan for the corners, layout,
-model and logic work added rows 10 to 12. Each finding that held is listed
+model and logic work added rows 10 to 14. Each finding that held is listed
 below with its fix and the run that covers it. "Now" means the run is in the
 sign-off of signoff/scull.toml or signoff/scull_core.toml, "record" that it
 was run once and recorded in the document named, and "later" that the run
@@ -67,14 +67,17 @@ is not built yet and its part stands on signoff/pending.
      - high
      - The model bench takes the input stage as a two-port with a port at
        TANK, and the tank behind the same supply network.
-     - Later: model bench at every corner (row model_agreement), with code 0
-       printed beside it.
+     - Now: model bench at every corner (row model_agreement), with the S21
+       error at code 0 printed beside it. Code 15 agrees within 0.02 dB at
+       the five corners and the eight crossings, and code 0 errs by 2.1 to
+       2.5 dB through the dump current in VDDA, which the two-port leaves
+       out (datasheet, sections 5.4 and 5.5).
    * - 5
      - Code 0 at tt. Weak VDDA decoupling lets the 15 dumping units inject
        current into TANK through Ld, and the feed resonates with a Q of 35.
      - medium
      - 50 pF of direct VDDA decoupling and a 62 pF section damped by 5.2
-       Ohm. An AC run of the decap block behind the feed gave |Z(VDDA)| of
+       Ohm. An AC run of the decap block behind the feed gave \|Z(VDDA)\| of
        1.31 Ohm (tt) and 1.42 Ohm (ff) at 2.44 GHz, and a feed resonance near
        555 MHz whose peak is 1.79 (tt) and 1.97 (ff) times sqrt(1 nH / 50 pF).
      - Now: steps bench prints codes 0 to 3 against 20·log10(n/16) at every
@@ -87,8 +90,11 @@ is not built yet and its part stands on signoff/pending.
      - EN low during the supply ramp is a stated requirement. READY is
        decoded as settled AND BIAS_EN AND EN, so READY implies BIAS_EN in
        every register state.
-     - Later: logic bench from random register states with EN high, and the
-       Icarus reset test (rows logic_bench, logic_reset).
+     - Now: logic bench, which deposits all 4,096 states of the 12 register
+       bits with EN high and checks that READY implies BIAS_EN at once and a
+       legal state within 20 cycles, and the Icarus reset test on the RTL
+       and the gate netlist (rows logic_bench, logic_reset). A copy with
+       READY decoded without the BIAS_EN register gave 1,888 failures.
    * - 7
      - The macro bench. A global 10 ps step over the whole run takes some
        110,000 steps.
@@ -116,7 +122,12 @@ is not built yet and its part stands on signoff/pending.
      - The model bench must also run .noise and record S11 for every code at
        its corner, and the model's noise figure at codes 15 and 5 is
        compared with the noise bench.
-     - Later: model bench, listed on signoff/pending with this rule.
+     - Now: the model bench runs .noise and takes S11 for every code at its
+       corner, and prints nf_error_15_db and nf_error_5_db against the
+       noise bench's method, s11_error_db over every code and point, and
+       s11_max_error_db on the worst S11. At the five corners the noise
+       figure errs by under 0.001 dB at code 15 and 0.14 to 0.19 dB at code
+       5, and the worst S11 by under 0.01 dB (datasheet, section 5.4).
    * - 10
      - CI with the core drawn. Magic extracts each finger as its own device,
        so the core grows from 72 MOS to about 1,100 and a 16-wake-up supply
@@ -141,8 +152,11 @@ is not built yet and its part stands on signoff/pending.
        block that stays a schematic. The layout fault cuts the gate joiner
        of unit 0 in layout/scull_core.tcl, and its entry redraws the core
        with make layout.
-     - Now: the [[fault]] of signoff/scull.toml (row gain_steps) and of
-       signoff/scull_core.toml (lvs), in CI.
+     - Now: the [[fault]] entries of signoff/scull.toml, circuit_gate_decap
+       (row gain_steps) and circuit_tank_capacitor (a Ct of 37.2 um square
+       in scull_tank, row s21_max_code, which moves the model's S21 from
+       15.51 to -0.91 dB at tt with it), and of signoff/scull_core.toml
+       (lvs), in CI.
    * - 12
      - The IREF switch at ss_cold. The mirror node sits at 0.88 V, where
        neither device of a transmission gate has overdrive.
@@ -154,6 +168,31 @@ is not built yet and its part stands on signoff/pending.
      - Now: the bias bench prints the pin voltage, the mirror node and the
        reference current at every corner (doc/bias_runs.rst section 3), and
        the standby bench the open pin's leakage at ff_hot.
+   * - 13
+     - The routed sequencer. The stock flow synthesises again, buffers and
+       resizes, so the netlist whose slack is signed off differs from the
+       one the transistor benches simulate, where READY falls 44 to 81 ps
+       ahead of BIAS_EN.
+     - medium
+     - The flow starts from the synthesised netlist build/seq/scull_seq.v
+       (SYNTH_NETLIST_FILES) and does not synthesise again. The datasheet
+       lists the cells that the flow adds or changes, and one transistor
+       run with EN falling records the fall order.
+     - Now: flow bench (rows flow_setup, flow_hold, flow_routing), with the
+       cells it changes in the datasheet, section 6.1. Record: the enfall
+       bench at the five corners on the extracted core, where READY falls
+       89 to 182 ps ahead of BIAS_EN (datasheet, section 6.4).
+   * - 14
+     - The logic bench's model parameters. A command with no_corners cannot
+       read the model bench's results, since benches share none. A count
+       one short would also pass a bench that only checks READY.
+     - medium
+     - The logic bench runs the model's block simulations at tt through
+       $SIGNOFF_HEADER and $SIGNOFF_NETLIST itself, and checks exactly 16
+       dump cycles between BIAS_EN rising and the code.
+     - Now: logic bench (row logic_bench). The planted fault
+       logic_count_short, a terminal count at 14, gives 32 failures and is
+       caught in CI.
 
 2. Findings checked and not held
 ================================

@@ -11,8 +11,9 @@ and the fix that was made. Notes 1.1 to 1.5, 2.1 to 2.3 and section 4 come
 from block testbenches run while the first cut was sized, which are not
 kept in the repository. Section 3 comes from the benches in benches/. The
 later notes of sections 1 and 2 and sections 5 and 6 were met while the
-first cut was repaired and the core drawn, in the benches named or in
-scratch copies of them.
+first cut was repaired and the core drawn, and sections 7 to 9 while the
+model, the logic bench, the flow and the records were built, in the benches
+named or in scratch copies of them.
 
 1. Bias
 =======
@@ -83,7 +84,7 @@ scratch copies of them.
 =======
 
 2.1 The steering pfet could not pass VCAS at ss_cold
-   With its body on VDDA, |Vtp| reaches about 1.06 V, so a 16 um pfet passing
+   With its body on VDDA, \|Vtp\| reaches about 1.06 V, so a 16 um pfet passing
    1.0 V measured 13.8 kOhm and the line took about 800 ns to settle. The
    pass pfets are 128 um (64 fingers of 2 um), about 1.9 kOhm at ss_cold.
 
@@ -299,3 +300,60 @@ scratch copies of them.
    a third port of both decks would need the correlation of two noise
    currents, which ngspice's .noise does not give, so the error is printed
    beside the row instead.
+
+8. Logic and flow
+=================
+
+8.1 A false READY without BIAS_EN in the register-state bench
+   With deposited register states the logic bench counted 285 cases of
+   READY high while BIAS_EN was low on the clean RTL. READY and BIAS_EN both
+   follow bias_on through separate assignments, and Icarus updated BIAS_EN
+   first within the same time step. The check now samples 1 ps after any
+   change.
+
+8.2 The logic bench took 24.5 s behind the model
+   The random register states ran 312 us of simulated time with the model
+   behind them, which recomputed its figures every nanosecond. The states
+   moved to a testbench of their own without the model, and the model now
+   recomputes a code's figures only when STEER changes.
+
+8.3 An edge count read READY before the edge
+   Reading READY straight after @(posedge CLK) saw the value from before the
+   edge, so a wake-up counted 20 edges instead of 19. The bench samples 1 ns
+   after the edge.
+
+8.4 The platform's port buffer slowed EN
+   The flow's first run took a delay cell (clkdlybuf4s15_1) as every port
+   buffer, which gave EN a 0.71 ns edge into 13 loads at the slow corner.
+   The flow is now given sky130_fd_sc_hd__buf_2, the synthesis netlist's
+   own port buffer.
+
+8.5 Outer make settings overrode the flow's corners
+   A variable set on an outer make's command line (CORNERS=tt) reaches the
+   flow's make through MAKEFLAGS and overrides its configuration, and the
+   project's Makefile defines CORNERS for its datasheet target. flow/flow.sh
+   drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
+
+8.6 No worst slack for one corner
+   The OpenROAD build here has no -corner option on report_worst_slack, so
+   flow/corner_slack.tcl takes each corner's worst path with
+   find_timing_paths -corner.
+
+9. Records
+==========
+
+9.1 The two-tone floor hid the products
+   At ngspice's default reltol of 1e-3 the empty bins of the IIP3 run sat
+   near -90 dBm, and the lower product moved by 0.5 dB with the step. With
+   reltol of 1e-5 the floor fell to -109 dBm, and steps of 2.5 and 5 ps
+   agreed within 0.01 dB.
+
+9.2 Linear interpolation misread the products
+   ngspice's time points slip against any fixed grid where it shortens a
+   step, and linear interpolation onto a 5 ps grid put a product at -75 dBc
+   0.9 dB off and read a slope of 3.10. A cubic spline onto a 2.5 ps grid is
+   within 0.01 dB.
+
+9.3 A swept level must appear in braces
+   signoff sim refused an --at parameter that the deck used only inside a
+   longer expression. The IIP3 deck sets .param pin_level = {pin_dbm}.

@@ -1,0 +1,690 @@
+.. ===========================================================================
+.. datasheet.rst    SCULL variable-gain LNA macro datasheet
+.. ===========================================================================
+
+===============
+SCULL datasheet
+===============
+
+1. Design
+=========
+
+1.1 Circuit
+-----------
+
+SCULL is a single-ended, inductively degenerated cascode LNA for the 2.4 to
+2.4835 GHz band on SKY130, with a 4-bit gain code and a wake-up sequencer.
+Its input device is split into 16 equal units (nfet_01v8, 24/0.15 um each),
+grouped into five slices of 1, 1, 2, 4 and 8 units. Every unit has two
+cascodes on its drain. The signal cascode feeds the output tank, and the
+dump cascode returns the unit's current to VDDA. Slice 0 always feeds the
+tank, and GAIN[3:0] steers slices 1 to 4, so 1 + GAIN units feed the tank
+and the others dump. Every unit keeps its current in every code, so the
+input match, the supply current and the tank's capacitance stay fixed, and
+S21 falls by 20·log10(units/16).
+
+::
+
+    RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes --- TANK -+- Cm -- RFOUT
+              |            |        |           |                             |
+           Rfeed          Cgs      SRC          +-- dump cascodes -- VDDA   Ld, Ct, Rd
+              |                     |                    ^                    |
+    IREF -- bias mirror -- VB      Ls                    |                   VDDA
+               ^                    |        CGS0..4, CGD1..4 gate lines
+            BIAS_EN                VSS       (res_high_po + cap_mim_m3_1)
+               |                                         ^
+    EN, CLK, GAIN[3:0] --> sequencer --> STEER[4:1] --> steering drivers
+                               +------> READY
+
+The cascode gates of each slice are driven through a gate resistor and a
+MIM decap, so each gate line is an RF ground. The steering is
+make-before-break. A dump line is pulled down through a weak nfet whose gate
+is the slice's own signal line, so it falls only once the signal line has
+risen, and no unit is left without a current path when a code is applied.
+The bias copies IREF into the units at 1:48 through a low-voltage cascode
+mirror whose reference devices are unit replicas, and its cascode bias VCAS
+is the one that the steering drivers pass to the signal gates. The output
+tank is a 5 nH coil with a 0.81 kOhm damping resistor, which holds its Q
+near 5 so that the MIM corners do not detune the output match, and a
+0.61 pF series capacitor Cm matches it to 50 Ohm.
+
+1.2 Blocks
+----------
+
+The blocks are hand-written SPICE subcircuits, one a file, except the
+sequencer netlist, which make writes from the RTL. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Cell
+     - Contents
+     - Form
+   * - scull_core
+     - 16 input units, 16 signal and 16 dump cascodes (24/0.25 um),
+       make-before-break steering drivers of slices 1 to 4, 9 gate-line
+       resistors of 4.7 kOhm
+     - drawn, extracted
+   * - scull_decap
+     - 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and
+       a 62 pF damped section
+     - schematic
+   * - scull_bias
+     - low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, lvt
+       IREF switch and power-down clamps, RC filter and Rfeed
+     - schematic
+   * - scull_tank
+     - Ld of 5 nH, a 0.03 pF trim Ct, the 0.81 kOhm damping resistor Rd and
+       Cm of 0.61 pF
+     - schematic
+   * - scull_coil
+     - lumped coil, L in series with ωL/10 at 2.44 GHz
+     - schematic
+   * - scull_seqdecap
+     - damped VDDD decoupling of the sequencer
+     - schematic
+   * - scull_seq
+     - sequencer gate netlist on sky130_fd_sc_hd cells
+     - generated, placed and routed
+   * - scull_input
+     - level above: core, decap, bias, Lg of 8.5 nH, Ls of 0.7 nH and the
+       wire loads up to TANK
+     -
+   * - scull_analog
+     - level above: scull_input, the tank and the wire load to RFOUT
+     -
+   * - scull
+     - the macro: scull_analog, scull_seq and scull_seqdecap
+     -
+
+2. Ports
+========
+
+The macro's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V: core, bias, tank and steering drivers
+   * - VDDD
+     - supply
+     - same voltage as VDDA: sequencer
+   * - VSS
+     - ground
+     - common ground and substrate
+   * - RFIN
+     - input
+     - 50 Ohm, DC blocked inside
+   * - RFOUT
+     - output
+     - 50 Ohm, DC blocked by Cm
+   * - IREF
+     - input
+     - 100 uA into the pin from the system reference, which must comply
+       from 0.8 to 1.0 V (section 4.8); open in power-down
+   * - CLK
+     - input
+     - 32 MHz clock, running while EN is high
+   * - EN
+     - input
+     - asynchronous enable and the only reset, low while the supplies rise
+   * - GAIN[3:0]
+     - input
+     - gain code, 1 + GAIN units feed the tank, stable from EN rising
+       until READY
+   * - READY
+     - output
+     - high once the gain code is applied, never high while the bias is off
+
+3. Operation
+============
+
+3.1 Wake-up
+-----------
+
+While EN is low every register of the sequencer is held clear, so BIAS_EN,
+STEER[4:1] and READY are low, the bias is off and every switchable slice
+dumps. EN is released into the CLK domain by a two-stage synchronizer. The
+sequence after EN rises is listed below, in CLK edges after the EN edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - CLK edge
+     - Event
+   * - 1 and 2
+     - the synchronizer releases
+   * - 3
+     - BIAS_EN rises, every switchable slice dumps, the count starts
+   * - 3 to 18
+     - 16 cycles of dump while the bias settles
+   * - 19
+     - GAIN[3:0] is captured into STEER[4:1] and READY rises
+
+READY therefore follows EN by 18 to 19 periods (563 to 594 ns at 32 MHz).
+Wake-up, the time from the EN edge until READY is high and the VDDA current
+stays within 2% of its final value, is 0.585 to 0.586 us on the extracted
+core at every corner (section 4.6). The supply current settles within 2%
+in 0.27 to 0.41 us after BIAS_EN (startup_settle_ns of the model bench,
+section 5.2), well inside the count.
+
+3.2 Gain code
+-------------
+
+GAIN[3:0] is read once, at the end of the count, and 1 + GAIN units then
+feed the tank. A change of GAIN while READY is high is ignored until the
+next enable. S21 at 2.44 GHz of every code and corner is in section 4.3.
+Codes 2 to 14 lie within 0.26 dB of the ideal law 20·log10((GAIN + 1)/16)
+relative to code 15 at tt. Code 0 lies 1.6 dB under it, because the current
+of the 15 dumping units returns into VDDA and reaches TANK through Ld in
+antiphase (the crossings and mismatch records, section 7).
+
+3.3 Power-down
+--------------
+
+EN falling clears every register at once. READY is gated with EN itself and
+falls first, then BIAS_EN turns the bias off and every slice returns to its
+dump cascode. On transistors READY falls 89 to 182 ps ahead of BIAS_EN
+(section 6.4). With BIAS_EN low the IREF pin is open, the mirror gate and
+VCAS are grounded, and the macro draws 0.161 uA at ff_hot with CLK stopped
+(section 4.9).
+
+3.4 Requirements on the system
+------------------------------
+
+The system must hold EN low while the supplies rise, because EN is the
+sequencer's only reset. It must keep CLK running while EN is high, and may
+stop it while EN is low. GAIN must be stable from EN rising until READY.
+The IREF source must hold 100 uA at the pin voltages of section 4.8.
+
+4. Electrical characteristics
+=============================
+
+4.1 Conditions
+--------------
+
+Every figure in this section comes from the extracted core, the folded
+extraction of the drawn scull_core, with every other block as its
+schematic. The five corners are listed below. Slow corners take the high
+resistor and capacitor corners, fast ones the low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - Process
+     - VDDA, VDDD
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Every bench sees 50 Ohm ports with 100 fF pads, a 1 nH and 0.2 Ohm feed on
+each supply, and an IREF from a low-voltage cascode pfet_01v8 mirror on its
+own supply. The AC benches drive the steering and bias-enable pins through
+sky130_fd_sc_hd__buf_2 cells from static levels. The transient benches run
+the whole macro, with the sequencer's gate netlist on transistors and CLK,
+EN and GAIN through the same kit buffers. In-band figures are the worst of
+10 points from 2.4 to 2.4835 GHz.
+
+.. include:: characteristics.rst
+
+4.10 Linearity
+--------------
+
+The third-order intercept was taken at every gain code at tt with two
+equal tones at 2.44 and 2.46 GHz, each of -30 dBm available power, fed
+through the 50 Ohm source, and RFOUT loaded by 50 Ohm. The 20 MHz spacing
+keeps the window to 100 ns (20 to 120 ns, whole periods of both tones and
+of the products at 2.42 and 2.48 GHz). A spacing of 1 MHz would need a
+1 us window and ten times the run time. The transient starts from the
+operating point with a fixed 5 ps step and reltol of 1e-5, and
+benches/post/iip3.py takes each component as one bin of a rectangular DFT
+on a 2.5 ps cubic-spline grid. Each product is set against the tone next
+to it, IIP3 = Pin + (P_tone - P_IM3)/2, and the lower of the two results is
+given. A run fails if a product lies less than 20 dB above the empty bins
+at 2.43, 2.45 and 2.47 GHz, which show the numerical floor.
+
+The results are listed below. Source: the extracted core, from one run of
+``make iip3`` (benches/iip3_record.py, which runs ``signoff sim
+build/iip3/iip3.toml iip3 --corner tt --at code=N --at pin_dbm=-30``).
+None of the 17 runs failed. The products lay 37.5 to 40.2 dB above the
+floor, and the upper product was the worse by 0.23 to 0.41 dB at every
+code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 30 20
+
+   * - Code
+     - Gain (dB)
+     - Output IM3 (dBm)
+     - IIP3 (dBm)
+   * - 0
+     - -10.22
+     - -96.3
+     - -1.94
+   * - 1
+     - -3.07
+     - -88.7
+     - -2.19
+   * - 2
+     - 0.80
+     - -84.6
+     - -2.33
+   * - 3
+     - 3.47
+     - -81.7
+     - -2.40
+   * - 4
+     - 5.46
+     - -79.5
+     - -2.54
+   * - 5
+     - 7.12
+     - -77.7
+     - -2.59
+   * - 6
+     - 8.50
+     - -76.2
+     - -2.64
+   * - 7
+     - 9.69
+     - -74.9
+     - -2.69
+   * - 8
+     - 10.50
+     - -73.8
+     - -2.87
+   * - 9
+     - 11.44
+     - -72.8
+     - -2.89
+   * - 10
+     - 12.27
+     - -71.9
+     - -2.91
+   * - 11
+     - 13.03
+     - -71.1
+     - -2.93
+   * - 12
+     - 13.67
+     - -70.5
+     - -2.95
+   * - 13
+     - 14.31
+     - -69.8
+     - -2.97
+   * - 14
+     - 14.89
+     - -69.2
+     - -2.98
+   * - 15
+     - 15.45
+     - -68.6
+     - -3.01
+
+The intercept moves by only 1.1 dB over the 25.7 dB of gain range, because
+every unit keeps its bias in every code and the input devices set the
+distortion. Code 15 was run again at -40 dBm a tone. Between the two levels
+the tones rose 0.996 dB per dB and the products 3.017 (2.42 GHz) and 3.015
+(2.48 GHz) dB per dB, and the intercept at -40 dBm was -2.92 dBm. The
+record covers tt alone. The slow and fast corners, mismatch and levels near
+compression were not run, and the specification sets no limit on the
+intercept.
+
+4.11 Curves
+-----------
+
+The curves below come from one run of each bench at tt on the extracted
+core, made by ``make plots``.
+
+S21 of every code over 0.1 to 10 GHz, with the band marked, is shown
+below (``signoff sim signoff/scull.toml sparam --corner tt``).
+
+.. image:: scull_s21.png
+   :alt: S21 of every gain code, extracted core, tt
+
+S11 of every code is shown below, from the same run.
+
+.. image:: scull_s11.png
+   :alt: S11 of every gain code, extracted core, tt
+
+The noise figure at codes 15 and 5 over the band is shown below
+(``signoff sim signoff/scull.toml noise --corner tt``). It is the .noise
+estimate with static steering, as in section 4.5.
+
+.. image:: scull_nf.png
+   :alt: noise figure at codes 15 and 5, extracted core, tt
+
+The wake-up to code 15 is shown below, with EN, READY and the VDDA current
+(``signoff sim signoff/scull.toml macro --corner tt``).
+
+.. image:: scull_wakeup.png
+   :alt: EN, READY and the VDDA current during wake-up, extracted core, tt
+
+5. Model
+========
+
+5.1 Equations
+-------------
+
+model/scull_analog_model.sv is a real-number SystemVerilog model of the
+analog level, and model/scull_model.sv puts the sequencer's RTL in front of
+it as a model of the macro. The input stage is a two-port from RFIN to
+TANK, with admittances Y11, Y12, Y21 and Y22 for each code, and the tank
+and match load TANK with Yt and pass its voltage to RFOUT with Ht. With
+Z0 = 50 Ohm the model computes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Equation
+   * - Load at TANK
+     - Yl = Y22 + Yt
+   * - Input admittance
+     - Yin = Y11 - Y12·Y21 / Yl
+   * - S11
+     - (1 - Z0·Yin) / (1 + Z0·Yin)
+   * - S21
+     - -2·Ht·Y21 / (Yl·(1 + Z0·Yin))
+   * - Noise factor
+     - (isc² + it²) / (\|Y21 / (1 + Z0·Y11)\|²·4kT0·Z0)
+   * - Supply current
+     - I(t) = I_final·(1 - exp(-(t - t_on - t_d)/τ)) after BIAS_EN rises
+   * - S21 while the bias settles
+     - S21 + 10·log10(I/I_final), as gm follows the square root of the
+       current
+
+isc² is the short-circuit noise current of the input stage at TANK with the
+source resistor at 290 K, and it² that of the tank. Because the stage is a
+Norton source at TANK, the two add there and see the same gain to RFOUT.
+
+5.2 Parameters
+--------------
+
+The model takes every parameter from block simulations at its corner, never
+from typed-in constants. benches/model/blocks.py runs three decks through
+the corner's models and netlists ($SIGNOFF_HEADER and $SIGNOFF_NETLIST) and
+writes scull_model.params:
+
+- input_stage.spice: scull_input with RFIN behind 50 Ohm and the pad, and
+  TANK held at AC ground by a bias tee whose DC arm is a copy of Ld. For
+  each code it runs an operating point, an AC drive from each port and a
+  .noise run of the short-circuit current at TANK.
+- tank.spice: scull_tank behind the same VDDA feed and decoupling as
+  scull_analog, with the RFOUT pad, the wire load and a noiseless 50 Ohm
+  load, driven at TANK, with its own .noise run.
+- startup.spice: scull_analog with BIAS_EN stepped at code 0, as while the
+  sequencer counts. The final current, the time to half of it and the
+  settling into 2% set I_final, t_d and τ. The operating points of the
+  input stage scale I_final to each code.
+
+5.3 Model bench
+---------------
+
+The model bench (benches/model/model.py) runs the block decks, then the
+whole scull_analog at the same corner (.sp at every code, and .noise at
+codes 15 and 5 with the noise bench's method), runs the model in Icarus
+with benches/model/tb_model.sv, and compares them at the 10 band points and
+at 2.44 GHz. It prints gain_error_db, the row model_agreement, and beside it
+the S21 error at code 0 and at the worst code, the S11 error, and the noise
+figure errors at codes 15 and 5. It exits non-zero when any simulation, the
+compile or the model run fails. It takes about 18 s at one corner.
+
+.. include:: model_figures.rst
+
+5.5 Limits of the model
+-----------------------
+
+The model holds code 15 within 0.02 dB of the transistors at the five
+corners and at the eight crossings of the ranges (the crossings and mismatch
+records, section 8). At code 0 its S21 lies 2.1 to 2.5 dB above the
+transistors', and at code 5 its noise figure 0.13 to 0.19 dB under. The
+input stage is measured with TANK at AC ground, so the current that the
+dumping units return into VDDA never reaches TANK through Ld, as it does in
+the whole circuit. Code 15 dumps nothing. The S11 error of 1.63 dB at
+ff_cold lies at code 1 and 2.4 GHz, where S11 is -55 dB, while the worst
+S11 of the two agrees within 0.011 dB at every corner. The model does not
+cover the sequencer's VDDD current, and its wake-up time is that of the
+RTL with the bias start-up of the analog level, resolved to 1 ns.
+
+6. Sequencer
+============
+
+6.1 Netlists
+------------
+
+rtl/scull_seq.sv is synthesised once, by ``make seq`` (flow/synth.tcl), onto
+sky130_fd_sc_hd with the typical Liberty. The gate netlist
+build/seq/scull_seq.v is written as a SPICE netlist of kit cells,
+build/seq/scull_seq.spice, which every transistor bench simulates. The same
+build/seq/scull_seq.v is handed to the stock OpenROAD flow as
+SYNTH_NETLIST_FILES, so the routed sequencer is placed from that netlist and
+is not synthesised again.
+
+The flow removes the six synthesis port buffers and adds its own. The cells
+that it adds or changes are listed below (one run of the flow bench, the
+sequencer flow record, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Change
+     - Cell
+     - Instances and cause
+   * - removed
+     - buf_2 (6), conb_1 (1)
+     - the synthesis port buffers _47_ to _52_ and the tie cell _46_, ahead
+       of timing-driven placement
+   * - added
+     - conb_1 (1)
+     - tie cell beside sync_first
+   * - added
+     - buf_2 (7)
+     - port buffers of EN, GAIN[3:0], BIAS_EN and READY
+   * - added
+     - buf_4 (4)
+     - port buffers of STEER[4:1], sized up for the 0.25 pF load
+   * - added
+     - clkbuf_8 (3), clkinv_1 (1)
+     - clock tree and its balancing load
+   * - added
+     - tapvpwrvgnd_1 (30), fill_1, 2, 4, 8 (240)
+     - well taps and fill
+
+No synthesised instance is resized. The transistor benches therefore see
+the STEER outputs driven by buf_2 where the routed sequencer has buf_4, and
+EN reaching the registers without an input buffer.
+
+6.2 Logic bench and reset test
+------------------------------
+
+The logic bench (benches/logic/logic.py) runs the block decks of the model
+at tt, then three testbenches in Icarus. logic_tb.sv runs the RTL with the
+analog model behind it and checks a wake-up to every code at a different
+clock phase (exactly 16 dump cycles, READY within 20 cycles, STEER equal to
+the latched GAIN, every switchable slice dumped while counting, READY
+implying BIAS_EN at every change and edge, and the model's current within
+2% and its S21 within 0.1 dB of final when READY rises). It also covers EN
+falling in the synchronizer, during the count and after READY, EN pulses
+shorter than a clock period, GAIN changes during the count and after READY,
+and a stopped clock. logic_states_tb.sv deposits every one of the 4,096
+states of the 12 register bits with EN high and checks that READY implies
+BIAS_EN at once and that a legal state follows within 20 cycles. The
+reset test (logic_reset_tb.sv) starts with every output unknown, holds EN
+low for one clock period and counts the output bits still unknown, on the
+RTL and on the gate netlist with the kit's cell models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - failures (row logic_bench)
+     - 0
+     - ``signoff run signoff/scull.toml``, tt
+   * - reset_unknown (row logic_reset)
+     - 0
+     - the same run
+
+6.3 Place and route
+-------------------
+
+The flow bench (flow/flow.sh) runs the stock OpenROAD flow on sky130hd with
+CORNERS = slow fast, the PDK's ss_100C_1v60 and ff_n40C_1v95 Liberty, a 5%
+derate on cell and net delays and a 0.1 ns hold margin. Its figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Figure
+     - slow
+     - fast
+     - Worst
+     - Limit
+   * - setup_slack_ns
+     - 22.493
+     - 23.885
+     - 22.493
+     - ≥ 0
+   * - hold_slack_ns
+     - 0.629
+     - 0.156
+     - 0.156
+     - ≥ 0
+   * - violations
+     -
+     -
+     - 0
+     - ≤ 0
+
+The figures come from ``signoff run signoff/scull.toml`` (flow bench). The
+constraints, the settings and the paths are in the sequencer flow record.
+
+6.4 EN fall order
+-----------------
+
+The enfall bench wakes the whole macro at code 15 and drops EN 7.25 ns
+after a CLK edge. The falls of READY and of BIAS_EN, at half the supply
+after the EN pin, are listed below (``signoff sim signoff/scull.toml enfall
+--corner CORNER``, extracted core, the synthesised sequencer netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - READY falls after EN (ns)
+     - 0.227
+     - 0.392
+     - 0.370
+     - 0.158
+     - 0.165
+   * - BIAS_EN falls after EN (ns)
+     - 0.360
+     - 0.566
+     - 0.553
+     - 0.247
+     - 0.271
+   * - BIAS_EN after READY (ps)
+     - 133
+     - 174
+     - 182
+     - 89
+     - 106
+
+7. Layout
+=========
+
+The core is drawn by layout/scull_core.tcl in Magic from the PDK's device
+generators. The 16 units sit in one row in the slice order
+4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, common-centroid for each slice, with a
+dummy unit at each end. Both cascodes of each unit sit above it, and the
+four driver slices with their gate resistors sit to the right. The core is
+329.5 by 23.0 um (7,562 um²). Its sign-off, ``signoff run
+signoff/scull_core.toml``, ends in SIGNOFF PASS: zero DRC errors in the
+KLayout deck and in Magic's full rules, an LVS match of 85 devices and 19
+ports, a capacitance-only extraction (1,677 fF), and the slice weights
+within 2% at every corner. The extraction's fingers are folded back into
+one instance a device (layout/fold.py) for the benches of the macro.
+
+.. image:: scull_core.png
+   :alt: drawn scull_core
+
+8. Files and records
+====================
+
+The make targets that produce the figures of this datasheet are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Target
+     - Output
+   * - make signoff
+     - ``signoff run signoff/scull.toml``, every row at every corner
+   * - make datasheet
+     - the runs behind sections 4.2 to 4.9 and 5.4, and the tables
+       characteristics.rst and model_figures.rst, which doc/tables.py writes
+   * - make touchstone
+     - a Touchstone file of every code at each corner in build/touchstone/
+   * - make plots
+     - the curves of section 4.11
+   * - make iip3
+     - the two-tone IIP3 of section 4.10
+   * - make flow
+     - the sequencer's place and route, outside sign-off
+   * - make crossings, make mismatch
+     - the crossings and mismatch records
+
+The records kept beside this datasheet are the crossings and mismatch
+records, the bias records, the sequencer flow record, the design review
+table and the design failures.

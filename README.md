@@ -18,8 +18,9 @@ make test      # the tests of the bench measurements and scripts
 
 Both commands install what they need. They call `signoff`, the sign-off
 command of this machine, which the project needs and does not contain. Only a
-run that ends in SIGNOFF PASS is signed off. The macro's configuration ends
-in SIGNOFF OPEN, and signoff/pending lists what is still open.
+run that ends in SIGNOFF PASS is signed off. Both configurations,
+signoff/scull.toml and signoff/scull_core.toml, end in SIGNOFF PASS, and
+signoff/pending lists nothing.
 
 ## 1. Design
 
@@ -95,8 +96,11 @@ design:
   loads left the netlist when the core was drawn. The wire loads between
   blocks stay.
 
-Every row that has a bench is met at every corner it names in both runs. The
-rows without a bench are not measured yet and stand on signoff/pending.
+Every row is met at every corner it names, and the extracted run ends in
+SIGNOFF PASS with its three planted faults caught. The schematic column was
+made before the model, logic and flow benches existed, so it holds no
+figure of theirs. The extracted figures are those of the run behind the
+datasheet's tables (`make datasheet`).
 
 | Row | Limit | Schematic, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
 |---|---|---|---|---|---|
@@ -110,17 +114,17 @@ rows without a bench are not measured yet and stand on signoff/pending.
 | nf_rise_6_units_stretch | ≤ 4.5 dB | 3.09 (ss_hot) | 3.04 | 3.41 (ss_hot) | met (stretch) |
 | s11_every_code | ≤ -7 dB | -12.39 (ss_cold) | -17.08 | -16.32 (ff_hot) | met |
 | rollett_k | ≥ 1 | 10.89 (ff_cold) | 6.60 | 5.74 (ss_hot) | met |
-| function_tt | ≥ 10 dB | 15.72 (tt) | 15.12 | 15.12 (tt) | met |
-| function | ≥ 10 dB | 14.72 (ff_hot) | 15.12 | 14.35 (ff_hot) | met |
+| function_tt | ≥ 10 dB | 15.72 (tt) | 15.11 | 15.11 (tt) | met |
+| function | ≥ 10 dB | 14.72 (ff_hot) | 15.11 | 14.35 (ff_hot) | met |
 | wake_up | ≤ 1.0 us | 0.642 (ss_cold) | 0.585 | 0.586 (ss_cold) | met |
 | power | ≤ 12 mW | 9.552 (tt code 3) | 9.552 (code 0) | 9.552 (tt code 0) | met |
 | standby_current_stretch | ≤ 1.0 uA | 0.161 (ff_hot) | | 0.161 (ff_hot) | met (stretch) |
-| model_agreement | ≤ 0.7 dB | | | | not measured, pending |
-| logic_bench | ≤ 0 | | | | not measured, pending |
-| logic_reset | ≤ 0 | | | | not measured, pending |
-| flow_setup | ≥ 0 ns | | | | not measured, pending |
-| flow_hold | ≥ 0 ns | | | | not measured, pending |
-| flow_routing | ≤ 0 | | | | not measured, pending |
+| model_agreement | ≤ 0.7 dB | | 0.012 | 0.020 (ff_cold) | met |
+| logic_bench | ≤ 0 | | 0 | 0 (tt) | met |
+| logic_reset | ≤ 0 | | 0 | 0 (tt) | met |
+| flow_setup | ≥ 0 ns | | 22.49 | 22.49 (slow Liberty) | met |
+| flow_hold | ≥ 0 ns | | 0.156 | 0.156 (fast Liberty) | met |
+| flow_routing | ≤ 0 | | 0 | 0 | met |
 
 The extracted core's TANK carries 126 fF against the 60 fF first estimated,
 so the trim capacitor Ct was cut from 0.10 to 0.03 pF when the core was
@@ -164,6 +168,10 @@ can step across a CLK edge and flip a flop.
 | bias | scull_analog, BIAS_EN stepped | transient | IREF pin voltage and current, mirror ratio, settling (no row) |
 | codestep | scull_analog, code 0 to 15 at once | transient | current dip and settling, tank current settling (no row) |
 | core_weights | scull_core alone (signoff/scull_core.toml) | transient | weight_error_pct |
+| model | block decks, scull_analog and the SystemVerilog model in Icarus (command) | .sp, .noise, transient, RTL | gain_error_db and the model's other errors |
+| logic | the sequencer's RTL behind the model, and the reset test, in Icarus (command) | RTL | failures, reset_unknown |
+| flow | the stock OpenROAD flow on the synthesised sequencer (command) | place and route, slow and fast | setup_slack_ns, hold_slack_ns, violations |
+| enfall | scull, EN falling after READY | transient | READY and BIAS_EN fall times (no row) |
 
 Every bench sees 50 Ohm ports with 100 fF pads, a 1 nH and 0.2 Ohm feed on
 each supply, and an IREF from a low-voltage cascode pfet_01v8 mirror on its
@@ -189,21 +197,34 @@ from the GDS with layout/picture.py.
 
 ![Drawn core](doc/scull_core.png)
 
-## 6. Records
+## 6. Datasheet and records
+
+doc/datasheet.rst is the datasheet: design, ports, operation, electrical
+characteristics at every corner, the real-number model, the sequencer and
+the layout. Its tables of sections 4.2 to 4.9 and 5.4 are written by
+doc/tables.py from the runs of `make datasheet`, and its curves by
+`make plots`. `make touchstone` writes a Touchstone file of every code at
+each corner into build/touchstone/.
 
 These runs are kept out of CI and recorded in doc/:
 
-- doc/crossings.rst: each block's bench at the crossings of the
-  specification's ranges (`make crossings`), and 200 mismatch samples of the
-  steps bench at tt (`make mismatch`).
+- doc/crossings.rst: each block's bench and the model bench at the
+  crossings of the specification's ranges (`make crossings`), and 200
+  mismatch samples of the steps bench at tt (`make mismatch`).
 - doc/bias_runs.rst: the IREF pin, bias settling, a wake-up after standby,
   the mirror ratio over VDDA and the poly resistors' noise share.
+- doc/sequencer_flow.rst: the sequencer's place and route and the order in
+  which READY and BIAS_EN fall.
+- The two-tone IIP3 at every code (`make iip3`) is in section 4.10 of the
+  datasheet.
 - doc/design_review.rst: the review's findings and the repairs after the
   first cut, each with the run that covers it.
 - doc/failures.rst: the failures met on the way, with cause and fix.
 
-## 7. Not yet built
+## 7. Tools
 
-The real-number model, the logic and flow benches, the planted faults of the
-model and the logic, and the IIP3 record are not built yet. signoff/pending
-lists each of them.
+The project needs `signoff`, ngspice, Yosys, Icarus Verilog (iverilog and
+vvp), Magic, KLayout's Python module ($PYTHON_EXE) and the OpenROAD flow
+scripts at $FLOW_HOME, which this machine provides, and the SKY130 PDK at
+$PDK_ROOT. make installs numpy and pytest into build/venv from the package
+registry, and `make plots` adds matplotlib.
