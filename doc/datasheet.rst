@@ -550,7 +550,10 @@ states of the 12 register bits with EN high and checks that READY implies
 BIAS_EN at once and that a legal state follows within 20 cycles. The
 reset test (logic_reset_tb.sv) starts with every output unknown, holds EN
 low for one clock period and counts the output bits still unknown, on the
-RTL and on the gate netlist with the kit's cell models.
+RTL and on the gate netlist with the kit's cell models. The zero-delay RTL
+cannot show the order in which READY and BIAS_EN fall when EN falls, so a
+READY decoded without its EN term passes these benches. That order is
+recorded on transistors instead (section 6.4).
 
 .. list-table::
    :header-rows: 1

@@ -139,9 +139,10 @@ is not built yet and its part stands on signoff/pending.
        15 minutes at ff_cold, while the folded one took 291 s against 245 s
        for the schematic.
      - Now: .ci/run on a fresh clone with an empty HOME, the core drawn and
-       extracted, took 7.3 minutes on 8 cores (signoff run of
-       signoff/scull.toml 6 minutes, of signoff/scull_core.toml under 1
-       minute, then the tests).
+       extracted and the model, logic and flow benches in, took 443 s (7.4
+       minutes) on 8 cores. The rows of signoff/scull.toml took 355 s and
+       its three faults 18 s, signoff/scull_core.toml under 1 minute, and
+       the tests 6 s.
    * - 11
      - The planted faults once the core is drawn. A patch to the core's
        schematic changes no figure of scull.toml, whose benches simulate the

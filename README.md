@@ -143,8 +143,10 @@ capacitance-only extraction, and its row on the slice weights (DC current of
 slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) met at every
 corner with errors under 0.003%. The core is 329.5 by 23.0 um (7,562 um²).
 
-.ci/run on a fresh clone with an empty HOME took 7.3 minutes on 8 cores,
-and its figures equal those of the extracted column above. The macro
+.ci/run on a fresh clone with an empty HOME took 443 s (7.4 minutes) on 8
+cores, and its figures equal those of the extracted column above. The model
+bench takes about 18 s a corner, the logic bench 17 s and the flow bench
+66 s. The macro
 bench's analysis took 139 to 228 s a corner (ff_cold slowest), and each code
 of the supply bench about 80 s.
 
