@@ -357,9 +357,10 @@ code.
      - -68.6
      - -3.01
 
-The intercept moves by only 1.1 dB over the 25.7 dB of gain range, because
-every unit keeps its bias in every code and the input devices set the
-distortion. Code 15 was run again at -40 dBm a tone. Between the two levels
+The intercept moves by only 1.1 dB over the 25.7 dB of gain range. Every
+unit keeps its bias and sees the same input in every code, which is the
+expected reason, but no run has separated the share of the input devices
+from that of the cascodes and the tank. Code 15 was run again at -40 dBm a tone. Between the two levels
 the tones rose 0.996 dB per dB and the products 3.017 (2.42 GHz) and 3.015
 (2.48 GHz) dB per dB, and the intercept at -40 dBm was -2.92 dBm. The
 record covers tt alone. The slow and fast corners, mismatch and levels near

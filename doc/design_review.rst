@@ -127,7 +127,7 @@ is not built yet and its part stands on signoff/pending.
        noise bench's method, s11_error_db over every code and point, and
        s11_max_error_db on the worst S11. At the five corners the noise
        figure errs by under 0.001 dB at code 15 and 0.14 to 0.19 dB at code
-       5, and the worst S11 by under 0.01 dB (datasheet, section 5.4).
+       5, and the worst S11 by at most 0.011 dB (datasheet, section 5.4).
    * - 10
      - CI with the core drawn. Magic extracts each finger as its own device,
        so the core grows from 72 MOS to about 1,100 and a 16-wake-up supply

@@ -279,10 +279,11 @@ named or in scratch copies of them.
    The model bench first held TANK at AC ground through a 1 F capacitor.
    At 2.44 GHz its admittance is 1.5e10 S, so the port current came out as
    the difference of two node voltages 1e-13 V apart, and the tank's
-   admittance read in steps of 3.8 uS (one part in 1,400), with the input
-   stage's reverse admittance Y12 about 3% off. The tee capacitors are now
-   1 uF, whose 65 uOhm is negligible against the ports and whose current
-   carries no such cancellation.
+   admittance read in steps of 3.8 uS (one part in 1,400). A rounding of
+   that size would be about 3% of the input stage's reverse admittance Y12
+   (0.13 mS at code 15 and 2.44 GHz). The tee capacitors are now 1 uF, whose 65 uOhm is
+   negligible against the ports, and the tank's admittance no longer shows
+   steps.
 
 7.2 Icarus functions take no outputs
    The first model passed complex numbers through tasks and through
@@ -292,7 +293,7 @@ named or in scratch copies of them.
 
 7.3 The model misses the dump current through VDDA
    The model's S21 at code 0 lies 2.1 to 2.5 dB above the transistors', and
-   its noise figure at code 5 0.14 to 0.17 dB under them (model bench, five
+   its noise figure at code 5 0.14 to 0.19 dB under them (model bench, five
    corners), while code 15 agrees within 0.02 dB. The input stage is
    measured with TANK at AC ground, so the current that the dumping units
    return into VDDA never reaches TANK through Ld as it does in the whole

@@ -7,8 +7,10 @@ import csv
 import os
 import re
 import sys
+import tomllib
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS_FILE = os.path.join(ROOT, "signoff", "scull.limits.toml")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 
@@ -56,6 +58,28 @@ def read_rows(spec):
     if not rows:
         raise TableError(f"{path}: no rows")
     return rows
+
+
+def read_limits(path=LIMITS_FILE):
+    """The corners in order, and each row's bound as text, from the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    bounds = {}
+    for row in limits.get("spec", []):
+        if "min" in row:
+            bounds[row["name"]] = f"≥ {row['min']:g}"
+        elif "max" in row:
+            bounds[row["name"]] = f"≤ {row['max']:g}"
+    if not corners or not bounds:
+        raise TableError(f"{path}: no corners or no bounded rows")
+    return corners, bounds
+
+
+CORNERS, BOUNDS = read_limits()
 
 
 # ----------------------------------------------------------------------------
@@ -126,23 +150,23 @@ def section(title, intro, header, body):
 EXTRACTED = ("extracted core (the folded extraction of the drawn scull_core, every other block "
              "its schematic), from ``make datasheet``")
 
-LIMITS = {
-    "s21_max_code":            ("S21, code 15, least in band (dB)", "≥ 10", 2),
-    "nf_max_code":             ("NF, code 15, most in band (dB)", "≤ 4.5", 2),
-    "gain_range":              ("Gain range, code 15 over code 0 (dB)", "≥ 18", 2),
-    "gain_range_mismatch":     ("Gain range, 20 mismatch samples (dB)", "≥ 18", 2),
-    "gain_steps":              ("Smallest gain step (dB)", "> 0", 3),
-    "gain_steps_mismatch":     ("Smallest gain step, 20 mismatch samples (dB)", "> 0", 3),
-    "nf_rise_6_units":         ("NF rise at 6 units (dB)", "≤ 6.5", 2),
-    "nf_rise_6_units_stretch": ("NF rise at 6 units, stretch (dB)", "≤ 4.5", 2),
-    "s11_every_code":          ("S11, every code, most in band (dB)", "≤ -7", 1),
-    "rollett_k":               ("Rollett K, 0.1 to 10 GHz, every code", "> 1", 2),
-    "function_tt":             ("Tone gain after wake-up, typical (dB)", "≥ 10", 2),
-    "function":                ("Tone gain after wake-up (dB)", "≥ 10", 2),
-    "wake_up":                 ("Wake-up (us)", "≤ 1", 3),
-    "power":                   ("Supply power, worst code (mW)", "≤ 12", 2),
-    "standby_current_stretch": ("Power-down current (uA)", "≤ 1", 3),
-    "model_agreement":         ("Model against transistors, code 15 (dB)", "≤ 0.7", 3),
+ROWS = {
+    "s21_max_code":            ("S21, code 15, least in band (dB)", 2),
+    "nf_max_code":             ("NF, code 15, most in band (dB)", 2),
+    "gain_range":              ("Gain range, code 15 over code 0 (dB)", 2),
+    "gain_range_mismatch":     ("Gain range, 20 mismatch samples (dB)", 2),
+    "gain_steps":              ("Smallest gain step (dB)", 3),
+    "gain_steps_mismatch":     ("Smallest gain step, 20 mismatch samples (dB)", 3),
+    "nf_rise_6_units":         ("NF rise at 6 units (dB)", 2),
+    "nf_rise_6_units_stretch": ("NF rise at 6 units, stretch (dB)", 2),
+    "s11_every_code":          ("S11, every code, most in band (dB)", 1),
+    "rollett_k":               ("Rollett K, 0.1 to 10 GHz, every code", 2),
+    "function_tt":             ("Tone gain after wake-up, typical (dB)", 2),
+    "function":                ("Tone gain after wake-up (dB)", 2),
+    "wake_up":                 ("Wake-up (us)", 3),
+    "power":                   ("Supply power, worst code (mW)", 2),
+    "standby_current_stretch": ("Power-down current (uA)", 3),
+    "model_agreement":         ("Model against transistors, code 15 (dB)", 3),
 }
 
 
@@ -157,7 +181,8 @@ def write(run, records, output, model_output):
         "over the corners it names, the 16 codes of the power row and the 20 mismatch samples at tt. "
         f"Source: {EXTRACTED}, which runs ``signoff run signoff/scull.toml``. The model row compares "
         "the model with the extracted core. n/a marks a corner that the row does not name.",
-        ["Figure", "Limit"] + CORNERS, spec_table(rows, LIMITS))
+        ["Figure", "Limit"] + CORNERS,
+        spec_table(rows, {name: (label, BOUNDS[name], digits) for name, (label, digits) in ROWS.items()}))
 
     out += section(
         "4.3 S21 at 2.44 GHz",

@@ -288,3 +288,11 @@ def test_model_rejects_a_missing_entry(tmp_path):
     params.write_text("\n".join(lines) + "\n")
     with pytest.raises(blocks.BlockError):
         model.run_model(str(tmp_path), str(params))
+
+
+def test_copied_values_are_read_from_the_netlists():
+    params = blocks.block_params()
+    assert params["ld"] == pytest.approx(5e-9)
+    assert params["cw_rfout"] == pytest.approx(25e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.instance_value("scull_tank", "XLd", "w")

@@ -57,3 +57,24 @@ def test_a_run_without_figures_fails(tmp_path):
 def test_a_missing_row_fails():
     with pytest.raises(tables.TableError):
         tables.spec_table({}, {"power": ("power", "≤ 12", 2)})
+
+
+def test_bounds_come_from_the_limits_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n'
+                    '[[spec]]\nname = "gain"\nmin = 10\n[[spec]]\nname = "nf"\nmax = 4.5\n')
+    corners, bounds = tables.read_limits(str(path))
+    assert corners == ["tt", "ss_cold"]
+    assert bounds == {"gain": "≥ 10", "nf": "≤ 4.5"}
+
+
+def test_the_project_limits_bound_every_datasheet_row():
+    assert set(tables.ROWS) <= set(tables.BOUNDS)
+    assert tables.BOUNDS["gain_steps"] == "≥ 0"
+
+
+def test_a_limits_file_without_corners_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "gain"\nmin = 10\n')
+    with pytest.raises(tables.TableError):
+        tables.read_limits(str(path))

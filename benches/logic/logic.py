@@ -148,8 +148,9 @@ def measure(folder):
 
     failures = 0
     listed = []
-    for name, sources, options in (("logic_tb", [rtl, model, bench], ["-I", os.path.dirname(model)]),
-                                   ("logic_states_tb", [rtl, states], [])):
+    include = ["-I", os.path.dirname(bench)]
+    for name, sources, options in (("logic_tb", [rtl, model, bench], include),
+                                   ("logic_states_tb", [rtl, states], include)):
         text = simulate(folder, name, name, sources, options)
         failures += parse_bench(text)
         listed += [f"{name}: {line}" for line in text.splitlines() if FAILURE.match(line)]

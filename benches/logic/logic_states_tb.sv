@@ -18,55 +18,18 @@ module logic_states_tb;
     localparam int      LAST_EDGE     = 110000;
     localparam int      SEED          = 1607;
 
-    // ------------------------------------------------------------------------
-    // Sequencer
-    // ------------------------------------------------------------------------
-
-    // The model plays no part in these checks and costs most of the run
-    // time, so the sequencer runs alone here.
-    logic       CLK  = 1'b0;
-    logic       EN   = 1'b0;
-    logic [3:0] GAIN = 4'd0;
-    logic       BIAS_EN;
-    logic [4:1] STEER;
-    logic       READY;
-
-    scull_seq dut (.CLK, .EN, .GAIN, .BIAS_EN, .STEER, .READY);
+    // The model plays no part in these checks, so the sequencer runs alone.
+    `include "sequencer_checks.svh"
 
     always #(PERIOD / 2) CLK = ~CLK;
 
     // ------------------------------------------------------------------------
-    // Failure count and monitors
+    // Monitors
     // ------------------------------------------------------------------------
-
-    int checks   = 0;
-    int failures = 0;
-
-    function automatic void check(input bit pass, input string reason);
-        checks++;
-        if (!pass) begin
-            failures++;
-            $display("fail at %0.3f ns: %s", $realtime, reason);
-        end
-    endfunction
-
-    // Checked 1 ps after a change, because READY and BIAS_EN follow bias_on
-    // through separate assignments, whose order within a time step is free.
-    always @(READY or BIAS_EN) begin
-        #0.001;
-        check(!(READY === 1'b1 && BIAS_EN !== 1'b1), "READY high while BIAS_EN is low");
-    end
 
     always @(negedge EN) begin
         #0.01;
         check({BIAS_EN, STEER, READY} === 6'd0, "an output is still high after EN fell");
-    end
-
-    // cycle-count watchdog
-    initial begin
-        repeat (LAST_EDGE) @(posedge CLK);
-        $display("watchdog: %0d clock cycles passed", LAST_EDGE);
-        $fatal(1);
     end
 
     // ------------------------------------------------------------------------
@@ -165,8 +128,7 @@ module logic_states_tb;
                             READY, edge_count, STEER));
         end
 
-        $display("summary: %0d checks, %0d failures", checks, failures);
-        $finish;
+        finish_bench();
     end
 
 endmodule

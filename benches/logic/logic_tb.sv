@@ -19,22 +19,16 @@ module logic_tb;
     localparam real     IDD_TOLERANCE = 0.02;
     localparam real     S21_TOLERANCE = 0.1;
 
+    `include "sequencer_checks.svh"
+
     // ------------------------------------------------------------------------
-    // Sequencer and model
+    // Model
     // ------------------------------------------------------------------------
 
-    logic       CLK  = 1'b0;
-    logic       EN   = 1'b0;
-    logic [3:0] GAIN = 4'd0;
-    logic       BIAS_EN;
-    logic [4:1] STEER;
-    logic       READY;
-    real        S21_DB;
-    real        NF_DB;
-    real        S11_DB;
-    real        IDD_MA;
-
-    scull_seq dut (.CLK, .EN, .GAIN, .BIAS_EN, .STEER, .READY);
+    real S21_DB;
+    real NF_DB;
+    real S11_DB;
+    real IDD_MA;
 
     scull_analog_model model (.BIAS_EN, .STEER, .S21_DB, .NF_DB, .S11_DB, .IDD_MA);
 
@@ -52,11 +46,8 @@ module logic_tb;
     end
 
     // ------------------------------------------------------------------------
-    // Failure count
+    // Real helpers
     // ------------------------------------------------------------------------
-
-    int checks   = 0;
-    int failures = 0;
 
     function automatic real abs_real(input real value);
         return value < 0.0 ? -value : value;
@@ -64,14 +55,6 @@ module logic_tb;
 
     function automatic real max_real(input real first, input real second);
         return first > second ? first : second;
-    endfunction
-
-    function automatic void check(input bit pass, input string reason);
-        checks++;
-        if (!pass) begin
-            failures++;
-            $display("fail at %0.3f ns: %s", $realtime, reason);
-        end
     endfunction
 
     // ------------------------------------------------------------------------
@@ -86,13 +69,6 @@ module logic_tb;
     logic [3:0] gain_at_edge;
     real        worst_idd_pct = 0.0;
     real        worst_s21_db  = 0.0;
-
-    // Checked 1 ps after a change, because READY and BIAS_EN follow bias_on
-    // through separate assignments, whose order within a time step is free.
-    always @(READY or BIAS_EN) begin
-        #0.001;
-        check(!(READY === 1'b1 && BIAS_EN !== 1'b1), "READY high while BIAS_EN is low");
-    end
 
     always @(posedge EN) begin
         enable_edges = 0;
@@ -166,13 +142,6 @@ module logic_tb;
     always @(BIAS_EN or STEER or READY)
         if (frozen)
             check(1'b0, "an output changed with the clock stopped");
-
-    // cycle-count watchdog
-    initial begin
-        repeat (LAST_EDGE) @(posedge CLK);
-        $display("watchdog: %0d clock cycles passed", LAST_EDGE);
-        $fatal(1);
-    end
 
     // ------------------------------------------------------------------------
     // Stimulus steps
@@ -373,8 +342,7 @@ module logic_tb;
 
         $display("model at READY: IDD within %0.3f%% of final, S21 within %0.4f dB of settled",
                  worst_idd_pct, worst_s21_db);
-        $display("summary: %0d checks, %0d failures", checks, failures);
-        $finish;
+        finish_bench();
     end
 
 endmodule

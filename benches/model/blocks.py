@@ -77,15 +77,30 @@ def spice_value(text):
     return float(match.group(1)) * scale
 
 
-def output_wire_load():
-    """Cw_rfout of scull_analog, which the tank deck places at RFOUT too."""
-    path = os.path.join(ROOT, "spice", "scull_analog.spice")
+def instance_value(block, instance, field):
+    """A value of one instance in a block's netlist: its 4th word, or key=value."""
+    path = os.path.join(ROOT, "spice", f"{block}.spice")
     with open(path) as handle:
         for line in handle:
-            words = line.split()
-            if words and words[0].lower() == "cw_rfout":
-                return spice_value(words[3])
-    raise BlockError(f"{path}: no Cw_rfout")
+            words = line.split("$")[0].split()
+            if not words or words[0].lower() != instance.lower():
+                continue
+            if isinstance(field, int):
+                return spice_value(words[field])
+            for word in words:
+                if word.lower().startswith(field + "="):
+                    return spice_value(word.split("=", 1)[1])
+    raise BlockError(f"{path}: no {field} of {instance}")
+
+
+def block_params():
+    """Values the decks copy from the product's netlists, read from them.
+
+    The tank deck places scull_analog's wire load at RFOUT, and the input
+    stage's bias tee feeds TANK through a copy of Ld, for its DC drop.
+    """
+    return {"cw_rfout": instance_value("scull_analog", "Cw_rfout", 3),
+            "ld": instance_value("scull_tank", "XLd", "l")}
 
 
 # ----------------------------------------------------------------------------
@@ -174,9 +189,8 @@ def startup(folder):
 
 def simulate(folder):
     """Run the three block decks in folder and return the model's parameters."""
-    for fragment, params in (("input_stage.spice", None),
-                             ("tank.spice", {"cw_rfout": output_wire_load()}),
-                             ("startup.spice", None)):
+    params = block_params()
+    for fragment in ("input_stage.spice", "tank.spice", "startup.spice"):
         run(compose(fragment, folder, params), folder)
 
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"),

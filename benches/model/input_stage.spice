@@ -15,7 +15,7 @@ Cpad_in  rfin    0      100f
 * Port 2 holds TANK at AC ground through a bias tee, so the short-circuit
 * current of the stage flows in Vport. The tee's DC arm is a copy of Ld, so
 * TANK sits at its own DC voltage under the units' current.
-Xld_dc   vdda    tank_dc  scull_coil l=5n
+Xld_dc   vdda    tank_dc  scull_coil l={ld}
 Ltee     tank_dc tank     1
 Ctee     port    tank     1u
 Vport    port    0        dc 0 ac 0
