@@ -18,7 +18,7 @@ Vsteer2 steer2 0  pwl(0 0  800n 0  801n {vdd} 1200n {vdd} 1201n 0)
 Vsteer3 steer3 0  pwl(0 0 1200n 0 1201n {vdd} 1600n {vdd} 1601n 0)
 Vsteer4 steer4 0  pwl(0 0 1600n 0 1601n {vdd} 2000n {vdd} 2001n 0)
 
-Xcore  vdda 0 rfg src tank vcas steer1 steer2 steer3 steer4
+Xcore  vdda 0 rfg src tank vdda vcas vcas steer1 steer2 steer3 steer4
 +      cgs0 cgs1 cgs2 cgs3 cgs4 cgd1 cgd2 cgd3 cgd4 scull_core
 
 .control

@@ -4,7 +4,7 @@
 
 * Junction estimate: nf+1 strips of wf x 0.29 um, drain gets the inner share.
 
-.subckt scull_bias VDDA VSS IREF BIAS_EN VB VCAS
+.subckt scull_bias VDDA VSS IREF BIAS_EN VB VCAS VCASW
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -99,6 +99,51 @@ XMbb18 bstk18 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.
 XMbb19 bstk19 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMbb20 bstk20 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XCca   VCAS   VSS      sky130_fd_pr__cap_mim_m3_1  w=44.6  l=44.6                                                           $ 4 pF
+
+* switched-line copy of the VCAS buffer
+XMpbw  VCASW  pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.5   ad=11.6   as=12.18  pd=91.6   ps=96.18
+XMwt1   VCASW  VCASW    wstk1   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt2   VCASW  VCASW    wstk2   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt3   VCASW  VCASW    wstk3   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt4   VCASW  VCASW    wstk4   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt5   VCASW  VCASW    wstk5   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt6   VCASW  VCASW    wstk6   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt7   VCASW  VCASW    wstk7   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt8   VCASW  VCASW    wstk8   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt9   VCASW  VCASW    wstk9   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt10  VCASW  VCASW    wstk10  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt11  VCASW  VCASW    wstk11  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt12  VCASW  VCASW    wstk12  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt13  VCASW  VCASW    wstk13  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt14  VCASW  VCASW    wstk14  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt15  VCASW  VCASW    wstk15  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt16  VCASW  VCASW    wstk16  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt17  VCASW  VCASW    wstk17  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt18  VCASW  VCASW    wstk18  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt19  VCASW  VCASW    wstk19  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwt20  VCASW  VCASW    wstk20  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMwb1   wstk1   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb2   wstk2   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb3   wstk3   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb4   wstk4   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb5   wstk5   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb6   wstk6   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb7   wstk7   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb8   wstk8   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb9   wstk9   VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb10  wstk10  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb11  wstk11  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb12  wstk12  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb13  wstk13  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb14  wstk14  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb15  wstk15  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb16  wstk16  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb17  wstk17  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb18  wstk18  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb19  wstk19  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMwb20  wstk20  VCASW    VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XCcw   VCASW  VSS      sky130_fd_pr__cap_mim_m3_1  w=44.6  l=44.6
+XMdcw  VCASW  enb      VSS    VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Gate feed

@@ -4,7 +4,7 @@
 * Junction estimate for every MOS: 0.29 um diffusions, (nf+1) strips shared,
 * the odd strip to the source, pd/ps = 2 x (finger width + 0.29) per strip.
 
-.subckt scull_core VDDA VSS RFG SRC TANK VCAS STEER1 STEER2 STEER3 STEER4
+.subckt scull_core VDDA VSS RFG SRC TANK VDUMP VCAS VCASW STEER1 STEER2 STEER3 STEER4
 + CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
 
 * ----------------------------------------------------------------------------
@@ -63,24 +63,25 @@ Xsignal15  TANK  CGS4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 
 * Dump cascodes
 * ----------------------------------------------------------------------------
 * Same as the signal cascodes. Slice 0 never dumps. Its dump cascode stays, gate
-* on VSS, so every unit drain carries the same load.
+* on VSS, so every unit drain carries the same load. The drains return on
+* VDUMP, decoupled outside the core, so the dump current stays out of Ld.
 
-Xdump0   VDDA  VSS   drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump1   VDDA  CGD1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump2   VDDA  CGD2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump3   VDDA  CGD2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump4   VDDA  CGD3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump5   VDDA  CGD3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump6   VDDA  CGD3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump7   VDDA  CGD3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump8   VDDA  CGD4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump9   VDDA  CGD4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump10  VDDA  CGD4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump11  VDDA  CGD4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump12  VDDA  CGD4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump13  VDDA  CGD4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump14  VDDA  CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xdump15  VDDA  CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump0   VDUMP VSS   drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump1   VDUMP CGD1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump2   VDUMP CGD2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump3   VDUMP CGD2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump4   VDUMP CGD3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump5   VDUMP CGD3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump6   VDUMP CGD3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump7   VDUMP CGD3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump8   VDUMP CGD4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump9   VDUMP CGD4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump10  VDUMP CGD4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump11  VDUMP CGD4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump12  VDUMP CGD4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump13  VDUMP CGD4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump14  VDUMP CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xdump15  VDUMP CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * ----------------------------------------------------------------------------
 * Gate line resistors
@@ -110,10 +111,15 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * local inverter, 4/2 um for the 128 um pass gate
 * pull-down nfet, 2 um, well under the line resistor at ss_cold
 
+* The pass pfets take their source from VCASW, a copy of VCAS kept for the
+* switched lines, so the charge that a code change draws never pulls the
+* static gate of slice 0.
+
 * The dump pull-down has a second nfet in series whose gate is the slice's
 * own signal line, so a dump line can fall only once its signal line has
-* risen past a threshold. A unit is then never left with both cascodes off
-* while the code is applied. The series nfet is weak (0.42/1 um), so the
+* risen past a threshold. The signal pull-down has the mirror image, gated by
+* the dump line. A unit is then never left with both cascodes off while the
+* code changes in either direction. The series nfet is weak (0.42/1 um), so the
 * dump line falls slowly until the signal line is near VCAS. With 2/0.15 um
 * the current dipped 14% at the crossing, because the short input devices
 * lose current as both cascode gates sag and their drains fall.
@@ -121,36 +127,40 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * slice 1
 Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_p1   signal_drive1  steer_b1  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xsignal_n1   signal_drive1  steer_b1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_p1     dump_drive1    STEER1    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_p1   signal_drive1  steer_b1  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n1   signal_drive1  steer_b1  signal_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_m1   signal_mid1    CGD1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_p1     dump_drive1    STEER1    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n1     dump_drive1    STEER1    dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m1     dump_mid1      CGS1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * slice 2
 Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_p2   signal_drive2  steer_b2  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xsignal_n2   signal_drive2  steer_b2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_p2     dump_drive2    STEER2    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_p2   signal_drive2  steer_b2  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n2   signal_drive2  steer_b2  signal_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_m2   signal_mid2    CGD2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_p2     dump_drive2    STEER2    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n2     dump_drive2    STEER2    dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m2     dump_mid2      CGS2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * slice 3
 Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_p3   signal_drive3  steer_b3  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xsignal_n3   signal_drive3  steer_b3  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_p3     dump_drive3    STEER3    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_p3   signal_drive3  steer_b3  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n3   signal_drive3  steer_b3  signal_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_m3   signal_mid3    CGD3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_p3     dump_drive3    STEER3    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n3     dump_drive3    STEER3    dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m3     dump_mid3      CGS3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * slice 4
 Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_p4   signal_drive4  steer_b4  VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xsignal_n4   signal_drive4  steer_b4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_p4     dump_drive4    STEER4    VCAS  VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_p4   signal_drive4  steer_b4  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xsignal_n4   signal_drive4  steer_b4  signal_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsignal_m4   signal_mid4    CGD4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_p4     dump_drive4    STEER4    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n4     dump_drive4    STEER4    dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m4     dump_mid4      CGS4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 

@@ -4,7 +4,7 @@
 
 * MIM area estimate: C = 2 fF/um2 x (w + 0.15) x (l + 0.15).
 
-.subckt scull_decap VDDA VSS RFIN VB CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
+.subckt scull_decap VDDA VSS RFIN VB VDUMP CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
 
 * gate-line decaps, 2 pF each
 XCs0  CGS0  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
@@ -25,6 +25,11 @@ XCv1  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv2  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv3  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+
+* dump return, 25 pF at the core fed from VDDA through 10 Ohm
+XCdump1 VDUMP VSS  sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+XCdump2 VDUMP VSS  sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+XRdump  VDDA  VDUMP VSS  sky130_fd_pr__res_high_po  w=16  l=0.35
 
 * damped section, 9 x (6.9 pF + 47 Ohm)
 * Together 62 pF and 5.2 Ohm, which hold the resonance with the 1 nH supply

@@ -5,10 +5,11 @@
 .subckt scull_input VDDA VSS RFIN TANK IREF BIAS_EN STEER1 STEER2 STEER3 STEER4
 
 * blocks
-Xcore   VDDA VSS RFG SRC TANK VCAS STEER1 STEER2 STEER3 STEER4
+Xcore   VDDA VSS RFG SRC TANK VDUMP VCAS VCASW STEER1 STEER2 STEER3 STEER4
 +       CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4 scull_core
-Xdecap  VDDA VSS RFIN VB CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4 scull_decap
-Xbias   VDDA VSS IREF BIAS_EN VB VCAS scull_bias
+Xdecap  VDDA VSS RFIN VB VDUMP CGS0_DC CGS1_DC CGS2_DC CGS3_DC CGS4_DC
++       CGD1_DC CGD2_DC CGD3_DC CGD4_DC scull_decap
+Xbias   VDDA VSS IREF BIAS_EN VB VCAS VCASW scull_bias
 
 * input match coils, off the core
 Xlg     VB  RFG scull_coil l=8.5n
@@ -33,6 +34,8 @@ Cw_tank   TANK    VSS  20f
 
 * 50 um from the bias and to each decap
 Cw_vcas   VCAS    VSS  8f
+Cw_vcasw  VCASW   VSS  8f
+Cw_vdump  VDUMP   VSS  10f
 Cw_cgs0   CGS0    VSS  8f
 Cw_cgs1   CGS1    VSS  8f
 Cw_cgs2   CGS2    VSS  8f
@@ -42,5 +45,30 @@ Cw_cgd1   CGD1    VSS  8f
 Cw_cgd2   CGD2    VSS  8f
 Cw_cgd3   CGD3    VSS  8f
 Cw_cgd4   CGD4    VSS  8f
+
+* ----------------------------------------------------------------------------
+* Gate line runs
+* ----------------------------------------------------------------------------
+* The cascode gates reach their decaps along 0.4 um metal3 tracks across the
+* unit row (about 170 um) and 50 um of 1 um metal3 outside the core. At
+* 0.047 Ohm/sq and about 1 nH/mm, with a third of the distributed track,
+* each run is about 10 Ohm and 0.15 nH in series with its decap. The
+* capacitance-only extraction holds neither, so the cascodes' RF ground is
+* seen through them here.
+
+.subckt scull_gate_run A B
+Rrun  A    mid  10
+Lrun  mid  B    0.15n
+.ends scull_gate_run
+
+Xrun_cgs0  CGS0  CGS0_DC  scull_gate_run
+Xrun_cgs1  CGS1  CGS1_DC  scull_gate_run
+Xrun_cgs2  CGS2  CGS2_DC  scull_gate_run
+Xrun_cgs3  CGS3  CGS3_DC  scull_gate_run
+Xrun_cgs4  CGS4  CGS4_DC  scull_gate_run
+Xrun_cgd1  CGD1  CGD1_DC  scull_gate_run
+Xrun_cgd2  CGD2  CGD2_DC  scull_gate_run
+Xrun_cgd3  CGD3  CGD3_DC  scull_gate_run
+Xrun_cgd4  CGD4  CGD4_DC  scull_gate_run
 
 .ends scull_input
