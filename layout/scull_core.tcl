@@ -28,7 +28,7 @@ set joiner_x        -4.35   ;# gate joiner of every unit device, from its centre
 set link_x          4.55    ;# drain link of every unit column, from its centre
 set left_edge       -5.5
 
-set driver_x        169.0   ;# first driver slice
+set driver_x        174.0   ;# first driver slice
 set slice_width     38.0
 set y_nfet          2.0     ;# small nfets of the drivers
 set y_pfet          7.5     ;# inverter pfet
@@ -43,17 +43,24 @@ set unit_l          0.15
 set cascode_l       0.25
 set unit_pitch      0.48    ;# strip pitch of the generated devices
 set cascode_pitch   0.54
-set cascode_vias    {viasrc +50 viadrn -50}   ;# see the note below
+set cascode_vias    {viasrc +50 viadrn -50 diffcov 50}   ;# see the note below
 set pass_w          2       ;# 64 fingers
 set series_w        0.42    ;# series nfet of the dump pull-down
 set series_l        1
 set resistor_l      3.75
+set series_x        170.6   ;# TANK series resistor, turned on its side
+set series_rw       22
+set series_rl       2.1
 
 # The cascodes' metal1 strips cover only the half of each finger where their
 # own bar crosses, source above and drain below. With full strips the drain
 # to source coupling reached 5.1 fF a cascode, and with the unit drain's
 # capacitance it made the signal cascodes a negative conductance at TANK
-# (Rollett K of -6.5 at 10 GHz). Half strips give 3.3 fF and K above 5.
+# (Rollett K of -6.5 at 10 GHz). Half strips give 3.3 fF, and contacts on
+# half of each finger about 2.7 fF. Most of what is left lies between the
+# contacted strips of every finger, so the core's TANK leaves through a
+# series resistor, which the cascodes' output capacitance turns into loss
+# above the band.
 
 # Slices of each row position, common centroid 1:1:2:4:8. Slice 4 takes every
 # other place, slices 3 and 2 sit mirrored about the centre and slices 0 and 1
@@ -233,6 +240,7 @@ proc driver_slice {slice} {
     set signal_n_x [expr {$x0 + 11.9}]
     set signal_r_x [expr {$x0 + 14.7}]
     set dump_r_x [expr {$x0 + 17.0}]
+    set signal_m_x [expr {$x0 + 20.5}]
     set cgs [lindex $cgs_tracks $slice]
     set cgd [lindex $cgd_tracks [expr {$slice-1}]]
     set y_low_end [expr {$y_resistor - 2.3}]
@@ -269,6 +277,7 @@ proc driver_slice {slice} {
 
     # small devices, one gate contact each, so a source strip can reach its ring
     device xdump_m$slice $dump_m_x $y_series nfet_01v8 w $series_w l $series_l nf 1 botc 0 viagb 100
+    device xsignal_m$slice $signal_m_x $y_series nfet_01v8 w $series_w l $series_l nf 1 botc 0 viagb 100
     device xdump_n$slice $dump_n_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
     device xsteer_n$slice $inverter_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
     device xsignal_n$slice $signal_n_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
@@ -277,11 +286,11 @@ proc driver_slice {slice} {
     device xline_dump$slice $dump_r_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
 
     # sources to the rings: VSS below, VDDA above
-    foreach x [list $inverter_x $signal_n_x] {
-        rect metal1 [expr {$x-0.335}] [expr {$y_nfet-1.7}] [expr {$x-0.105}] [expr {$y_nfet-0.9}]
+    rect metal1 [expr {$inverter_x-0.335}] [expr {$y_nfet-1.7}] [expr {$inverter_x-0.105}] [expr {$y_nfet-0.9}]
+    foreach x [list $dump_m_x $signal_m_x] {
+        rect metal1 [expr {$x-$series_strip-0.115}] [expr {$y_series-$series_w/2.0-0.7}] \
+                    [expr {$x-$series_strip+0.115}] [expr {$y_series-$series_w/2.0-0.1}]
     }
-    rect metal1 [expr {$dump_m_x-$series_strip-0.115}] [expr {$y_series-$series_w/2.0-0.7}] \
-                [expr {$dump_m_x-$series_strip+0.115}] [expr {$y_series-$series_w/2.0-0.1}]
     rect metal1 [expr {$inverter_x-0.335}] [expr {$y_pfet+1.9}] [expr {$inverter_x-0.105}] [expr {$y_pfet+2.75}]
 
     # STEER: dump pass gate, dump_n gate, inverter gates
@@ -310,6 +319,18 @@ proc driver_slice {slice} {
     via1 [expr {$dump_m_x+$series_strip}] $y_series_mid
     via1 [expr {$dump_n_x-0.22}] [expr {$y_nfet-0.5}]
     rect metal2 [expr {$dump_m_x+$series_strip-0.16}] [expr {$y_series_mid-0.13}] [expr {$dump_n_x-0.06}] [expr {$y_nfet-0.37}]
+
+    # signal_mid between the series nfets of the signal pull-down
+    via1 [expr {$signal_m_x+$series_strip}] $y_series_mid
+    via1 [expr {$signal_n_x-0.22}] [expr {$y_nfet-0.5}]
+    rect metal2 [expr {$signal_n_x-0.38}] [expr {$y_series_mid-0.13}] [expr {$signal_m_x+$series_strip+0.16}] [expr {$y_nfet-0.37}]
+
+    # CGD: signal_m gate over to the dump line resistor
+    set y_guard 10.6
+    rect metal1 [expr {$signal_m_x-0.15}] [expr {$y_series+$series_w/2.0+0.01}] [expr {$signal_m_x+0.15}] [expr {$y_guard+0.16}]
+    via1 $signal_m_x $y_guard
+    via1 $dump_r_x $y_guard
+    rect metal2 [expr {$dump_r_x-0.16}] [expr {$y_guard-0.15}] [expr {$signal_m_x+0.16}] [expr {$y_guard+0.15}]
 
     # CGS: dump_m gate and the signal line resistor
     rect metal1 [expr {$dump_m_x-0.15}] [expr {$y_series+$series_w/2.0+0.01}] [expr {$dump_m_x+0.15}] [expr {$cgs+0.16}]
@@ -369,13 +390,13 @@ rect via2 [expr {$left_edge+0.3}] [expr {$rfg_bottom+0.3}] [expr {$row_end-$colu
 # full width on metal4 instead.
 set bus_end [expr {$row_end-$column_pitch+3.8}]
 rect metal3 $left_edge [expr {$y_input-$bus_overlap}] $bus_end [expr {$y_input+$bus_half}]
-rect metal3 $left_edge [expr {$y_signal-$bus_half}] $bus_end [expr {$y_signal+$bus_overlap}]
+rect metal3 $left_edge [expr {$y_signal-$bus_half}] $bus_end [expr {$y_signal-0.29}]
 foreach y [list $y_input $y_signal] side {1 -1} {
     rect metal4 $left_edge [expr {$y-$bus_half}] $bus_end [expr {$y+$bus_half}]
     set y_via [expr {$y + $side*1.2}]
     rect via3 [expr {$left_edge+0.3}] [expr {$y_via-0.16}] [expr {$bus_end-0.3}] [expr {$y_via+0.16}]
 }
-rect metal3 $left_edge [expr {$y_dump-$bus_half}] [expr {$driver_x-0.2}] [expr {$y_dump+$bus_half}]
+rect metal3 $left_edge [expr {$y_dump-$bus_half}] $bus_end [expr {$y_dump+$bus_half}]
 
 # gate line tracks across the row and the drivers
 set track_end [expr {$driver_x + 4*$slice_width + 3.0}]
@@ -392,22 +413,42 @@ rect metal1 [expr {$vss_right-0.15}] [expr {$y_nfet-1.9}] [expr {$vss_right+0.15
 rect metal1 [expr {$vss_right-0.15}] [expr {$y_nfet-1.9}] $track_end [expr {$y_nfet-1.515}]
 
 # ----------------------------------------------------------------------------
+# TANK series resistor
+# ----------------------------------------------------------------------------
+# n-diffusion, turned so that its terminals run up the gap between the row and
+# the drivers. The row's TANK bus reaches the left terminal on metal4. The
+# right terminal is the TANK port, and the tap ring sits on the VSS strap.
+
+set y_series_r [expr {$series_rw/2.0 + 0.75}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_nd tmp w $series_rw l $series_rl viagb 100
+set series_cell [instance list celldef tmp]
+delete
+getcell $series_cell 90 child 0 0 parent $series_x $y_series_r
+identify xtank_series
+set series_inner [expr {$series_x - 1.32}]
+set series_outer [expr {$series_x + 1.32}]
+rect metal4 $bus_end [expr {$y_signal-$bus_half}] [expr {$series_inner+0.25}] [expr {$y_signal+$bus_half}]
+stack $series_inner $y_signal 4
+
+# ----------------------------------------------------------------------------
 # Drivers and the CGS0 resistor
 # ----------------------------------------------------------------------------
 
 for {set slice 1} {$slice <= 4} {incr slice} {driver_slice $slice}
 
-# VDDA: pass rings to the dump supply bus
+# VDDA: pass rings joined along the drivers
 set vdda_ring [expr {$y_signal_pass + 1.83}]
 rect metal1 [expr {$driver_x-0.8}] [expr {$vdda_ring-0.115}] [expr {$driver_x+4*$slice_width}] [expr {$vdda_ring+0.115}]
-stack [expr {$driver_x-0.6}] $vdda_ring 3
 
 # CGS0 from VCAS through its own resistor
 set r0_x [expr {$driver_x + 4*$slice_width + 1.5}]
 device xline_signal0 $r0_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
 stack $r0_x [expr {$y_resistor - 2.3}] 4
 rect metal4 [expr {$r0_x-0.15}] [expr {$y_resistor - 2.3}] [expr {$r0_x+0.15}] $y_vcas
-rect metal4 [expr {$driver_x+1.6}] [expr {$y_vcas-0.25}] [expr {$r0_x+0.25}] [expr {$y_vcas+0.25}]
+set vcasw_end [expr {$driver_x + 3*$slice_width + 2.1}]
+rect metal4 [expr {$driver_x+1.6}] [expr {$y_vcas-0.25}] $vcasw_end [expr {$y_vcas+0.25}]
+rect metal4 [expr {$r0_x-0.25}] [expr {$y_vcas-0.25}] [expr {$r0_x+0.25}] [expr {$y_vcas+0.25}]
 set cgs0 [lindex $cgs_tracks 0]
 stack $r0_x $cgs0 3
 
@@ -418,8 +459,10 @@ stack $r0_x $cgs0 3
 set lx $left_edge
 pin RFG  metal2 $lx 0.5 [expr {$lx+0.5}] 1.5
 pin SRC  metal3 $lx [expr {$y_input+0.5}] [expr {$lx+0.5}] [expr {$y_input+1.5}]
-pin TANK metal3 $lx [expr {$y_signal-1.5}] [expr {$lx+0.5}] [expr {$y_signal-0.5}]
-pin VDDA metal3 $lx [expr {$y_dump-0.5}] [expr {$lx+0.5}] [expr {$y_dump+0.5}]
+pin TANK metal1 [expr {$series_outer-0.1}] [expr {$y_signal-0.5}] [expr {$series_outer+0.1}] [expr {$y_signal+0.5}]
+pin VDUMP metal3 $lx [expr {$y_dump-0.5}] [expr {$lx+0.5}] [expr {$y_dump+0.5}]
+pin VDDA metal1 [expr {$driver_x-0.8}] [expr {$vdda_ring-0.115}] [expr {$driver_x-0.3}] [expr {$vdda_ring+0.115}]
+pin VCASW metal4 [expr {$driver_x+1.6}] [expr {$y_vcas-0.25}] [expr {$driver_x+2.1}] [expr {$y_vcas+0.25}]
 pin VSS  metal1 $lx 12.0 [expr {$lx+0.4}] 12.4
 pin VCAS metal4 [expr {$r0_x-0.25}] [expr {$y_vcas-0.25}] [expr {$r0_x+0.25}] [expr {$y_vcas+0.25}]
 foreach name {CGS0 CGS1 CGS2 CGS3 CGS4} y $cgs_tracks {

@@ -42,22 +42,22 @@ Xinput15  drain15  RFG  SRC  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.15 nf=12 ad=
 * cascodes loaded the tank enough to compress the gain law by 1.4 dB at
 * code 3.
 
-Xsignal0   TANK  CGS0  drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal1   TANK  CGS1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal2   TANK  CGS2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal3   TANK  CGS2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal4   TANK  CGS3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal5   TANK  CGS3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal6   TANK  CGS3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal7   TANK  CGS3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal8   TANK  CGS4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal9   TANK  CGS4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal10  TANK  CGS4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal11  TANK  CGS4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal12  TANK  CGS4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal13  TANK  CGS4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal14  TANK  CGS4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-Xsignal15  TANK  CGS4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal0   tank_bus CGS0  drain0   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal1   tank_bus CGS1  drain1   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal2   tank_bus CGS2  drain2   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal3   tank_bus CGS2  drain3   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal4   tank_bus CGS3  drain4   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal5   tank_bus CGS3  drain5   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal6   tank_bus CGS3  drain6   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal7   tank_bus CGS3  drain7   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal8   tank_bus CGS4  drain8   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal9   tank_bus CGS4  drain9   VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal10  tank_bus CGS4  drain10  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal11  tank_bus CGS4  drain11  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal12  tank_bus CGS4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal13  tank_bus CGS4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal14  tank_bus CGS4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+Xsignal15  tank_bus CGS4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * ----------------------------------------------------------------------------
 * Dump cascodes
@@ -82,6 +82,17 @@ Xdump12  VDUMP CGD4  drain12  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad
 Xdump13  VDUMP CGD4  drain13  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 Xdump14  VDUMP CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 Xdump15  VDUMP CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* ----------------------------------------------------------------------------
+* TANK series resistor
+* ----------------------------------------------------------------------------
+* The contacted strips of every cascode finger couple its drain to the unit
+* drain by about 2 fF, which makes the active signal cascodes a negative
+* conductance at TANK from about 5 GHz (-2 mS at 14 GHz at code 15, extracted
+* core). About 10 Ohm in series with the cascodes' 0.2 pF output turns it
+* into loss there, while the unit currents pass unchanged in band.
+
+Xtank_series  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
 
 * ----------------------------------------------------------------------------
 * Gate line resistors
