@@ -111,6 +111,33 @@ def worst(by_key, pick):
     return best_value, best_key
 
 
+def worst_point(sweeps, pick, low=None, high=None):
+    """The least or greatest value over {key: (frequency, values)}, with its key and frequency.
+
+    Only the points from low to high count, and a key without any is an error.
+    """
+    if pick not in ("min", "max") or not sweeps:
+        raise MeasureError("worst_point needs 'min' or 'max' and at least one entry")
+    best = None
+    for key, (frequency, values) in sweeps.items():
+        frequency = np.asarray(frequency, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if frequency.shape != values.shape:
+            raise MeasureError(f"entry {key}: {frequency.size} frequencies but {values.size} values")
+        inside = np.ones(frequency.size, dtype=bool)
+        if low is not None:
+            inside &= frequency >= low * (1 - 1e-9)
+        if high is not None:
+            inside &= frequency <= high * (1 + 1e-9)
+        if not inside.any() or not np.all(np.isfinite(values[inside])):
+            raise MeasureError(f"entry {key} has no finite value in the range")
+        index = np.flatnonzero(inside)[np.argmin(values[inside]) if pick == "min" else np.argmax(values[inside])]
+        value = float(values[index])
+        if best is None or (value < best[0] if pick == "min" else value > best[0]):
+            best = (value, key, float(frequency[index]))
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Transient figures
 # ----------------------------------------------------------------------------
