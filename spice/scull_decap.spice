@@ -1,5 +1,5 @@
 * ============================================================================
-* scull_decap.spice    Gate-line decaps, input DC block, VDDA decoupling
+* scull_decap.spice    Gate-line decaps, DC block, VDDA and VDUMP decoupling
 * ============================================================================
 
 * MIM area estimate: C = 2 fF/um2 x (w + 0.15) x (l + 0.15).
@@ -26,10 +26,16 @@ XCv2  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv3  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 
-* dump return, 25 pF at the core fed from VDDA through 10 Ohm
+* dump return, 25 pF fed from VDDA through 33 Ohm
+* About 8% of the dump current's RF part reaches VDDA at 2.44 GHz, and the
+* feed drops 0.14 to 0.16 V with 15 units dumping. Each resistor is the
+* widest kit width at its shortest length, where the head's 59 Ohm outweighs
+* the body's 42 Ohm.
 XCdump1 VDUMP VSS  sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCdump2 VDUMP VSS  sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
-XRdump  VDDA  VDUMP VSS  sky130_fd_pr__res_high_po  w=16  l=0.35
+XRdump1 VDDA  VDUMP VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XRdump2 VDDA  VDUMP VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XRdump3 VDDA  VDUMP VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 
 * damped section, 9 x (6.9 pF + 47 Ohm)
 * Together 62 pF and 5.2 Ohm, which hold the resonance with the 1 nH supply

@@ -101,3 +101,66 @@ def test_refuses_garbled_band(tmp_path):
     (tmp_path / "band_4.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(rf.MeasureError):
         steps.measure(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Largest error of the law
+# ----------------------------------------------------------------------------
+
+def write_law(folder, errors_db):
+    """Bands that follow the law except for the codes given, off by their error in dB."""
+    for code in range(16):
+        gain = 0.25 * (code + 1) * 10 ** (errors_db.get(code, 0.0) / 20)
+        write_s21(folder / f"band_{code}.txt", BAND, tank(BAND, gain))
+
+
+@pytest.mark.parametrize("high, low", [(3, 11), (11, 3)])
+def test_law_error_max_takes_the_magnitude(tmp_path, high, low):
+    # +0.3 dB on one code and -0.4 dB on another: the figure is 0.4, at the low code
+    write_law(tmp_path, {high: 0.3, low: -0.4})
+    figures = steps.measure(str(tmp_path))
+    assert figures[f"code{high}_error_db"] == pytest.approx(0.3, abs=1e-9)
+    assert figures[f"code{low}_error_db"] == pytest.approx(-0.4, abs=1e-9)
+    assert figures["law_error_max_db"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["law_error_worst_code"] == low
+
+
+@pytest.mark.parametrize("first, second", [(0, 14), (14, 0)])
+def test_law_error_max_over_the_end_codes(tmp_path, first, second):
+    write_law(tmp_path, {first: 0.45, second: 0.2})
+    figures = steps.measure(str(tmp_path))
+    assert figures["law_error_max_db"] == pytest.approx(0.45, abs=1e-9)
+    assert figures["law_error_worst_code"] == first
+
+
+def test_law_error_leaves_out_code_15(tmp_path):
+    # code 15 is the reference, so its own offset moves every other code
+    write_law(tmp_path, {15: -0.25})
+    figures = steps.measure(str(tmp_path))
+    assert figures["law_error_max_db"] == pytest.approx(0.25, abs=1e-9)
+    assert figures["code0_error_db"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_law_error_is_the_band_mean(tmp_path):
+    # code 6 is 0.2 dB high at one end of the band and 0.6 dB at the other,
+    # so its mean error is 0.4 dB, neither end
+    slope = np.linspace(0.2, 0.6, 10)
+    for code in range(16):
+        gain = 0.25 * (code + 1) * (10 ** (slope / 20) if code == 6 else 1)
+        write_s21(tmp_path / f"band_{code}.txt", BAND, gain * np.ones(10))
+    figures = steps.measure(str(tmp_path))
+    assert figures["law_error_max_db"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_law_refuses_a_missing_code(tmp_path):
+    write_law(tmp_path, {})
+    os.remove(tmp_path / "band_7.txt")
+    with pytest.raises(rf.MeasureError):
+        steps.measure(str(tmp_path))
+
+
+def test_law_refuses_an_empty_band(tmp_path):
+    write_law(tmp_path, {})
+    (tmp_path / "band_2.txt").write_text("frequency s_2_1 s_2_1\n")
+    with pytest.raises(rf.MeasureError):
+        steps.measure(str(tmp_path))

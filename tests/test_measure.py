@@ -214,6 +214,20 @@ def test_steps_finds_a_falling_step(tmp_path):
     assert figures["step_worst_code"] == 5
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_steps_range_is_the_worst_band_point(tmp_path, order):
+    # code 15 falls or rises by 1 dB across the band over a flat code 0, so
+    # the range is 24 dB at one end and 25 dB at the other
+    slope = np.linspace(0.0, 1.0, 10)[::order]
+    for code in range(16):
+        level = np.full(10, unit_gain(code))
+        if code == 15:
+            level = unit_gain(0) * 10 ** ((24 + slope) / 20)
+        write_table(tmp_path / f"band_{code}.txt", {"frequency": BAND, "s_2_1": level + 0j})
+    figures = steps.measure(str(tmp_path))
+    assert figures["range_db"] == pytest.approx(24.0, abs=1e-9)
+
+
 def test_steps_refuses_missing_code(tmp_path):
     for code in range(15):
         write_table(tmp_path / f"band_{code}.txt", {"frequency": BAND, "s_2_1": np.full(10, unit_gain(code) + 0j)})
@@ -240,16 +254,48 @@ def test_sparam_worst_code(tmp_path):
     assert figures["k_min"] == pytest.approx(float(rf.rollett_k(0.1, 0.05, 2.0, 0.2)))
 
 
-def test_noise_rise(tmp_path):
+def write_noise(folder, code, figure_db):
     base = math.sqrt(4 * rf.BOLTZMANN * 290 * 50)
-    write_table(tmp_path / "noise_15.txt", {"frequency": BAND, "inoise_spectrum": np.full(10, base * 10 ** (2 / 20)),
-                                            "onoise_spectrum": np.full(10, 1e-9)})
-    rising = np.linspace(5, 6, 10)
-    write_table(tmp_path / "noise_5.txt", {"frequency": BAND, "inoise_spectrum": base * 10 ** (rising / 20),
-                                           "onoise_spectrum": np.full(10, 1e-9)})
+    write_table(folder / f"noise_{code}.txt", {"frequency": BAND, "inoise_spectrum": base * 10 ** (np.asarray(figure_db) / 20),
+                                               "onoise_spectrum": np.full(10, 1e-9)})
+
+
+def test_noise_rise(tmp_path):
+    write_noise(tmp_path, 15, np.full(10, 2.0))
+    write_noise(tmp_path, 5, np.linspace(5, 6, 10))
     figures = noise.measure(str(tmp_path))
     assert figures["nf_max_db"] == pytest.approx(2.0, abs=1e-9)
     assert figures["nf_rise_db"] == pytest.approx(4.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_takes_the_worst_band_point(tmp_path, order):
+    # NF at code 15 runs from 2.0 to 2.6 dB across the band, and code 5 lies
+    # 3.0 to 4.0 dB above it, both in either direction
+    code15 = np.linspace(2.0, 2.6, 10)[::order]
+    rise = np.linspace(3.0, 4.0, 10)[::-order]
+    write_noise(tmp_path, 15, code15)
+    write_noise(tmp_path, 5, code15 + rise)
+    figures = noise.measure(str(tmp_path))
+    assert figures["nf_max_db"] == pytest.approx(2.6, abs=1e-9)
+    assert figures["nf_rise_db"] == pytest.approx(4.0, abs=1e-9)
+    assert figures["nf_code5_db"] == pytest.approx(float(np.max(code15 + rise)), abs=1e-9)
+
+
+def test_noise_refuses_a_missing_code(tmp_path):
+    write_noise(tmp_path, 15, np.full(10, 2.0))
+    with pytest.raises(rf.MeasureError):
+        noise.measure(str(tmp_path))
+
+
+def test_noise_refuses_a_garbled_point(tmp_path):
+    write_noise(tmp_path, 15, np.full(10, 2.0))
+    write_noise(tmp_path, 5, np.full(10, 5.0))
+    lines = (tmp_path / "noise_5.txt").read_text().splitlines()
+    lines[4] = lines[4].replace("e", "x", 1)
+    (tmp_path / "noise_5.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(rf.MeasureError):
+        noise.measure(str(tmp_path))
 
 
 def supply_run(folder, ready, analog=5e-3):

@@ -51,9 +51,10 @@ def measure(folder):
     figures = {"range_db": range_db, "step_min_db": step_min, "step_worst_code": step_code}
 
     # every code against the ideal law as the in-band mean, and S21 at 2.44 GHz
-    for code in CODES:
-        if code < 15:
-            figures[f"code{code}_error_db"] = float(np.mean(s21[code] - s21[15]) - ideal_db(code))
+    error = {code: float(np.mean(s21[code] - s21[15]) - ideal_db(code)) for code in CODES if code < 15}
+    figures.update({f"code{code}_error_db": value for code, value in error.items()})
+    figures["law_error_max_db"], figures["law_error_worst_code"] = rf.worst(
+        {code: abs(value) for code, value in error.items()}, "max")
     figures.update({f"s21_2g44_code{code}_db": center[code] for code in CODES})
     return figures
 
