@@ -296,3 +296,30 @@ def test_copied_values_are_read_from_the_netlists():
     assert params["cw_rfout"] == pytest.approx(25e-15)
     with pytest.raises(blocks.BlockError):
         blocks.instance_value("scull_tank", "XLd", "w")
+
+
+@pytest.mark.parametrize("high, low", [(2, 8), (8, 2)])
+def test_code0_error_is_the_largest_magnitude_in_both_orders(high, low):
+    frequency = np.concatenate((BAND, CENTRE))
+    s21 = {code: np.full(11, float(code)) for code in range(16)}
+    s11 = {code: np.full(11, -20.0) for code in range(16)}
+    nf = {15: np.full(11, 2.0), 5: np.full(11, 4.0)}
+    table = {code: {"frequency": frequency, "s21": s21[code].copy(), "s11": s11[code].copy(),
+                    "nf": np.full(11, 3.0), "wake_ns": 580.0, "idd_ma": 5.3} for code in range(16)}
+    table[0]["s21"][high] += 0.3
+    table[0]["s21"][low] -= 0.45
+    figures = model.compare(table, frequency, s21, s11, nf)
+    assert figures["gain_error_code0_db"] == pytest.approx(0.45)
+    assert figures["gain_error_db"] == pytest.approx(0.0)
+
+
+def test_tank_deck_keeps_vdump_off_vdda():
+    # VDUMP hangs on VDDA through its feed resistors; tied to VDDA it would
+    # put the dump capacitors straight on the supply and shift the tank
+    with open(os.path.join(ROOT, "benches", "model", "tank.spice")) as handle:
+        decap = [line.split() for line in handle if line.lower().startswith("xdecap")]
+    with open(os.path.join(ROOT, "spice", "scull_decap.spice")) as handle:
+        ports = next(line.split()[2:] for line in handle if line.lower().startswith(".subckt scull_decap"))
+    assert len(decap) == 1 and len(decap[0]) == len(ports) + 2
+    nodes = dict(zip(ports, decap[0][1:]))
+    assert nodes["VDUMP"] not in (nodes["VDDA"], nodes["VSS"])
