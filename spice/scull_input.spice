@@ -12,8 +12,8 @@ Xdecap  VDDA VSS RFIN VB VDUMP CGS0_DC CGS1_DC CGS2_DC CGS3_DC CGS4_DC
 Xbias   VDDA VSS IREF BIAS_EN VB VCAS VCASW scull_bias
 
 * input match coils, off the core
-Xlg     VB  RFG scull_coil l=8.5n
-Xls     SRC VSS scull_coil l=0.7n
+Xlg     VB  RFG scull_coil l=9.2n
+Xls     SRC VSS scull_coil l=0.5n
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
