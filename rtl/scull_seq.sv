@@ -2,7 +2,9 @@
 // scull_seq.sv    Bias and gain wake-up sequencer
 // ============================================================================
 
-module scull_seq (
+module scull_seq #(
+    parameter int SETTLE_CYCLES = 3
+) (
     input  logic       CLK,
     input  logic       EN,
     input  logic [3:0] GAIN,
@@ -62,6 +64,30 @@ module scull_seq (
         end
 
     // ------------------------------------------------------------------------
+    // Gain settling count
+    // ------------------------------------------------------------------------
+
+    // The gate lines of the slices just switched take several cycles to
+    // reach their final level, so READY waits SETTLE_CYCLES edges after the
+    // code is applied. A gain update will restart this same count.
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
+
+    logic [SETTLE_BITS-1:0] settle_count;
+    logic                   gain_valid;
+
+    always_ff @(posedge CLK or negedge EN)
+        if (!EN) begin
+            settle_count <= '0;
+            gain_valid   <= 1'b0;
+        end else begin
+            if (bias_on && settled && !gain_valid)
+                settle_count <= settle_count + 1'b1;
+
+            gain_valid <= bias_on && settled
+                          && (gain_valid || settle_count >= SETTLE_BITS'(SETTLE_CYCLES - 1));
+        end
+
+    // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
 
@@ -70,7 +96,7 @@ module scull_seq (
     // term makes READY fall one gate after EN, ahead of BIAS_EN, which waits
     // for the clear-to-output delay of its register.
     assign BIAS_EN = bias_on;
-    assign READY   = settled && bias_on && EN;
+    assign READY   = gain_valid && settled && bias_on && EN;
     assign STEER   = steer_held;
 
 endmodule

@@ -11,11 +11,11 @@ module logic_states_tb;
     // ------------------------------------------------------------------------
 
     localparam realtime PERIOD        = 31.25;
-    localparam int      READY_EDGES   = 20;
-    localparam int      WAKE_EDGES    = 19;
+    localparam int      READY_EDGES   = 23;
+    localparam int      WAKE_EDGES    = 22;
     localparam int      WATCH_EDGES   = 4;
-    localparam int      STATES        = 4096;
-    localparam int      LAST_EDGE     = 110000;
+    localparam int      STATES        = 32768;
+    localparam int      LAST_EDGE     = 950000;
     localparam int      SEED          = 1607;
 
     // The model plays no part in these checks, so the sequencer runs alone.
@@ -38,6 +38,7 @@ module logic_states_tb;
 
     int seed = SEED;
     int unbiased_ready_states = 0;
+    int unbiased_valid_states = 0;
     int order [STATES];
 
     // every register state once, in a seeded random order
@@ -57,7 +58,7 @@ module logic_states_tb;
     // A state is legal from READY_EDGES on if the sequencer counts with every
     // slice dumped, or holds READY with a steady STEER that is the deposited
     // code or a latched GAIN.
-    task automatic deposit(input logic [11:0] state);
+    task automatic deposit(input logic [14:0] state);
         logic [3:0]  deposited;
         logic [3:0]  ready_steer;
         bit          ready_seen;
@@ -68,13 +69,17 @@ module logic_states_tb;
         deposited = state[11:8];
         if (state[7] && !state[6])
             unbiased_ready_states++;
+        if (state[14] && state[7] && !state[6])
+            unbiased_valid_states++;
 
-        dut.sync_first  = state[0];
-        dut.sync_second = state[1];
-        dut.count       = state[5:2];
-        dut.bias_on     = state[6];
-        dut.settled     = state[7];
-        dut.steer_held  = deposited;
+        dut.sync_first   = state[0];
+        dut.sync_second  = state[1];
+        dut.count        = state[5:2];
+        dut.bias_on      = state[6];
+        dut.settled      = state[7];
+        dut.steer_held   = deposited;
+        dut.settle_count = state[13:12];
+        dut.gain_valid   = state[14];
 
         ready_seen = 1'b0;
         for (int edge_count = 1; edge_count <= READY_EDGES + WATCH_EDGES; edge_count++) begin
@@ -105,9 +110,10 @@ module logic_states_tb;
         shuffle();
         for (int index = 0; index < STATES; index++)
             deposit(order[index]);
-        check(unbiased_ready_states == STATES / 4, "the states did not cover the register space");
-        $display("register states: %0d, with the count settled and the bias off: %0d",
-                 STATES, unbiased_ready_states);
+        check(unbiased_ready_states == STATES / 4 && unbiased_valid_states == STATES / 8,
+              "the states did not cover the register space");
+        $display("register states: %0d, with the count settled and the bias off: %0d, with the gain valid too: %0d",
+                 STATES, unbiased_ready_states, unbiased_valid_states);
 
         // one reset cycle, then a plain wake-up
         @(negedge CLK);

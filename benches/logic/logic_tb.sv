@@ -13,9 +13,10 @@ module logic_tb;
     localparam realtime PERIOD        = 31.25;
     localparam int      SYNC_EDGES    = 3;
     localparam int      DUMP_EDGES    = 16;
-    localparam int      READY_EDGES   = 20;
+    localparam int      SETTLE_EDGES  = 3;
+    localparam int      READY_EDGES   = 22;
     localparam int      WATCH_EDGES   = 4;
-    localparam int      LAST_EDGE     = 2000;
+    localparam int      LAST_EDGE     = 2500;
     localparam real     IDD_TOLERANCE = 0.02;
     localparam real     S21_TOLERANCE = 0.1;
 
@@ -66,13 +67,16 @@ module logic_tb;
     bit         frozen = 1'b0;
     int         enable_edges;
     int         dump_edges;
+    int         settle_edges;
     logic [3:0] gain_at_edge;
+    logic [3:0] captured;
     real        worst_idd_pct = 0.0;
     real        worst_s21_db  = 0.0;
 
     always @(posedge EN) begin
         enable_edges = 0;
         dump_edges   = 0;
+        settle_edges = 0;
     end
 
     // sampled ahead of the sequencer's own update at each rising edge
@@ -84,9 +88,17 @@ module logic_tb;
         if (normal) begin
             check(^{BIAS_EN, STEER, READY} !== 1'bx, "an output is unknown");
             check(!(READY === 1'b1 && BIAS_EN !== 1'b1), "READY high with BIAS_EN low at a CLK edge");
+            // the code is captured on the last dump edge and held while it settles
             if (BIAS_EN === 1'b1 && READY === 1'b0) begin
-                dump_edges++;
-                check(STEER === 4'd0, $sformatf("STEER is %0d while counting", STEER));
+                if (dump_edges < DUMP_EDGES) begin
+                    dump_edges++;
+                    check(STEER === 4'd0, $sformatf("STEER is %0d while dumping", STEER));
+                    captured = GAIN;
+                end else begin
+                    settle_edges++;
+                    check(STEER === captured, $sformatf("STEER is %0d while settling, GAIN was %0d",
+                                                        STEER, captured));
+                end
             end
             if (EN === 1'b1 && enable_edges == READY_EDGES + 1)
                 check(READY === 1'b1, $sformatf("READY low %0d cycles after EN rose", READY_EDGES));
@@ -97,7 +109,8 @@ module logic_tb;
         if (normal) begin
             check(EN === 1'b1 && enable_edges == SYNC_EDGES,
                   $sformatf("BIAS_EN rose %0d edges after EN, not %0d", enable_edges, SYNC_EDGES));
-            dump_edges = 0;
+            dump_edges   = 0;
+            settle_edges = 0;
         end
 
     always @(posedge READY)
@@ -108,9 +121,11 @@ module logic_tb;
 
             check(dump_edges == DUMP_EDGES,
                   $sformatf("%0d dump cycles before READY, not %0d", dump_edges, DUMP_EDGES));
-            check(enable_edges <= READY_EDGES,
-                  $sformatf("READY rose %0d cycles after EN", enable_edges));
-            latched = gain_at_edge;
+            check(settle_edges == SETTLE_EDGES,
+                  $sformatf("%0d settle cycles before READY, not %0d", settle_edges, SETTLE_EDGES));
+            check(enable_edges == READY_EDGES,
+                  $sformatf("READY rose %0d cycles after EN, not %0d", enable_edges, READY_EDGES));
+            latched = captured;
 
             // The model updates its outputs once a nanosecond, so one update
             // must fall between the edge and the sample.
@@ -263,6 +278,21 @@ module logic_tb;
         wake(4'd3, 2.0, "restart after EN fell one cycle before the count's end");
         disable_mid_cycle();
 
+        // EN falling while the code settles
+        GAIN = 4'd10;
+        enable_at(15.0);
+        wait_dump_edges(16);
+        @(posedge CLK);
+        #(PERIOD / 2);
+        check(READY === 1'b0 && STEER === 4'd10,
+              $sformatf("settling: READY %b STEER %0d, code 10", READY, STEER));
+        EN = 1'b0;
+        repeat (2) @(posedge CLK);
+        #1;
+        check(is_low(), "an output is high after EN fell while the code settled");
+        wake(4'd11, 27.0, "restart after EN fell while the code settled");
+        disable_mid_cycle();
+
         // EN pulses shorter than a clock period
         short_pulse(20.0, 10.0, "pulse between edges");
         short_pulse(3.0, PERIOD - 4.0, "pulse across one edge");
@@ -283,8 +313,13 @@ module logic_tb;
         wait_dump_edges(16);
         GAIN = 4'd4;
         #1;
-        check(READY === 1'b1 && STEER === 4'd13,
+        check(READY === 1'b0 && STEER === 4'd13,
               $sformatf("GAIN at the count's end was 13, READY %b STEER %0d", READY, STEER));
+        @(negedge CLK);
+        GAIN = 4'd0;
+        wait_ready();
+        check(READY === 1'b1 && STEER === 4'd13,
+              $sformatf("GAIN moved while settling, READY %b STEER %0d", READY, STEER));
 
         // GAIN moving after READY is ignored until the next enable
         for (int step = 0; step < 6; step++) begin
