@@ -26,7 +26,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 1.1u 0 10n
-wrdata supply.txt v(supply) v(en) v(ready) i(vmeter_a) i(vmeter_d) i(vmeter_r)
+wrdata supply.txt v(supply) v(en) v(clk) v(ready) i(vmeter_a) i(vmeter_d) i(vmeter_r)
++ i(l.xdut.xanalog.xtank.xld.l1)
 .endc
 
 .end

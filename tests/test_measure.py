@@ -252,19 +252,57 @@ def test_noise_rise(tmp_path):
     assert figures["nf_rise_db"] == pytest.approx(4.0, abs=1e-9)
 
 
-def supply_run(folder, ready, analog=5e-3):
-    time = np.linspace(0, 1.5e-6, 1501)
+CLOCK_PERIOD = 31.25e-9
+
+
+def clock(time):
+    """The benches' CLK: rising through half the supply 1.5 ns into each period."""
+    return np.where(((time - 1e-9) % CLOCK_PERIOD) < CLOCK_PERIOD / 2, 1.8, 0.0) * (time >= 1e-9)
+
+
+def clock_edge(enable_at, count):
+    """Time of the count-th rising CLK edge after enable_at."""
+    first = 1e-9 + CLOCK_PERIOD * math.ceil((enable_at - 1e-9) / CLOCK_PERIOD)
+    return first + (count - 1) * CLOCK_PERIOD
+
+
+def ready_at_edge(enable_at, count):
+    rise = clock_edge(enable_at, count) + 1e-9
+    return lambda time: np.where(time >= rise, 1.8, 0.0)
+
+
+def supply_run(folder, ready, analog=5e-3, tank=None):
+    time = np.linspace(0, 1.5e-6, 6001)
+    tank = tank or (lambda time: np.full_like(time, -4e-3))
     write_table(folder / "supply.txt", {
         "time": time, "v(supply)": np.full_like(time, 1.8), "v(en)": np.where(time >= 100e-9, 1.8, 0.0),
-        "v(ready)": ready(time), "i(vmeter_a)": np.full_like(time, analog),
-        "i(vmeter_d)": np.full_like(time, 1e-5), "i(vmeter_r)": np.full_like(time, 1e-4)})
+        "v(clk)": clock(time), "v(ready)": ready(time), "i(vmeter_a)": np.full_like(time, analog),
+        "i(vmeter_d)": np.full_like(time, 1e-5), "i(vmeter_r)": np.full_like(time, 1e-4),
+        "i(l.xdut.xanalog.xtank.xld.l1)": tank(time)})
 
 
 def test_supply_sums_three_pins(tmp_path):
-    supply_run(tmp_path, lambda time: np.where(time >= 700e-9, 1.8, 0.0), analog=5.2e-3)
+    supply_run(tmp_path, ready_at_edge(100e-9, rf.READY_EDGE), analog=5.2e-3)
     figures = supply.measure(str(tmp_path))
     assert figures["power_mw"] == pytest.approx(1.8 * (5.2e-3 + 1.1e-4) * 1e3)
     assert figures["ready_rises"] == 1
+    assert figures["gain_short_at_ready_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_gain_short_at_ready(tmp_path):
+    # the tank current is 90% of final until 5 ns after READY
+    rise = clock_edge(100e-9, rf.READY_EDGE) + 1e-9
+    supply_run(tmp_path, ready_at_edge(100e-9, rf.READY_EDGE),
+               tank=lambda time: np.where(time < rise + 5e-9, -3.6e-3, -4e-3))
+    figures = supply.measure(str(tmp_path))
+    assert figures["gain_short_at_ready_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-3)
+
+
+@pytest.mark.parametrize("count", [rf.READY_EDGE - 4, rf.READY_EDGE + 1])
+def test_supply_refuses_ready_off_the_count(tmp_path, count):
+    supply_run(tmp_path, ready_at_edge(100e-9, count))
+    with pytest.raises(rf.MeasureError):
+        supply.measure(str(tmp_path))
 
 
 def test_supply_refuses_a_restart(tmp_path):
@@ -275,6 +313,17 @@ def test_supply_refuses_a_restart(tmp_path):
 
 
 def test_supply_refuses_missing_run(tmp_path):
+    with pytest.raises(rf.MeasureError):
+        supply.measure(str(tmp_path))
+
+
+def test_supply_refuses_a_run_without_the_tank(tmp_path):
+    time = np.linspace(0, 1.5e-6, 6001)
+    write_table(tmp_path / "supply.txt", {
+        "time": time, "v(supply)": np.full_like(time, 1.8), "v(en)": np.where(time >= 100e-9, 1.8, 0.0),
+        "v(clk)": clock(time), "v(ready)": ready_at_edge(100e-9, rf.READY_EDGE)(time),
+        "i(vmeter_a)": np.full_like(time, 5e-3), "i(vmeter_d)": np.full_like(time, 1e-5),
+        "i(vmeter_r)": np.full_like(time, 1e-4)})
     with pytest.raises(rf.MeasureError):
         supply.measure(str(tmp_path))
 
@@ -299,42 +348,119 @@ def test_standby_sums_three_pins(tmp_path):
     assert figures["vdda_ua"] == pytest.approx(0.2)
 
 
-def macro_run(folder, ready, current):
+MACRO_EN = 200e-9
+CODE_AT = clock_edge(MACRO_EN, rf.CODE_EDGE)
+READY_AT = clock_edge(MACRO_EN, rf.READY_EDGE) + 1e-9
+
+
+def macro_run(folder, ready, current, tank=None, gate=None, columns=None):
     frequency, vdd = 2.44e9, 1.8
-    time = np.sort(np.concatenate([np.linspace(0, 2.5e-6, 2501), np.linspace(2.5e-6, 2.56e-6, 6001)[1:]]))
+    time = np.sort(np.concatenate([np.linspace(0, 2.5e-6, 10001), np.linspace(2.5e-6, 2.52e-6, 2001)[1:]]))
     tone = np.where(time >= 2.5e-6, 1e-3 * np.sin(2 * np.pi * frequency * (time - 2.5e-6)), 0.0)
-    write_table(folder / "macro.txt", {
-        "time": time, "v(en)": np.where(time >= 200e-9, vdd, 0.0), "v(ready)": ready(time),
+    tank = tank or (lambda time: np.full_like(time, -4.5e-3))
+    gate = gate or (lambda time: np.full_like(time, 1.0))
+    table = {
+        "time": time, "v(en)": np.where(time >= MACRO_EN, vdd, 0.0), "v(clk)": clock(time), "v(ready)": ready(time),
         "i(vmeter_a)": current(time), "i(vmeter_d)": time * 0, "i(vmeter_r)": time * 0,
-        "v(tone)": tone, "v(rfout)": -4 * tone})
+        "v(tone)": tone, "v(rfout)": -4 * tone, "i(l.xdut.xanalog.xtank.xld.l1)": tank(time),
+        "v(xdut.xanalog.xinput.cgs0)": gate(time)}
+    for name in columns or ():
+        del table[name]
+    write_table(folder / "macro.txt", table)
+
+
+def ready_on_count(time):
+    return np.where(time >= READY_AT, 1.8, 0.0)
 
 
 def test_macro_figures(tmp_path):
-    macro_run(tmp_path, lambda time: np.where(time >= 790e-9, 1.8, 0.0),
+    macro_run(tmp_path, ready_on_count,
               lambda time: 5e-3 * (1 - np.exp(-np.clip(time - 200e-9, 0, None) / 80e-9)))
     figures = macro.measure(str(tmp_path))
-    assert figures["wake_us"] == pytest.approx(0.59, abs=0.002)
-    assert figures["ready_us"] == pytest.approx(0.59, abs=0.002)
+    assert figures["wake_us"] == pytest.approx(READY_AT * 1e6 - 0.2, abs=0.001)
+    assert figures["ready_us"] == pytest.approx(READY_AT * 1e6 - 0.2, abs=0.001)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
     assert figures["ready_rises"] == 1
     assert figures["code_dip_share"] == pytest.approx(1.0, abs=0.001)
+    assert figures["gain_short_at_ready_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["cgs0_dip_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_macro_gain_short_and_gate_dip(tmp_path):
+    # The tank current rises from the code edge with a 20 ns time constant,
+    # negative in the coil's sense. CGS0 falls 12 mV 5 ns after the code edge
+    # and recovers over 8 ns.
+    def tank(time):
+        return -4.5e-3 * (1 - 0.9 * np.exp(-np.clip(time - CODE_AT, 0, None) / 20e-9))
+
+    def gate(time):
+        return 1.0 - 0.012 * np.clip(1 - np.abs(time - CODE_AT - 5e-9) / 8e-9, 0, None)
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3), tank, gate)
+    figures = macro.measure(str(tmp_path))
+    short = 0.9 * math.exp(-(READY_AT - CODE_AT) / 20e-9)
+    assert figures["gain_short_at_ready_db"] == pytest.approx(-20 * math.log10(1 - short), rel=0.02)
+    assert figures["cgs0_dip_mv"] == pytest.approx(12, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.008, 0.015), (0.015, 0.008)])
+def test_macro_takes_the_deeper_gate_dip(tmp_path, first, second):
+    # Two dips after the code edge, in either order. A deeper one 100 ns
+    # before the edge is not counted, nor does it move the level before it.
+    def gate(time):
+        def dip(at, depth):
+            return depth * np.clip(1 - np.abs(time - at) / 3e-9, 0, None)
+        return 1.0 - dip(CODE_AT + 10e-9, first) - dip(CODE_AT + 60e-9, second) - dip(CODE_AT - 100e-9, 0.05)
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3), gate=gate)
+    assert macro.measure(str(tmp_path))["cgs0_dip_mv"] == pytest.approx(15, abs=0.1)
 
 
 def test_macro_dip_after_the_code_edge(tmp_path):
-    # the current falls to 40% for 20 ns after READY, a dip before READY is not counted
+    # the current falls to 40% for 20 ns after the code edge, a dip before it is not counted
     def current(time):
-        dip = (time >= 600e-9) & (time < 620e-9)
+        dip = (time >= CODE_AT + 2e-9) & (time < CODE_AT + 22e-9)
         early = (time >= 300e-9) & (time < 320e-9)
         return np.where(dip, 2e-3, np.where(early, 1e-3, 5e-3))
-    macro_run(tmp_path, lambda time: np.where(time >= 600e-9, 1.8, 0.0), current)
+    macro_run(tmp_path, ready_on_count, current)
     figures = macro.measure(str(tmp_path))
     assert figures["code_dip_share"] == pytest.approx(0.4, abs=0.01)
-    assert figures["wake_us"] == pytest.approx(0.42, abs=0.002)
+    assert figures["wake_us"] == pytest.approx(READY_AT * 1e6 - 0.2, abs=0.001)
+
+
+@pytest.mark.parametrize("count", [rf.READY_EDGE - 4, rf.READY_EDGE - 1, rf.READY_EDGE + 1])
+def test_macro_refuses_ready_off_the_count(tmp_path, count):
+    rise = clock_edge(MACRO_EN, count) + 1e-9
+    macro_run(tmp_path, lambda time: np.where(time >= rise, 1.8, 0.0), lambda time: np.full_like(time, 5e-3))
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
+
+
+def test_macro_refuses_ready_late_after_its_edge(tmp_path):
+    rise = READY_AT + CLOCK_PERIOD / 2
+    macro_run(tmp_path, lambda time: np.where(time >= rise, 1.8, 0.0), lambda time: np.full_like(time, 5e-3))
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
 
 
 def test_macro_refuses_a_restart(tmp_path):
     macro_run(tmp_path, lambda time: np.where((time >= 700e-9) & ((time < 1.2e-6) | (time >= 1.7e-6)), 1.8, 0.0),
               lambda time: np.full_like(time, 5e-3))
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["v(clk)", "i(l.xdut.xanalog.xtank.xld.l1)", "v(xdut.xanalog.xinput.cgs0)"])
+def test_macro_refuses_a_missing_column(tmp_path, name):
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3), columns=[name])
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
+
+
+def test_macro_refuses_a_garbled_run(tmp_path):
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3))
+    path = tmp_path / "macro.txt"
+    lines = path.read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(rf.MeasureError):
         macro.measure(str(tmp_path))
 

@@ -10,6 +10,13 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
+# Rising CLK edges after EN: two synchronizer stages and BIAS_EN, 16 of dump,
+# then 3 of settling before READY. READY follows its edge through one flop
+# and two gates.
+CODE_EDGE = 19
+READY_EDGE = 22
+READY_DELAY = 5e-9
+
 
 class MeasureError(Exception):
     pass
@@ -127,6 +134,15 @@ def crossing(time, signal, level, rising=True, last=False):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def crossing_times(time, signal, level, rising=True):
+    """Every time at which signal crosses level in one direction, interpolated."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal >= level
+    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
 def rising_edges(time, signal, level, after):
     """How many times signal rises through level after the time given."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -192,6 +208,43 @@ def wake_time(time, enable, ready, current, vdd, final_from=2.0e-6, final_to=2.3
         index = np.nonzero(outside)[0][-1]
         settled_at = float(time[min(index + 1, time.size - 1)])
     return max(ready_at, settled_at) - edge, final
+
+
+def sequencer_edges(time, clock, enable, ready, level):
+    """Times of the code edge and of READY's rise, checked against the count.
+
+    The code edge is CODE_EDGE and READY's rise READY_EDGE rising CLK
+    edges after EN. A READY that rises on any other edge, or more than
+    READY_DELAY after its edge, is refused, because then the sequencer on
+    transistors did not count as its RTL does.
+    """
+    time = np.asarray(time, dtype=float)
+    enabled = crossing(time, enable, level)
+    edges = crossing_times(time, clock, level)
+    edges = edges[edges > enabled]
+    if edges.size < READY_EDGE:
+        raise MeasureError(f"{edges.size} CLK edges after EN, fewer than {READY_EDGE}")
+    ready_at = crossing(time[time >= enabled], np.asarray(ready, dtype=float)[time >= enabled], level)
+    count = int(np.count_nonzero(edges <= ready_at))
+    late = ready_at - edges[count - 1] if count else 0.0
+    if count != READY_EDGE or late > READY_DELAY:
+        raise MeasureError(f"READY rose {late * 1e9:.1f} ns after CLK edge {count} from EN, "
+                           f"not on edge {READY_EDGE}")
+    return float(edges[CODE_EDGE - 1]), ready_at
+
+
+def gain_short_db(time, tank, at, final_from, final_to, window=5 / 2.44e9):
+    """How far the tank's DC current at `at` lies under its final value, in dB.
+
+    The current at `at` is its mean over a window centred there, a few tank
+    periods long, so that ringing after the code edge averages out. The
+    final value is the mean from final_from to final_to.
+    """
+    present = abs(window_mean(time, tank, at - window / 2, at + window / 2))
+    final = abs(window_mean(time, tank, final_from, final_to))
+    if present == 0 or final == 0:
+        raise MeasureError("the tank current is zero at READY or at the end")
+    return 20 * math.log10(final / present)
 
 
 def tone_phasor(time, signal, frequency, start, cycles):

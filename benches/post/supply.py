@@ -10,6 +10,7 @@ import rf  # noqa: E402
 
 WINDOW = (0.75e-6, 0.95e-6)
 METERS = ("i(vmeter_a)", "i(vmeter_d)", "i(vmeter_r)")
+TANK = "i(l.xdut.xanalog.xtank.xld.l1)"
 
 
 def measure(folder):
@@ -20,15 +21,18 @@ def measure(folder):
     supply = rf.column(table, "v(supply)", path)
     ready = rf.column(table, "v(ready)", path)
     level = supply.max() / 2
-    edge = rf.crossing(time, rf.column(table, "v(en)", path), level)
+    enable = rf.column(table, "v(en)", path)
+    edge = rf.crossing(time, enable, level)
     rises = rf.rising_edges(time, ready, level, edge)
     if rises != 1:
         raise rf.MeasureError(f"{path}: READY rose {rises} times after EN, not once")
+    _, ready_at = rf.sequencer_edges(time, rf.column(table, "v(clk)", path), enable, ready, level)
     start, stop = edge + WINDOW[0], edge + WINDOW[1]
     if rf.window_mean(time, ready, start, stop) < level:
         raise rf.MeasureError(f"{path}: READY is low while power is measured")
     power = sum(rf.window_mean(time, supply * rf.column(table, meter, path), start, stop) for meter in METERS)
-    return {"power_mw": power * 1e3, "ready_rises": rises}
+    short = rf.gain_short_db(time, rf.column(table, TANK, path), ready_at, start, stop)
+    return {"power_mw": power * 1e3, "ready_rises": rises, "gain_short_at_ready_db": short}
 
 
 if __name__ == "__main__":
