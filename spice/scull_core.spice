@@ -119,49 +119,51 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * own signal line, so a dump line can fall only once its signal line has
 * risen past a threshold. The signal pull-down has the mirror image, gated by
 * the dump line. A unit is then never left with both cascodes off while the
-* code changes in either direction. The series nfet is weak (0.42/1 um), so the
-* dump line falls slowly until the signal line is near VCAS. With 2/0.15 um
+* code changes in either direction. The series nfet is weak (0.6/0.5 um), so
+* the falling line waits until the rising one is near VCAS. With 2/0.15 um
 * the current dipped 14% at the crossing, because the short input devices
-* lose current as both cascode gates sag and their drains fall.
+* lose current as both cascode gates sag and their drains fall. With
+* 0.42/1 um the falling line slewed at 4 mV/ns, and the tank current took
+* 126 ns to settle within 2% at ss_hot against 82 ns now.
 
 * slice 1
 Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_p1   signal_drive1  steer_b1  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n1   signal_drive1  steer_b1  signal_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_m1   signal_mid1    CGD1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xsignal_m1   signal_mid1    CGD1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 Xdump_p1     dump_drive1    STEER1    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n1     dump_drive1    STEER1    dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_m1     dump_mid1      CGS1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_m1     dump_mid1      CGS1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 2
 Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_p2   signal_drive2  steer_b2  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n2   signal_drive2  steer_b2  signal_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_m2   signal_mid2    CGD2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xsignal_m2   signal_mid2    CGD2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 Xdump_p2     dump_drive2    STEER2    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n2     dump_drive2    STEER2    dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_m2     dump_mid2      CGS2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_m2     dump_mid2      CGS2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 3
 Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_p3   signal_drive3  steer_b3  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n3   signal_drive3  steer_b3  signal_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_m3   signal_mid3    CGD3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xsignal_m3   signal_mid3    CGD3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 Xdump_p3     dump_drive3    STEER3    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n3     dump_drive3    STEER3    dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_m3     dump_mid3      CGS3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_m3     dump_mid3      CGS3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 4
 Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_p4   signal_drive4  steer_b4  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n4   signal_drive4  steer_b4  signal_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xsignal_m4   signal_mid4    CGD4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xsignal_m4   signal_mid4    CGD4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 Xdump_p4     dump_drive4    STEER4    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xdump_n4     dump_drive4    STEER4    dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xdump_m4     dump_mid4      CGS4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+Xdump_m4     dump_mid4      CGS4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 .ends scull_core
