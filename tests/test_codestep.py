@@ -72,6 +72,7 @@ def test_a_spike_and_a_dip_of_one_step(tmp_path):
     assert figures["vdda_low_share_15_0"] == pytest.approx(0.92)
     assert figures["vdda_high_share_0_15"] == pytest.approx(1.0)
     assert figures["vdda_excursion_pct"] == pytest.approx(20.0)
+    assert figures["vdda_excursion_late_pct"] == pytest.approx(8.0)
 
 
 def test_tank_settling_of_each_step(tmp_path):
@@ -112,6 +113,7 @@ def test_the_worst_step_in_either_order(tmp_path, first, last):
     assert figures["vdda_excursion_pct"] == pytest.approx(9.0)
     assert figures["vdda_low_share"] == pytest.approx(0.91)
     assert figures["vdda_high_share"] == pytest.approx(1.07)
+    assert figures["vdda_excursion_late_pct"] == pytest.approx(9.0)
 
 
 # ----------------------------------------------------------------------------

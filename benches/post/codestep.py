@@ -20,6 +20,7 @@ STEPS = [
 SPACING = 400e-9
 FINAL = (300e-9, 380e-9)
 PROBE = 20e-9
+LATE = 5e-9
 TANK_BAND = 0.02
 
 STEER = ["v(steer1)", "v(steer2)", "v(steer3)", "v(steer4)"]
@@ -49,7 +50,7 @@ def measure(folder):
     if vdd <= 0:
         raise rf.MeasureError(f"{path}: no STEER line ever rises")
 
-    figures, low, high, settle = {}, {}, {}, {}
+    figures, low, high, settle, late = {}, {}, {}, {}, {}
     for start, before, after in STEPS:
         name = f"{before}_{after}"
         found = (code_at(time, lines, start - PROBE, vdd), code_at(time, lines, start + PROBE, vdd))
@@ -68,6 +69,9 @@ def measure(folder):
         inside = (time >= start) & (time < stop)
         low[name] = float(supply[inside].min()) / supply_final
         high[name] = float(supply[inside].max()) / supply_final
+        # the drivers' own switching draws a spike of about 2 ns at the edge
+        settled_drivers = inside & (time >= start + LATE)
+        late[name] = float(np.abs(supply[settled_drivers] / supply_final - 1).max())
         settle[name] = rf.settle_time(time[inside], tank[inside], start, tank_final, TANK_BAND) * 1e9
         figures[f"vdda_low_share_{name}"] = low[name]
         figures[f"vdda_high_share_{name}"] = high[name]
@@ -77,6 +81,7 @@ def measure(folder):
     figures["vdda_high_share"] = max(high.values())
     figures["vdda_excursion_pct"] = 100 * max(max(1 - share for share in low.values()),
                                               max(share - 1 for share in high.values()))
+    figures["vdda_excursion_late_pct"] = 100 * max(late.values())
     figures["tank_settle_ns"] = max(settle.values())
     return figures
 
