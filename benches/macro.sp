@@ -51,7 +51,7 @@ Rload   rfout 0     50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 2.51u 0 10n
+tran 1n 2.507u 0 10n
 wrdata macro.txt v(en) v(clk) v(ready) i(vmeter_a) i(vmeter_d) i(vmeter_r) v(tone) v(rfout)
 + i(l.xdut.xanalog.xtank.xld.l1) v(xdut.xanalog.xinput.cgs0)
 rusage time

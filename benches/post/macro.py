@@ -12,8 +12,8 @@ import rf  # noqa: E402
 
 TONE_HZ = 2.44e9
 TONE_START = 2.5e-6
-SETTLE = 5e-9
-CYCLES = 10
+SETTLE = 4e-9
+CYCLES = 6
 
 FINAL = (2.0e-6, 2.3e-6)
 TANK = "i(l.xdut.xanalog.xtank.xld.l1)"
