@@ -240,8 +240,8 @@ def test_model_equations_known_network(tmp_path):
 
 def test_model_wake_up_follows_the_sequencer_or_the_bias(tmp_path):
     fast = run_model(tmp_path, 1e-9, 1e-9)
-    # READY rises 18 to 19 clock periods of 31.25 ns after EN
-    assert all(540 < fast[code]["wake_ns"] < 600 for code in range(16))
+    # READY rises 21 to 22 clock periods of 31.25 ns after EN
+    assert all(640 < fast[code]["wake_ns"] < 700 for code in range(16))
 
     # BIAS_EN rises 2 to 3 periods after EN; the current settles to 2% at
     # delay + tau ln 50 after that, well after READY
