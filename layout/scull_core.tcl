@@ -45,9 +45,10 @@ set unit_pitch      0.48    ;# strip pitch of the generated devices
 set cascode_pitch   0.54
 set cascode_vias    {viasrc +50 viadrn -50 diffcov 50}   ;# see the note below
 set pass_w          2       ;# 64 fingers
-set series_w        0.42    ;# series nfet of the dump pull-down
-set series_l        1
+set series_w        0.6     ;# series guard nfets of both pull-downs
+set series_l        0.5
 set resistor_l      3.75
+set signal4_l       1.58    ;# slice 4's signal line, beside its 4 pF decap
 set series_x        170.6   ;# TANK series resistor, turned on its side
 set series_rw       22
 set series_rl       2.1
@@ -225,7 +226,7 @@ proc unit_column {column slice unit} {
 
 proc driver_slice {slice} {
     global driver_x slice_width y_nfet y_pfet y_resistor y_dump_pass y_signal_pass
-    global pass_x pass_w resistor_l y_vcas cgs_tracks cgd_tracks series_w series_l
+    global pass_x pass_w resistor_l signal4_l y_vcas cgs_tracks cgd_tracks series_w series_l
     set x0 [expr {$driver_x + ($slice-1)*$slice_width}]
     set px [expr {$x0 + $pass_x}]
     set signal_joiner [expr {$x0 + 0.45}]
@@ -282,7 +283,12 @@ proc driver_slice {slice} {
     device xsteer_n$slice $inverter_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
     device xsignal_n$slice $signal_n_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
     device xsteer_p$slice $inverter_x $y_pfet pfet_01v8 w 4 l 0.15 nf 1 topc 0 viagt 100
-    device xline_signal$slice $signal_r_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
+    # A shorter resistor keeps its ring on the VSS strap and its lower end in
+    # place, so only its upper end comes down.
+    set signal_l [expr {$slice == 4 ? $signal4_l : $resistor_l}]
+    set y_signal_r [expr {$y_resistor - ($resistor_l - $signal_l)/2.0}]
+    set y_signal_top [expr {$y_signal_r + ($signal_l - 0.16)/2.0 + 2.005}]
+    device xline_signal$slice $signal_r_x $y_signal_r res_high_po_0p35 l $signal_l viagb 100
     device xline_dump$slice $dump_r_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
 
     # sources to the rings: VSS below, VDDA above
@@ -335,7 +341,7 @@ proc driver_slice {slice} {
     # CGS: dump_m gate and the signal line resistor
     rect metal1 [expr {$dump_m_x-0.15}] [expr {$y_series+$series_w/2.0+0.01}] [expr {$dump_m_x+0.15}] [expr {$cgs+0.16}]
     stack $dump_m_x $cgs 3
-    rect metal1 [expr {$signal_r_x-0.125}] [expr {$y_resistor+3.8}] [expr {$signal_r_x+0.125}] [expr {$cgs+0.2}]
+    rect metal1 [expr {$signal_r_x-0.125}] $y_signal_top [expr {$signal_r_x+0.125}] [expr {$cgs+0.2}]
     stack $signal_r_x $cgs 3
 
     # CGD: dump line resistor up on metal4

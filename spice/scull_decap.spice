@@ -4,14 +4,14 @@
 
 * MIM area estimate: C = 2 fF/um2 x (w + 0.15) x (l + 0.15).
 
-.subckt scull_decap VDDA VSS RFIN VB VDUMP CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
+.subckt scull_decap VDDA VSS RFIN VB SRC VDUMP CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
 
 * gate-line decaps, 2 pF each
 XCs0  CGS0  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
 XCs1  CGS1  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
 XCs2  CGS2  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
 XCs3  CGS3  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
-XCs4  CGS4  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
+XCs4  CGS4  VSS    sky130_fd_pr__cap_mim_m3_1  w=44.6   l=44.6   $ 4 pF, eight cascode gates
 XCd1  CGD1  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
 XCd2  CGD2  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
 XCd3  CGD3  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
@@ -25,6 +25,19 @@ XCv1  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv2  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv3  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
+
+* Slice 4's eight cascodes feed their gate-drain current into one line. At
+* 2 pF its reactance at 2.44 GHz let that line move with TANK and compressed
+* code 15 against codes 0 to 7 by 0.55 dB at ff_cold. 4 pF halves it, and
+* slice 4's line resistor is halved in the core to keep the settling.
+
+* source snubber, 50 Ohm and 0.2 pF
+* Ls's winding capacitance makes the source degeneration capacitive above
+* about 17 GHz, and RFIN then showed |S11| above 1 near 20 GHz. The series
+* R-C damps SRC there and costs 0.006 dB of noise figure in band.
+XRsn1 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XRsn2 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=9.85   l=9.85
 
 * dump return, 25 pF fed from VDDA through 33 Ohm
 * About 8% of the dump current's RF part reaches VDDA at 2.44 GHz, and the

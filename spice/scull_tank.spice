@@ -22,9 +22,9 @@ XLd   TANK  VDDA   scull_coil                  l=5n
 XCt   TANK  VDDA   sky130_fd_pr__cap_mim_m3_1  w=3.72   l=3.72    $ 0.03 pF
 
 * damping resistor
-XRd   TANK  VDDA   VSS  sky130_fd_pr__res_high_po  w=1.41  l=2.3   $ 0.81 kOhm
+XRd   TANK  VDDA   VSS  sky130_fd_pr__res_high_po  w=1.41  l=3.6   $ 1.1 kOhm
 
 * series match
-XCm   TANK  RFOUT  sky130_fd_pr__cap_mim_m3_1  w=17.31  l=17.31   $ 0.61 pF, 50 Ohm seen as about 290 Ohm
+XCm   TANK  RFOUT  sky130_fd_pr__cap_mim_m3_1  w=16.9   l=16.9    $ 0.58 pF
 
 .ends scull_tank
