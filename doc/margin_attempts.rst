@@ -1,0 +1,129 @@
+.. ===========================================================================
+.. margin_attempts.rst    Attempts at the design margins still missed
+.. ===========================================================================
+
+==================================
+SCULL attempts at the open margins
+==================================
+
+The design margins of signoff/scull.toml that are still missed are listed
+in signoff/pending with their best figures. Each attempt below was one
+``signoff sim`` run of the bench named, on a scratch copy of the project
+with the change applied, on the extracted core with its fingers folded and
+every other block its schematic. The scratch copies are not kept. Section 1
+covers the runs that chose the input match and the tank, section 2 the
+code step.
+
+1. S21, S11 and noise figure
+============================
+
+1.1 Input match
+---------------
+
+With the winding capacitance of every coil in place, the input match that
+was solved on the schematic core (Lg 9.2 nH, Ls 0.5 nH) gave S11 of -9.4 dB
+and NF of 3.16 dB at ss_hot on the extracted core. The extracted RFG bus
+adds 71 fF to VSS and 34 fF to SRC. Lg and Ls were scanned at ss_hot, with
+the tank as it then stood (Rd 0.81 kOhm, Cm 0.61 pF). S11 is the worst over
+the band and every code, NF the worst in band at code 15.
+
+The scan is given below.
+
+=======  =======  ========  =========  =======
+Lg (nH)  Ls (nH)  S11 (dB)  S21 (dB)   NF (dB)
+=======  =======  ========  =========  =======
+6.5      0.3      -9.04     16.54      2.562
+7.0      0.4      -12.15    15.97      2.637
+7.5      0.4      -14.17    15.85      2.700
+7.5      0.5      -16.18    15.37      2.745
+8.0      0.5      -15.43    15.20      2.836
+8.0      0.7      -21.64    14.37      2.932
+8.5      0.7      -15.87    14.19      3.046
+9.0      0.5      -10.24    14.68      3.098
+=======  =======  ========  =========  =======
+
+S11 of -15 dB needs Ls of about 0.45 nH or more, and every step of Ls costs
+noise figure and gain. A gate-source capacitor was also swept at ss_hot
+(0, 0.15 and 0.3 pF with the match re-solved, ``benches/noise_sweep.py``),
+and it raised NF at code 15 by 0.27 and 0.73 dB on the schematic core, so it
+was not adopted.
+
+1.2 Tank and match
+------------------
+
+S22 must stay at most -10 dB over the MIM corners. A lossless L-match
+around a coil of Q 10 has a loaded Q of about 5, which tolerates about 3.3%
+of detuning, while the MIM corners move the tank by about 4.5% and half the
+band adds 1.7%. A match without the broadband resistor Rd gave S22 of
+-7.5 dB at ss_cold and -4.6 dB at ff_hot, with S21 of 15.9 dB at ff_hot
+(schematic core). Rd therefore stays, and its value and Cm were scanned on
+the extracted core with Lg 7.5 nH, Ls 0.45 nH and the SRC snubber. The
+worst S21 and S22 over the five corners are given below.
+
+=========  =======  ==============  ==============
+Rd (kOhm)  Cm (um)  S21 worst (dB)  S22 worst (dB)
+=========  =======  ==============  ==============
+0.81       16.5     15.51           -9.19
+0.81       17.31    15.56           -10.30
+1.1        16.9     16.02           -10.18
+1.1        17.31    15.91           -9.20
+1.3        16.9     16.18           -9.65
+1.5        16.5     16.41           -9.18
+1.5        16.9     16.30           -9.25
+=========  =======  ==============  ==============
+
+1.3 Three attempts at the last tenth of a decibel
+-------------------------------------------------
+
+From the adopted point (Lg 7.5 nH, Ls 0.45 nH, Rd 1.1 kOhm, Cm 16.9 um)
+three neighbours were run at the corners that bind. Every attempt misses at
+least one of the three targets, each by less than 0.8 dB.
+
+The attempts are given below.
+
+======================================  ==========  ==========  ==========  =========
+Point                                   S21 ss_hot  S21 ff_hot  S11 ff_hot  NF ss_hot
+======================================  ==========  ==========  ==========  =========
+Adopted                                 16.22       16.49       -14.26      2.708
+Ls 0.47                                 16.12       16.38       -14.64      2.717
+Lg 7.4, Ls 0.47, Rd 1.2 kOhm, Cm 16.85  16.24       16.50       -14.17      2.701
+Lg 7.3, Ls 0.46                         16.22       16.45       -13.56      2.684
+======================================  ==========  ==========  ==========  =========
+
+S21 and S11 are in dB, NF in dB, inductances in nH and Cm in um.
+
+The third row also gave S22 of -9.98 dB at ss_hot. S21 at ss_hot stays near
+16.2 dB in every attempt, because Rd must hold the loaded Q for S22. A
+larger S21 at that corner needs a match that is broadband by construction
+(a second resonator, with a second coil) or more transconductance.
+
+2. VDDA current at a code step
+==============================
+
+The codestep bench steps the code 0 to 15, 15 to 0, 7 to 8 and 8 to 7 with
+the bias on. The excursion of the VDDA current above and below final lies
+within 2.3 ns of the edge, and from 5 ns on it is under 8% at every corner.
+The spike follows the STEER edge itself: each dump pass pfet (128 um) has
+its gate on STEER and its n-well on VDDA, and the local inverter drives the
+signal pass pfet's gate from VDDA.
+
+The attempts are given below (schematic core, ff_hot unless named).
+
+============================  ==========================
+Drivers                       Excursion (%)
+============================  ==========================
+As drawn                      29.5
+Slow inverter                 15.8
+Slow inverter pair            7.7, 8.6 and 7.3 (ff_hot,
+                              tt and ss_cold)
+============================  ==========================
+
+The drawn inverter is 4/0.15 um (pfet) and 2/0.15 um (nfet). The slow
+inverter is 1/0.5 and 0.5/0.5 um. The pair adds a second slow inverter from
+steer_b that drives the dump pass gate, so both pass gates swing together
+in opposite directions and their couplings into the n-well cancel.
+
+The third attempt meets the target on the schematic core, but it adds two
+devices to each driver slice and has not been drawn, so the drawn core
+keeps the first drivers and the row stays open with the extracted figure
+(35.0% at ff_hot).
