@@ -92,11 +92,24 @@ schematic: all
 # Crossings and mismatch, run outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings_srf mismatch feed noise_sweep
 
 # sparam, steps, noise, standby and macro at each crossing, two runs at a time
 crossings: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/crossings.py
+
+# the sparam bench at each crossing with every coil's self-resonance 30% lower
+crossings_srf: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/crossings.py --benches sparam \
+		--at coil_srf_scale=0.7 --jobs 4 --out build/crossings_srf
+
+# gain law with the bench's supply feed at 0.5, 1 and 2 nH, tt and ss_hot
+feed: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/feed_record.py
+
+# gate-source capacitor sweep at ss_hot with the match re-solved
+noise_sweep: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/noise_sweep.py
 
 # 200 fixed-seed mismatch samples of the steps bench at tt
 mismatch: all

@@ -143,13 +143,15 @@ def number(name, value):
     return f"{value:.6g}" if name.startswith("mu_") else f"{value:.4g}"
 
 
-def run_one(config, folder, bench, corner):
+def run_one(config, folder, bench, corner, at=()):
     out = os.path.join(folder, "runs", f"{bench}.{corner}")
     log = os.path.join(ROOT, folder, "logs", f"{bench}.{corner}.log")
     os.makedirs(os.path.dirname(log), exist_ok=True)
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
     if bench == "steps":
         command += ["--samples", "0"]
+    for setting in at:
+        command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -183,12 +185,12 @@ def read_all(folder, benches, corners):
     return results, failures
 
 
-def run_all(config, folder, benches, corners, jobs):
+def run_all(config, folder, benches, corners, jobs, at=()):
     order = [(bench, corner) for bench in benches if bench in LONG for corner in corners]
     order += [(bench, corner) for bench in benches if bench not in LONG for corner in corners]
     results, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_one, config, folder, bench, corner): (bench, corner) for bench, corner in order}
+        futures = {pool.submit(run_one, config, folder, bench, corner, at): (bench, corner) for bench, corner in order}
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
@@ -275,6 +277,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--record-only", action="store_true", help="write the tables from the runs already made")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="a deck parameter for every run, as signoff sim --at takes it")
     arguments = parser.parse_args()
 
     benches = [bench for bench in arguments.benches.split(",") if bench]
@@ -292,7 +296,7 @@ def main():
     if arguments.record_only:
         results, failures = read_all(arguments.out, benches, corners)
     else:
-        results, failures = run_all(config, arguments.out, benches, corners, arguments.jobs)
+        results, failures = run_all(config, arguments.out, benches, corners, arguments.jobs, arguments.at)
     table = write_tables(arguments.out, results, failures, limits, benches, corners)
     record = rst_tables(arguments.out, results, failures, limits, benches, corners)
     print(f"figures in {os.path.relpath(table, ROOT)} and {os.path.relpath(record, ROOT)}")

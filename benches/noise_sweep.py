@@ -183,6 +183,11 @@ def shares(total, devices):
         grouped[group] += value
     if grouped["source"] <= 0:
         raise SweepError("no source resistor among the contributions")
+    # An extracted core renames its devices, and a group that matches nothing
+    # would read as a share of zero.
+    silent = [name for name in ("input devices", "signal cascodes") if grouped[name] <= 0]
+    if silent:
+        raise SweepError(f"no contribution matches the group(s) {', '.join(silent)}")
     excess = total ** 2 - grouped["source"]
     result = {"factor": total ** 2 / grouped["source"]}
     result.update({name: value / excess for name, value in grouped.items() if name != "source"})

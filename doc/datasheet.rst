@@ -17,7 +17,7 @@ SCULL is a single-ended, inductively degenerated cascode LNA for the 2.4 to
 Its input device is split into 16 equal units (nfet_01v8, 24/0.15 um each),
 grouped into five slices of 1, 1, 2, 4 and 8 units. Every unit has two
 cascodes on its drain. The signal cascode feeds the output tank, and the
-dump cascode returns the unit's current to VDDA. Slice 0 always feeds the
+dump cascode returns the unit's current on VDUMP. Slice 0 always feeds the
 tank, and GAIN[3:0] steers slices 1 to 4, so 1 + GAIN units feed the tank
 and the others dump. Every unit keeps its current in every code, so the
 input match, the supply current and the tank's capacitance stay fixed, and
@@ -25,9 +25,9 @@ S21 falls by 20·log10(units/16).
 
 ::
 
-    RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes --- TANK -+- Cm -- RFOUT
+    RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes -Rs- TANK -+- Cm -- RFOUT
               |            |        |           |                             |
-           Rfeed          Cgs      SRC          +-- dump cascodes -- VDDA   Ld, Ct, Rd
+           Rfeed          Cgs      SRC          +-- dump cascodes -- VDUMP  Ld, Ct, Rd
               |                     |                    ^                    |
     IREF -- bias mirror -- VB      Ls                    |                   VDDA
                ^                    |        CGS0..4, CGD1..4 gate lines
@@ -36,17 +36,61 @@ S21 falls by 20·log10(units/16).
     EN, CLK, GAIN[3:0] --> sequencer --> STEER[4:1] --> steering drivers
                                +------> READY
 
+VDUMP is decoupled by 25 pF of MIM at the core and fed from VDDA through
+about 33 Ohm (three res_high_po of 5.73/0.5 um in parallel). The RF part of
+the dump current therefore returns locally and no longer flows through Ld,
+where it would reach TANK in antiphase to the signal current. A small share
+of it still reaches VDDA through the feed.
+
 The cascode gates of each slice are driven through a gate resistor and a
-MIM decap, so each gate line is an RF ground. The steering is
-make-before-break. A dump line is pulled down through a weak nfet whose gate
-is the slice's own signal line, so it falls only once the signal line has
-risen, and no unit is left without a current path when a code is applied.
+MIM decap, so each gate line is an RF ground. Every line has 4.7 kOhm and
+2 pF, except slice 4's signal line, which carries eight cascode gates and
+has 4 pF behind 2.35 kOhm (res_high_po, l 1.58 um), so that its settling
+stays short. In the level above, each line reaches its decap through a run
+estimated at 10 Ohm and 0.15 nH, because the capacitance-only extraction
+of the core holds neither.
+
+The steering is make-before-break in both directions. Each pull-down of a
+gate line has a series guard nfet of 0.6/0.5 um whose gate is the partner
+line, so a line falls only once its partner has risen, and no unit is left
+without a current path while the code changes.
+
 The bias copies IREF into the units at 1:48 through a low-voltage cascode
-mirror whose reference devices are unit replicas, and its cascode bias VCAS
-is the one that the steering drivers pass to the signal gates. The output
-tank is a 5 nH coil with a 0.81 kOhm damping resistor, which holds its Q
-near 5 so that the MIM corners do not detune the output match, and a
-0.61 pF series capacitor Cm matches it to 50 Ohm.
+mirror whose reference devices are unit replicas. The switched lines charge
+from VCASW, a copy of the VCAS buffer (0.5 mA, 20 replica stacks, 4 pF),
+and VCAS feeds slice 0's line and the reference. A code change therefore
+does not pull the static gate of slice 0. Supply power is about 10.64 mW at
+tt (supply bench), against 9.55 mW for the earlier design.
+
+The core's TANK leaves through Rs, an 11.5 Ohm n-diffusion resistor
+(sky130_fd_pr__res_generic_nd, 22/2.1 um). The kit's cascode couples its
+drain to its source by about 0.15 fF a finger through its contacted strips,
+and with the unit drain's capacitance the active signal cascodes are a
+negative conductance above about 5 GHz. Rs turns the cascodes' output
+capacitance into loss above the band, and the signal cascodes' contacts
+cover half of each finger (diffcov 50) to reduce the coupling. The
+conductance that the core presents at TANK is positive from 0.1 to 20 GHz
+at every code and corner (sparam bench, g_tank_min_ms, extracted core, the
+design failures, note 5.10).
+
+The input is matched by Lg of 7.5 nH and Ls of 0.45 nH, solved on the
+extracted core (the margin attempts, section 1.1). A snubber of 50 Ohm (two
+res_high_po of 5.73/0.5 um in parallel) and 0.2 pF on SRC damps the source
+above about 17 GHz, where the winding capacitance of Ls makes the
+degeneration capacitive, and holds K above 1 to 20 GHz (sparam bench,
+extracted core, the design failures, note 5.11).
+
+The output tank is Ld of 5 nH with a 0.03 pF trim capacitor Ct and a
+1.1 kOhm damping resistor Rd, and a 0.58 pF series capacitor Cm (16.9 um
+square) matches it to 50 Ohm. Rd is kept because a lossless L-match around
+a coil of Q 10 cannot hold S22 at -10 dB or less over the MIM corners (the
+margin attempts, section 1.2).
+
+Every coil is a lumped model with Q = 10 and its exact inductance at
+2.44 GHz, and a winding capacitance across its terminals. Its
+self-resonance is assumed to be 24 GHz·(L/1 nH)^-0.8, a fit to the kit's
+three lumped spiral models and not an EM run. This places Ld at 6.6 GHz, Lg
+at about 5 GHz and Ls at about 45 GHz.
 
 1.2 Blocks
 ----------
@@ -63,33 +107,39 @@ sequencer netlist, which make writes from the RTL. They are listed below.
      - Form
    * - scull_core
      - 16 input units, 16 signal and 16 dump cascodes (24/0.25 um),
-       make-before-break steering drivers of slices 1 to 4, 9 gate-line
-       resistors of 4.7 kOhm
+       make-before-break steering drivers of slices 1 to 4 with a guard
+       nfet on every pull-down, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm
+       on slice 4's signal line) and the 11.5 Ohm TANK resistor Rs
      - drawn, extracted
    * - scull_decap
-     - 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and
-       a 62 pF damped section
+     - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
+       5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on
+       VDUMP fed from VDDA through about 33 Ohm, and the 50 Ohm and 0.2 pF
+       snubber on SRC
      - schematic
    * - scull_bias
-     - low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, lvt
-       IREF switch and power-down clamps, RC filter and Rfeed
+     - low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW
+       for the switched lines, lvt IREF switch and power-down clamps, RC
+       filter and Rfeed
      - schematic
    * - scull_tank
-     - Ld of 5 nH, a 0.03 pF trim Ct, the 0.81 kOhm damping resistor Rd and
-       Cm of 0.61 pF
+     - Ld of 5 nH, a 0.03 pF trim Ct, the 1.1 kOhm damping resistor Rd and
+       Cm of 0.58 pF
      - schematic
    * - scull_coil
-     - lumped coil, L in series with ωL/10 at 2.44 GHz
+     - lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding
+       capacitance for the assumed self-resonance
      - schematic
    * - scull_seqdecap
      - damped VDDD decoupling of the sequencer
      - schematic
    * - scull_seq
-     - sequencer gate netlist on sky130_fd_sc_hd cells
+     - sequencer gate netlist, 49 sky130_fd_sc_hd cells
      - generated, placed and routed
    * - scull_input
-     - level above: core, decap, bias, Lg of 8.5 nH, Ls of 0.7 nH and the
-       wire loads up to TANK
+     - level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the
+       wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH on
+       every gate line
      -
    * - scull_analog
      - level above: scull_input, the tank and the wire load to RFOUT
@@ -141,7 +191,8 @@ The macro's ports are listed below.
        until READY
    * - READY
      - output
-     - high once the gain code is applied, never high while the bias is off
+     - high three CLK cycles after the gain code is applied, with the gain
+       within 0.2 dB of final, never high while the bias is off
 
 3. Operation
 ============
@@ -164,37 +215,53 @@ sequence after EN rises is listed below, in CLK edges after the EN edge.
      - the synchronizer releases
    * - 3
      - BIAS_EN rises, every switchable slice dumps, the count starts
-   * - 3 to 18
+   * - 3 to 19
      - 16 cycles of dump while the bias settles
    * - 19
-     - GAIN[3:0] is captured into STEER[4:1] and READY rises
+     - on the 16th dump edge GAIN[3:0] is captured into STEER[4:1]
+   * - 19 to 22
+     - 3 cycles while the switched gate lines settle (SETTLE_CYCLES = 3)
+   * - 22
+     - READY rises
 
-READY therefore follows EN by 18 to 19 periods (563 to 594 ns at 32 MHz).
-Wake-up, the time from the EN edge until READY is high and the VDDA current
-stays within 2% of its final value, is 0.585 to 0.586 us on the extracted
-core at every corner (section 4.6). The supply current settles within 2%
-in 0.27 to 0.41 us after BIAS_EN (startup_settle_ns of the model bench,
-section 5.2), well inside the count.
+READY therefore follows EN by 21 to 22 periods (656 to 688 ns at 32 MHz).
+When READY rises the gain is within 0.2 dB of its final value. Wake-up, the
+time from the EN edge until READY is high and the VDDA current stays within
+2% of its final value, is about 0.675 us at tt (macro bench). In the
+earlier design the supply current settled within 2% in 0.27 to 0.41 us
+after BIAS_EN (startup_settle_ns of the model bench, section 5.2), inside
+the 16 dump cycles.
 
 3.2 Gain code
 -------------
 
-GAIN[3:0] is read once, at the end of the count, and 1 + GAIN units then
-feed the tank. A change of GAIN while READY is high is ignored until the
-next enable. S21 at 2.44 GHz of every code and corner is in section 4.3.
-Codes 2 to 14 lie within 0.26 dB of the ideal law 20·log10((GAIN + 1)/16)
-relative to code 15 at tt. Code 0 lies 1.6 dB under it, because the current
-of the 15 dumping units returns into VDDA and reaches TANK through Ld in
-antiphase (the crossings and mismatch records, section 7).
+GAIN[3:0] is read once, on the 16th dump edge, and 1 + GAIN units then feed
+the tank. A change of GAIN while READY is high is ignored until the next
+enable. Every code must lie within 0.5 dB of the ideal law
+20·log10((GAIN + 1)/16) relative to code 15 (row gain_law, steps bench,
+law_error_max_db). Slice 4's eight cascodes feed their gate-drain current
+into one line, and with a 2 pF decap that line moved with TANK and held
+codes 0 to 7 0.55 dB above the law at ff_cold. The 4 pF decap brought the
+largest error there to 0.28 dB (steps bench, extracted core, the design
+failures, note 2.9).
+
+A code step makes the steering drivers draw a spike of VDDA current within
+2.3 ns of the STEER edge, because each dump pass pfet has its gate on STEER
+and its n-well on VDDA. The spike reaches 35.0% of the final current at
+ff_hot (codestep bench, extracted core), against the 10% design margin of
+row code_step, while from 5 ns after the edge the excursion stays under 8%
+at every corner. A driver that meets 10% on the schematic core is not yet
+drawn (the margin attempts, section 2).
 
 3.3 Power-down
 --------------
 
 EN falling clears every register at once. READY is gated with EN itself and
 falls first, then BIAS_EN turns the bias off and every slice returns to its
-dump cascode. On transistors READY falls 89 to 182 ps ahead of BIAS_EN
-(section 6.4). With BIAS_EN low the IREF pin is open, the mirror gate and
-VCAS are grounded, and the macro draws 0.161 uA at ff_hot with CLK stopped
+dump cascode. In the transistor runs of the earlier sequencer, whose READY
+gate also carried EN, READY fell 89 to 182 ps ahead of BIAS_EN (section
+6.4). With BIAS_EN low the IREF pin is open and the mirror gate and VCAS
+are grounded. The earlier design drew 0.161 uA at ff_hot with CLK stopped
 (section 4.9).
 
 3.4 Requirements on the system
@@ -208,8 +275,8 @@ The IREF source must hold 100 uA at the pin voltages of section 4.8.
 4. Electrical characteristics
 =============================
 
-4.1 Conditions
---------------
+4.1 Conditions and design margins
+---------------------------------
 
 Every figure in this section comes from the extracted core, the folded
 extraction of the drawn scull_core, with every other block as its
@@ -259,6 +326,86 @@ the whole macro, with the sequencer's gate netlist on transistors and CLK,
 EN and GAIN through the same kit buffers. In-band figures are the worst of
 10 points from 2.4 to 2.4835 GHz.
 
+The sparam bench also sweeps to 20 GHz and prints k_min_20g and mu_min_20g
+(1 to 20 GHz), s22_max_mag_20g, and g_tank_min_ms from a copy of
+scull_input probed at TANK with the tank and match removed. Its sweep runs
+to 21 GHz and judges the points up to 20 GHz, because ngspice's sp sweep
+stops one point short of its end frequency. Row rollett_k keeps its range
+of 0.1 to 10 GHz. The steps bench prints law_error_max_db,
+and the codestep bench steps the code 0 to 15, 15 to 0, 7 to 8 and 8 to 7
+with the bias on and prints vdda_excursion_pct. The macro bench's tone is a
+64-point sine at 2.44 GHz, and its gain is taken over 6 cycles from 4 ns
+after the tone starts. It lies within about 0.04 dB of the .sp S21 at every
+corner. The 0.3 dB by which the earlier 8-point tone read low came from
+Gear's damping of the tank at 8 points a period, not from the tone's shape.
+
+The project also sets its own design margins. They are targets of this
+design, not limits of the specification, and are kept as rows of
+signoff/scull.toml, judged at every corner. They are listed below. The four
+rows still open are carried in signoff/pending, and the figure given for
+each is that of the extracted core at the corner that binds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 14 22
+
+   * - Row
+     - Figure
+     - Target
+     - Status
+   * - s21_margin
+     - S21 at code 15, least in band
+     - ≥ 16.5 dB
+     - pending, 16.22 dB at ss_hot
+   * - s11_margin
+     - S11 over the band and every code, most
+     - ≤ -15 dB
+     - pending, -14.26 dB at ff_hot
+   * - s22_band
+     - S22 over the band and every code, most
+     - ≤ -10 dB
+     - met
+   * - output_passive
+     - conductance of the core at TANK, 0.1 to 20 GHz, every code
+     - > 0
+     - met
+   * - stability_20g
+     - Rollett K, 1 to 20 GHz, every code
+     - ≥ 1
+     - met
+   * - stability_20g_mu
+     - Edwards-Sinsky mu, 1 to 20 GHz, every code
+     - ≥ 1
+     - met
+   * - nf_margin
+     - NF at code 15, most in band
+     - ≤ 2.7 dB
+     - pending, 2.708 dB at ss_hot
+   * - gain_law
+     - error of every code against the law
+     - ±0.5 dB
+     - met
+   * - ready_gain
+     - gain short of final when READY rises
+     - ≤ 0.2 dB
+     - met
+   * - ready_cgs0
+     - dip of CGS0 at the code edge
+     - ≤ 20 mV
+     - met
+   * - wake_margin
+     - wake-up, as defined in section 3.1
+     - ≤ 0.7 us
+     - met
+   * - code_step
+     - VDDA current excursion at a code step
+     - ≤ 10%
+     - pending, 35.0% at ff_hot
+   * - model_code0
+     - model's S21 error at code 0
+     - ≤ 0.5 dB
+     - met
+
 .. include:: characteristics.rst
 
 4.10 Linearity
@@ -277,8 +424,10 @@ to it, IIP3 = Pin + (P_tone - P_IM3)/2, and the lower of the two results is
 given. A run fails if a product lies less than 20 dB above the empty bins
 at 2.43, 2.45 and 2.47 GHz, which show the numerical floor.
 
-The results are listed below. Source: the extracted core, from one run of
-``make iip3`` (benches/iip3_record.py, which runs ``signoff sim
+The run was made on the earlier design (Lg 8.5 nH, Ls 0.7 nH, Rd
+0.81 kOhm, dump drains on VDDA) and has not been repeated on the revised
+one. The results are listed below. Source: the extracted core, from one
+run of ``make iip3`` (benches/iip3_record.py, which runs ``signoff sim
 build/iip3/iip3.toml iip3 --corner tt --at code=N --at pin_dbm=-30``).
 None of the 17 runs failed. The products lay 37.5 to 40.2 dB above the
 floor, and the upper product was the worse by 0.23 to 0.41 dB at every
@@ -360,8 +509,9 @@ code.
 The intercept moves by only 1.1 dB over the 25.7 dB of gain range. Every
 unit keeps its bias and sees the same input in every code, which is the
 expected reason, but no run has separated the share of the input devices
-from that of the cascodes and the tank. Code 15 was run again at -40 dBm a tone. Between the two levels
-the tones rose 0.996 dB per dB and the products 3.017 (2.42 GHz) and 3.015
+from that of the cascodes and the tank. Code 15 was run again at -40 dBm a
+tone. Between the two levels the tones rose 0.996 dB per dB and the
+products 3.017 (2.42 GHz) and 3.015
 (2.48 GHz) dB per dB, and the intercept at -40 dBm was -2.92 dBm. The
 record covers tt alone. The slow and fast corners, mismatch and levels near
 compression were not run, and the specification sets no limit on the
@@ -371,7 +521,8 @@ intercept.
 -----------
 
 The curves below come from one run of each bench at tt on the extracted
-core, made by ``make plots``.
+core, made by ``make plots`` on the earlier design. They have not been
+drawn again for the revised one.
 
 S21 of every code over 0.1 to 10 GHz, with the band marked, is shown
 below (``signoff sim signoff/scull.toml sparam --corner tt``).
@@ -449,8 +600,11 @@ writes scull_model.params:
   each code it runs an operating point, an AC drive from each port and a
   .noise run of the short-circuit current at TANK.
 - tank.spice: scull_tank behind the same VDDA feed and decoupling as
-  scull_analog, with the RFOUT pad, the wire load and a noiseless 50 Ohm
-  load, driven at TANK, with its own .noise run.
+  scull_analog, with VDUMP's decap and feed on a node of their own, the
+  RFOUT pad, the wire load and a noiseless 50 Ohm load, driven at TANK,
+  with its own .noise run. With VDUMP tied to VDDA the 25 pF sat straight
+  on the supply and moved the model's code-0 S21 by 0.187 dB at tt
+  (schematic core).
 - startup.spice: scull_analog with BIAS_EN stepped at code 0, as while the
   sequencer counts. The final current, the time to half of it and the
   settling into 2% set I_final, t_d and τ. The operating points of the
@@ -463,27 +617,29 @@ The model bench (benches/model/model.py) runs the block decks, then the
 whole scull_analog at the same corner (.sp at every code, and .noise at
 codes 15 and 5 with the noise bench's method), runs the model in Icarus
 with benches/model/tb_model.sv, and compares them at the 10 band points and
-at 2.44 GHz. It prints gain_error_db, the row model_agreement, and beside it
-the S21 error at code 0 and at the worst code, the S11 error, and the noise
-figure errors at codes 15 and 5. It exits non-zero when any simulation, the
-compile or the model run fails. It takes about 18 s at one corner.
+at 2.44 GHz. It prints gain_error_db for row model_agreement and the S21
+error at code 0 for row model_code0, and beside them the S21 error at the
+worst code, the S11 error, and the noise figure errors at codes 15 and 5.
+It exits non-zero when any simulation, the compile or the model run fails.
+It takes about 18 s at one corner.
 
 .. include:: model_figures.rst
 
 5.5 Limits of the model
 -----------------------
 
-The model holds code 15 within 0.02 dB of the transistors at the five
-corners and at the eight crossings of the ranges (the crossings and mismatch
-records, section 8). At code 0 its S21 lies 2.1 to 2.5 dB above the
-transistors', and at code 5 its noise figure 0.13 to 0.19 dB under. The
-input stage is measured with TANK at AC ground, so the current that the
-dumping units return into VDDA never reaches TANK through Ld, as it does in
-the whole circuit. Code 15 dumps nothing. The S11 error of 1.63 dB at
-ff_cold lies at code 1 and 2.4 GHz, where S11 is -55 dB, while the worst
-S11 of the two agrees within 0.011 dB at every corner. The model does not
-cover the sequencer's VDDD current, and its wake-up time is that of the
-RTL with the bias start-up of the analog level, resolved to 1 ns.
+The input stage is measured with TANK at AC ground, so the share of the
+dump current that still reaches VDDA through the VDUMP feed never reaches
+TANK through Ld, as it does in the whole circuit. The error is largest at
+code 0 and is bounded there by row model_code0 (0.5 dB). Code 15 dumps
+nothing. In the earlier design, whose dump drains returned on VDDA, the
+model held code 15 within 0.02 dB of the transistors at the five corners
+and at the eight crossings of the ranges, while its S21 at code 0 lay 2.1
+to 2.5 dB above theirs and its noise figure at code 5 0.13 to 0.19 dB
+under (model bench, extracted core, the crossings and mismatch records,
+section 8). The model does not cover the sequencer's VDDD current, and its
+wake-up time is that of the RTL with the bias start-up of the analog level,
+resolved to 1 ns.
 
 6. Sequencer
 ============
@@ -492,7 +648,7 @@ RTL with the bias start-up of the analog level, resolved to 1 ns.
 ------------
 
 rtl/scull_seq.sv is synthesised once, by ``make seq`` (flow/synth.tcl), onto
-sky130_fd_sc_hd with the typical Liberty. The gate netlist
+49 cells of sky130_fd_sc_hd with the typical Liberty. The gate netlist
 build/seq/scull_seq.v is written as a SPICE netlist of kit cells,
 build/seq/scull_seq.spice, which every transistor bench simulates. The same
 build/seq/scull_seq.v is handed to the stock OpenROAD flow as
@@ -501,7 +657,10 @@ is not synthesised again.
 
 The flow removes the six synthesis port buffers and adds its own. The cells
 that it adds or changes are listed below (one run of the flow bench, the
-sequencer flow record, section 5).
+sequencer flow record, section 5). That run, and the figures of sections
+6.3 and 6.4, were made on the earlier sequencer, which raised READY with
+the gain code and had no settle count. The instance names belong to its
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -540,15 +699,16 @@ EN reaching the registers without an input buffer.
 The logic bench (benches/logic/logic.py) runs the block decks of the model
 at tt, then three testbenches in Icarus. logic_tb.sv runs the RTL with the
 analog model behind it and checks a wake-up to every code at a different
-clock phase (exactly 16 dump cycles, READY within 20 cycles, STEER equal to
-the latched GAIN, every switchable slice dumped while counting, READY
-implying BIAS_EN at every change and edge, and the model's current within
-2% and its S21 within 0.1 dB of final when READY rises). It also covers EN
-falling in the synchronizer, during the count and after READY, EN pulses
-shorter than a clock period, GAIN changes during the count and after READY,
-and a stopped clock. logic_states_tb.sv deposits every one of the 4,096
-states of the 12 register bits with EN high and checks that READY implies
-BIAS_EN at once and that a legal state follows within 20 cycles. The
+clock phase (exactly 16 dump cycles and 3 settle cycles, READY on the 22nd
+CLK edge after EN, STEER equal to the latched GAIN, every switchable slice
+dumped while counting, READY implying BIAS_EN at every change and edge, and
+the model's current within 2% and its S21 within 0.1 dB of final when
+READY rises). It also covers EN falling in the synchronizer, during the
+count, during the settle count and after READY, EN pulses shorter than a
+clock period, GAIN changes during the count and after READY, and a stopped
+clock. logic_states_tb.sv deposits every state of the register bits,
+settle count included, with EN high and checks that READY implies BIAS_EN
+at once and that a legal state and a correct wake-up follow. The
 reset test (logic_reset_tb.sv) starts with every output unknown, holds EN
 low for one clock period and counts the output bits still unknown, on the
 RTL and on the gate netlist with the kit's cell models. The zero-delay RTL
@@ -603,8 +763,9 @@ listed below.
      - 0
      - ≤ 0
 
-The figures come from ``signoff run signoff/scull.toml`` (flow bench). The
-constraints, the settings and the paths are in the sequencer flow record.
+The figures come from ``signoff run signoff/scull.toml`` (flow bench) on
+the earlier sequencer. The constraints, the settings and the paths are in
+the sequencer flow record.
 
 6.4 EN fall order
 -----------------
@@ -612,7 +773,8 @@ constraints, the settings and the paths are in the sequencer flow record.
 The enfall bench wakes the whole macro at code 15 and drops EN 7.25 ns
 after a CLK edge. The falls of READY and of BIAS_EN, at half the supply
 after the EN pin, are listed below (``signoff sim signoff/scull.toml enfall
---corner CORNER``, extracted core, the synthesised sequencer netlist).
+--corner CORNER``, extracted core, the synthesised netlist of the earlier
+sequencer).
 
 .. list-table::
    :header-rows: 1
@@ -650,16 +812,24 @@ The core is drawn by layout/scull_core.tcl in Magic from the PDK's device
 generators. The 16 units sit in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, common-centroid for each slice, with a
 dummy unit at each end. Both cascodes of each unit sit above it, and the
-four driver slices with their gate resistors sit to the right. The core is
-329.5 by 23.0 um (7,562 um²). Its sign-off, ``signoff run
-signoff/scull_core.toml``, ends in SIGNOFF PASS: zero DRC errors in the
-KLayout deck and in Magic's full rules, an LVS match of 85 devices and 19
-ports, a capacitance-only extraction (1,677 fF), and the slice weights
-within 2% at every corner. The extraction's fingers are folded back into
-one instance a device (layout/fold.py) for the benches of the macro.
+four driver slices with their gate resistors and guard nfets sit to the
+right. The cascodes' metal1 strips cover only the half of each finger
+where their own bar crosses, and the signal cascodes' contacts cover half
+of each finger (diffcov 50), to keep the drain-source coupling low. TANK
+leaves the core through Rs, and VDUMP and VCASW are ports of the core. The
+extraction's fingers are folded back into one instance a device
+(layout/fold.py) for the benches of the macro, and the core's sign-off is
+``signoff run signoff/scull_core.toml``.
+
+The core of the earlier design, before VDUMP, VCASW, Rs and the
+signal-line guards, was 329.5 by 23.0 um (7,562 um²). Its sign-off ended
+in SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's
+full rules, an LVS match of 85 devices and 19 ports, a capacitance-only extraction
+(1,677 fF), and the slice weights within 2% at every corner. The picture
+below shows that core.
 
 .. image:: scull_core.png
-   :alt: drawn scull_core
+   :alt: drawn scull_core of the earlier design
 
 8. Files and records
 ====================
@@ -688,7 +858,14 @@ below.
      - the sequencer's place and route, outside sign-off
    * - make crossings, make mismatch
      - the crossings and mismatch records
+   * - make crossings_srf
+     - the sparam bench at the crossings with every coil's self-resonance
+       30% lower
+   * - make feed
+     - the gain law with a 0.5, 1 and 2 nH supply feed
+   * - make noise_sweep
+     - the gate-source capacitor sweep of the margin attempts, section 1.1
 
 The records kept beside this datasheet are the crossings and mismatch
 records, the bias records, the sequencer flow record, the design review
-table and the design failures.
+table, the margin attempts and the design failures.

@@ -300,3 +300,122 @@ schematic unless the run is said to use the extracted core.
        their own bar crosses (3.3 fF a cascode).
      - sparam bench on the extracted core: K of 5.7 (ss_hot) to 7.7
        (ff_cold), mu above 1 at every code and corner.
+
+4. Review of the signed-off design and of its revision
+======================================================
+
+The signed-off design was reviewed with single-bench runs on the extracted
+core (rows 15 to 23), and the plan of its revision by reading (rows 24 to
+28). Each finding is listed below with the change made and the run or row
+that covers it. The rows named are those of signoff/scull.toml. A row on
+signoff/pending is run in CI and printed there as unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - Rd removed from the tank: S22 above 0 dB near 9 GHz and K of -18 at
+       10 GHz. Rd was the only loss that kept the output port passive.
+     - high
+     - The core's TANK leaves through an 11.5 Ohm n-diffusion resistor
+       (doc/failures.rst 5.10), so its conductance at TANK is positive to
+       20 GHz. Rd stays, at 1.1 kOhm instead of 0.81 kOhm, because a
+       lossless match cannot hold S22 over the MIM corners
+       (doc/margin_attempts.rst section 1.2).
+     - Now: rows output_passive, stability_20g, stability_20g_mu and s22_band
+       (sparam bench to 20 GHz). Row s21_margin on signoff/pending.
+   * - 16
+     - ff transistors with high R and C: K below 1 from 10.8 GHz and S22
+       above 0 dB at 14.1 GHz with Rd in place.
+     - high
+     - As 15.
+     - Record: doc/crossings.rst, K, S22 and g_tank_min_ms to 20 GHz at
+       every crossing, and again with every coil's self-resonance 30% lower.
+   * - 17
+     - Code 0 at tt 1.62 dB under the law with the dump drains on VDDA.
+     - high
+     - The dump drains return on VDUMP, 25 pF at the core fed through about
+       33 Ohm. Slice 4's gate line got 4 pF (doc/failures.rst 2.9).
+     - Now: row gain_law (steps bench) and row model_code0 (model bench).
+       Record: the feed bench at 0.5, 1 and 2 nH (make feed). The planted
+       fault circuit_dump_decap fails gain_law.
+   * - 18
+     - The code edge at wake-up pulled VCAS down by 201 mV, and the gain
+       was 94% short at READY.
+     - medium
+     - The switched lines charge from VCASW, a copy of VCAS, and READY rises
+       three CLK cycles after the code is applied.
+     - Now: rows ready_gain, ready_cgs0 and wake_margin (macro bench).
+   * - 19
+     - Input P1dB of -11.2 dBm at code 0, against the 0 to +10 dBm of BLE
+       receivers.
+     - high (product)
+     - A high-input mode, not built in this revision.
+     - Later: the high-input mode and its compression bench.
+   * - 20
+     - 5.13 uA at ff_hot with EN low and CLK running.
+     - medium
+     - Clock gating at the sequencer's root, not built in this revision.
+     - Later: a standby bench with CLK running.
+   * - 21
+     - The S21, NF and range scripts changed to take the best band point
+       passed every test.
+     - medium
+     - Sloped test runs in both orders.
+     - Now: tests/test_sparam_figures.py, tests/test_measure.py and
+       tests/test_gain_law.py.
+   * - 22
+     - A flop flip once raised READY four cycles early with a wrong code,
+       and the scripts checked only that READY rose once.
+     - medium
+     - The macro and supply scripts refuse a READY that does not rise on
+       the sequencer's CLK edge.
+     - Now: tests of READY four and one edges early and one late in
+       tests/test_measure.py.
+   * - 23
+     - The macro's tone gain lay 0.33 to 0.47 dB under the .sp S21, from
+       Gear's damping of the tank at 8 points a period.
+     - low
+     - A 64-point tone, measured over 6 cycles.
+     - Now: macro bench gain_db against sparam S21 at 2.44 GHz, within
+       0.04 dB at every corner (README section 3).
+   * - 24
+     - A gain reduction switched slices from signal to dump with no guard.
+     - high
+     - Each signal-line pull-down has a series guard gated by its dump line.
+     - Now: row code_step (codestep bench, 0 to 15, 15 to 0, 7 to 8 and 8
+       to 7), on signoff/pending for the drivers' VDDA spike
+       (doc/failures.rst 2.10). The tank settles in every direction.
+   * - 25
+     - An idle VCAS branch would starve a code step.
+     - high
+     - No idle VCAS. VCASW keeps 0.5 mA.
+     - Now: row power (supply bench), rows ready_gain and code_step.
+   * - 26
+     - With Rd removed the active cascodes' conductance would push code 0
+       above the law.
+     - medium
+     - The code-dependent conductance is printed (code_share_pct) and the
+       tank keeps 1.1 kOhm of Rd.
+     - Now: row gain_law and the sparam bench's code_share_pct.
+   * - 27
+     - A gate-source capacitor might raise NF.
+     - high
+     - Swept at ss_hot with the match re-solved. NF rose, so it was not
+       adopted.
+     - Record: make noise_sweep (doc/margin_attempts.rst section 1.1). Row
+       nf_margin on signoff/pending.
+   * - 28
+     - The check of the output port at the five corners alone, and gate
+       lines that the benches saw as ideal capacitors.
+     - high
+     - Every gate line carries a run estimate of 10 Ohm and 0.15 nH in the
+       level above, and the crossings record the port to 20 GHz.
+     - Now: row output_passive with the estimates in place. Record:
+       doc/crossings.rst.

@@ -80,6 +80,18 @@ named or in scratch copies of them.
    because a real coil's DC resistance is lower than its series loss at
    2.44 GHz, and the power and gain rows hold with it.
 
+1.11 The VDUMP feed was three times its label
+   The first VDUMP feed was one res_high_po of w = 16 um and l = 0.35 um,
+   labelled 10 Ohm. The head resistance of a short poly resistor dominates,
+   and the kit's model gave 33.5 Ohm, and w = 16 um is no kit width. The feed
+   is now three res_high_po of w = 5.73 um and l = 0.5 um in parallel, about
+   33 Ohm, which the gain law accepts (steps bench, feed bench).
+
+1.12 A stronger VCASW copy drifted from VCAS
+   The pfet of the VCASW copy was widened for twice the current without
+   more replica stacks, and VCASW rose by 0.18 V. The stacks must scale with
+   the current, and the copy was kept at 0.5 mA with 20 stacks.
+
 2. Core
 =======
 
@@ -136,6 +148,32 @@ named or in scratch copies of them.
    ran the supply bench at code 15 at ff_cold at 11.45 mW, against 10.70 mW
    folded.
 
+2.8 The falling signal line was too slow with the first guard
+   The mirror-image guard on each signal-line pull-down was first the
+   0.42/1 um nfet of the dump side. It let a signal line fall by only about
+   4 mV/ns, so the tank took 126 ns to settle from code 15 to 0 and the gain
+   was 0.264 dB short at READY at ss_hot (macro bench, schematic core). Both
+   guards are now 0.6/0.5 um, and the shortfall fell to 0.04 dB.
+
+2.9 Slice 4's gate line compressed code 15
+   With the dump drains on VDUMP, codes 0 to 7 still lay 0.55 dB above the
+   law at ff_cold, and codes 8 to 15 only 0.24 dB (steps bench, extracted
+   core). Eight cascodes feed their gate-drain current into slice 4's line,
+   whose 2 pF decap is 33 Ohm at 2.44 GHz, so that line moved with TANK.
+   With 4 pF the worst error fell to 0.28 dB and with 8 pF to 0.20 dB. The
+   decap is 4 pF, and the line's resistor is 2.35 kOhm instead of 4.7 kOhm,
+   because at 4.7 kOhm the tank took 126 ns instead of 82 ns to settle at
+   ss_cold (codestep bench).
+
+2.10 The steering drivers draw a VDDA spike at a code step
+   The codestep bench found the VDDA current 17 to 35% off final within
+   2.3 ns of a code step, while it stays within 8% from 5 ns on. The spike
+   follows the STEER edge, because each dump pass pfet has its gate on STEER
+   and its n-well on VDDA, and the fast local inverter charges the signal
+   pass gate from VDDA. A slow inverter pair that drives both pass gates
+   together meets 10% on the schematic core and is not drawn yet
+   (doc/margin_attempts.rst section 2).
+
 3. Macro and benches
 ====================
 
@@ -188,6 +226,33 @@ named or in scratch copies of them.
    pF and Cm at 0.61 pF, S22 was -10.2 dB or better at every corner on the
    schematic core with its estimated wiring. Note 5.9 gives the retuning for
    the drawn core.
+
+3.8 The coil model failed to parse in sign-off runs
+   Parameter lines inside scull_coil broke ngspice when the subcircuit was
+   defined twice, as sign-off does once for the cell and once inside
+   scull_tank. The coil's values are now global functions written into the
+   element values.
+
+3.9 A swept coil scale was refused
+   signoff sim refuses an --at parameter that the deck does not use. The
+   sparam deck records coil_srf_scale with a .csparam and prints it.
+
+3.10 The sp sweep stopped short of 20 GHz
+   ngspice's sp dec sweep stops one point short of its end frequency
+   (19.95 GHz for 20 GHz), where ac dec ends on it. The wide sweep runs to
+   21 GHz and only points up to 20 GHz are judged.
+
+3.11 A 64-point tone doubled the macro run
+   ngspice restarts with a small step after every breakpoint of a
+   piecewise-linear source, so the 64-point tone over 26 ns took 328 s at
+   tt instead of 157 s. The tone gain is now taken over 6 cycles from 4 ns
+   after the tone starts, and reads the same within 0.005 dB.
+
+3.12 Scratch decks disagreed with sign-off
+   signoff runs ngspice with ngbehavior=hsa. A copy of a deck run directly
+   without it read the code-0 error 0.05 dB and the tank settling about 10%
+   differently. Scratch runs set it in a .spiceinit beside the deck, and
+   every recorded figure comes from signoff sim.
 
 4. Sequencer
 ============
@@ -263,6 +328,38 @@ named or in scratch copies of them.
    and Cm kept at 0.61 pF, after a sweep of both on the extracted core,
    which gives S22 of -10.4 dB or better at every corner.
 
+5.10 The drawn core was an active port at TANK without the damping resistor
+   The review found S22 above 0 dB near 9 GHz with Rd removed. A probe of the
+   core's admittance at TANK (tank and match removed, gate-line run
+   estimates in place) read -2.0 mS at 14 GHz at code 15 (tt, extracted
+   core). With the extracted capacitances between TANK and the unit drains
+   removed it was +0.15 mS, and with them scaled to 0.7, 0.5 and 0.3 it was
+   -1.39, -0.95 and -0.50 mS. A 12-finger cascode from the kit's generator
+   couples its drain to its source by 0.148 fF a finger through the
+   contacted strips alone, and contacts on half of each finger and bars
+   moved off the device left 1.48 fF of the 2.28 fF. A longer cascode (0.35
+   and 0.5 um) gave -1.35 and -0.95 mS, a shorter one was worse, and a
+   smaller unit drain was worse too (schematic core, unit-drain junctions
+   removed: -0.28 against -0.12 mS). The core's TANK now leaves through an
+   11.5 Ohm n-diffusion resistor, which turns the cascodes' 0.3 pF output
+   into loss above the band, with the coupling cut to 2.43 fF by half
+   contacts and a trimmed bus. The core's conductance is then positive
+   from 0.1 to 20 GHz at every corner (sparam bench, g_tank_min_ms), and
+   the resistor costs about 0.3 mS of loss at 2.44 GHz.
+
+5.11 The input port was active near 20 GHz
+   With every coil given its winding capacitance, Ls made the source
+   degeneration capacitive above about 17 GHz, and S11 reached +0.01 dB
+   there (sparam bench, K of -187 at 20 GHz at ss_hot). A 50 Ohm and 0.2 pF
+   snubber on SRC in scull_decap holds K above 5 to 20 GHz for 0.006 dB of
+   noise figure.
+
+5.12 A match solved on the schematic core failed on the drawn core
+   Lg 9.2 nH and Ls 0.5 nH gave S11 of -22 dB on the schematic core but
+   -9.4 dB on the extracted one, with NF of 3.16 dB at ss_hot. The extracted
+   RFG bus adds 71 fF to VSS and 34 fF to SRC. The match was solved again on
+   the extracted core (doc/margin_attempts.rst section 1.1).
+
 6. Sign-off
 ===========
 
@@ -301,6 +398,11 @@ named or in scratch copies of them.
    a third port of both decks would need the correlation of two noise
    currents, which ngspice's .noise does not give, so the error is printed
    beside the row instead.
+
+7.4 The model's tank deck put the VDUMP decap on the supply
+   The tank deck tied VDUMP to VDDA, so its 25 pF sat straight on VDDA, and
+   the model erred by 0.093 dB at code 15 and 0.187 dB at code 0 at tt
+   (schematic core). VDUMP now has its own node there.
 
 8. Logic and flow
 =================

@@ -120,6 +120,15 @@ def test_shares_refuse_contributions_that_do_not_add_up(tmp_path):
         noise_sweep.shares(*noise_sweep.read_contributions(str(path)))
 
 
+def test_shares_refuse_devices_that_no_group_matches(tmp_path):
+    # an extracted core's instance names match no device group
+    path = tmp_path / "contributions_15.txt"
+    write_contributions(path, {"onoise_rsource": 3.0e-9, "onoise_r.xdut.xinput.xlg.r1": 2.0e-9,
+                               "onoise.m.xdut.xinput.xcore.x12.msky130_fd_pr__nfet_01v8": 1.0e-9})
+    with pytest.raises(noise_sweep.SweepError):
+        noise_sweep.shares(*noise_sweep.read_contributions(str(path)))
+
+
 def test_contributions_refuse_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(noise_sweep.SweepError):
         noise_sweep.read_contributions(str(tmp_path / "absent.txt"))

@@ -4,19 +4,21 @@ SCULL is a current-steering split-cascode variable-gain LNA hard macro on
 SKY130 for the 2.4 to 2.4835 GHz receiver of a duty-cycled radio. It is an
 inductively degenerated cascode whose input device is split into 16 equal
 units in five slices of 1, 1, 2, 4 and 8. Every unit has a signal cascode to
-the output tank and a dump cascode to VDDA, so the gain code steers current
-between them while every unit keeps its bias. The input match, the supply
+the output tank and a dump cascode to its own decoupled return VDUMP, so the
+gain code steers current between them while every unit keeps its bias. The input match, the supply
 current and the tank capacitance therefore stay fixed, and S21 falls by
 20·log10(units/16). A wake-up sequencer on sky130_fd_sc_hd cells turns the
-bias on, holds every switchable slice on its dump for 16 clock cycles, then
-applies the latched gain code and raises READY.
+bias on, holds every switchable slice on its dump for 16 clock cycles,
+applies the latched gain code, and raises READY three cycles later, once the
+gain has settled.
 
 ```
 make macro     # builds the sequencer netlist, the drawn core and a Python venv, runs the whole macro at tt
 make test      # the tests of the bench measurements and scripts
 ```
 
-Both commands install what they need. They call `signoff`, the sign-off
+Both commands install what they need. `make macro` simulates the extracted
+core with every other block as its schematic. They call `signoff`, the sign-off
 command of this machine, which the project needs and does not contain. Only a
 run that ends in SIGNOFF PASS is signed off. Both configurations,
 signoff/scull.toml and signoff/scull_core.toml, end in SIGNOFF PASS, and
@@ -25,9 +27,9 @@ signoff/pending lists nothing.
 ## 1. Design
 
 ```
- RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes --- TANK -+- Cm -- RFOUT
+ RFIN -Cin-+-Lg-- RFG --+--[16 input units]--+-- signal cascodes -Rs- TANK -+- Cm -- RFOUT
            |            |        |           |                             |
-        Rfeed          Cgs      SRC          +-- dump cascodes -- VDDA   Ld, Ct, Rd
+        Rfeed          Cgs      SRC          +-- dump cascodes -- VDUMP  Ld, Ct, Rd
            |                     |                    ^                    |
  IREF -- bias mirror -- VB      Ls                    |                   VDDA
             ^                    |        CGS0..4, CGD1..4 gate lines
@@ -46,20 +48,30 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 
 | Cell | Contents |
 |---|---|
-| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm; drawn |
-| scull_decap | 9 gate-line decaps of 2 pF, Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section |
-| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF and VCAS branches, lvt IREF switch and power-down clamps, RC filter and Rfeed |
-| scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 0.81 kOhm damping resistor and the series match Cm of 0.61 pF |
-| scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz |
+| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), and the 11.5 Ohm TANK series resistor Rs; drawn |
+| scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 50 Ohm and 0.2 pF snubber on SRC |
+| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
+| scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 1.1 kOhm damping resistor Rd and the series match Cm of 0.58 pF |
+| scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
-| scull_seq | sequencer gate netlist, 36 sky130_fd_sc_hd cells, generated |
-| scull_analog | level above: core, decap, bias, tank, Lg of 8.5 nH, Ls of 0.7 nH and the wire loads between blocks |
+| scull_seq | sequencer gate netlist, 49 sky130_fd_sc_hd cells, generated |
+| scull_analog | level above: core, decap, bias, tank, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate-line run |
 | scull | the macro: scull_analog, scull_seq and scull_seqdecap |
 
-The steering is make-before-break. The dump line of a slice is pulled down
-through a weak nfet whose gate is the slice's own signal line, so a dump line
-falls only once its signal line has risen, and no unit is left without a
-current path while the code is applied.
+The steering is make-before-break in both directions. The dump line of a
+slice is pulled down through a guard nfet whose gate is the slice's own
+signal line, and the signal line through one whose gate is the dump line, so
+a line falls only once its partner has risen, and no unit is left without a
+current path while the code changes. The switched lines charge from VCASW,
+so a code change never pulls VCAS, which holds slice 0's gate.
+
+The kit's cascode couples its drain to its source by about 0.15 fF a finger
+through its contacted strips, and with the unit drain's capacitance the
+active signal cascodes are a negative conductance at their drains above
+about 5 GHz. The core's TANK therefore leaves through Rs, which turns the
+cascodes' 0.3 pF output capacitance into loss above the band. The
+conductance that the core presents at TANK is positive from 0.1 to 20 GHz
+at every code and corner.
 
 ## 2. Ports
 
@@ -76,7 +88,7 @@ The macro's ports are listed below.
 | CLK | input | 32 MHz clock, running while EN is high |
 | EN | input | asynchronous enable and the only reset, low while the supplies rise |
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
-| READY | output | high once the gain code is applied, never high while the bias is off |
+| READY | output | high three CLK cycles after the gain code is applied, with the gain within 0.2 dB of final; never high while the bias is off |
 
 While the bias is on, the IREF pin sits between 0.83 V (ff_hot) and 0.96 V
 (ss_cold), 51 to 69 mV above the mirror node (bias bench, schematic).
@@ -161,14 +173,14 @@ can step across a CLK edge and flip a flop.
 
 | Bench | Circuit | Analysis | Figures |
 |---|---|---|---|
-| sparam | scull_analog, 16 codes | .sp 2.4 to 2.4835 GHz (10 points) and 0.1 to 10 GHz | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, mu_min |
-| steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, S21 at 2.44 GHz and the error of every code |
+| sparam | scull_analog, 16 codes, and a copy of scull_input probed at TANK | .sp 2.4 to 2.4835 GHz (10 points), 0.1 to 10 GHz and 0.1 to 20 GHz; .ac at TANK | s21_min_db, s11_max_db, s22_max_db, k_min (to 10 GHz), k_min_20g, mu_min_20g, s22_max_mag_20g (to 20 GHz), g_tank_min_ms, code_share_pct |
+| steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, law_error_max_db, S21 at 2.44 GHz and the error of every code |
 | noise | scull_analog, codes 15 and 5 | .noise in band, source at 290 K, noiseless load | nf_max_db, nf_rise_db |
-| macro | scull, code 15 | transient: wake-up, then a 2.44 GHz tone | wake_us, gain_db, ready_rises, code_dip_share |
-| supply | scull, one code a run (16 runs) | transient | power_mw, ready_rises |
+| macro | scull, code 15 | transient: wake-up, then a 64-point 2.44 GHz tone | wake_us, gain_db, gain_short_at_ready_db, cgs0_dip_mv, ready_rises, code_dip_share |
+| supply | scull, one code a run (16 runs) | transient | power_mw, gain_short_at_ready_db, ready_rises |
 | standby | scull, EN low, CLK stopped | transient | idd_ua and the three pin currents |
 | bias | scull_analog, BIAS_EN stepped | transient | IREF pin voltage and current, mirror ratio, settling (no row) |
-| codestep | scull_analog, code 0 to 15 at once | transient | current dip and settling, tank current settling (no row) |
+| codestep | scull_analog, codes 0 to 15, 15 to 0, 7 to 8 and 8 to 7 | transient | vdda_excursion_pct, the VDDA extremes and the tank settling of each step |
 | core_weights | scull_core alone (signoff/scull_core.toml) | transient | weight_error_pct |
 | model | block decks, scull_analog and the SystemVerilog model in Icarus (command) | .sp, .noise, transient, RTL | gain_error_db and the model's other errors |
 | logic | the sequencer's RTL behind the model, and the reset test, in Icarus (command) | RTL | failures, reset_unknown |
@@ -181,7 +193,9 @@ own supply. Power is the sum of the VDDA, VDDD and IREF pin currents times
 the supply voltage. Wake-up runs from the EN edge until READY is high and the
 VDDA current stays within 2% of its mean from 2.0 to 2.3 us after EN. The
 macro and supply scripts refuse a run in which READY rises more than once
-after EN, because that is a restart of the sequencer.
+after EN, because that is a restart of the sequencer, and one in which READY
+does not rise on the sequencer's 22nd CLK edge after EN, because a flop
+flipped on transistors can raise it early with a wrong code.
 
 Any bench can be run at one corner with `make bench BENCH=sparam
 CORNER=ss_cold`. The sign-off of the macro is `make signoff`, and CI runs
@@ -221,6 +235,11 @@ These runs are kept out of CI and recorded in doc/:
   datasheet.
 - doc/design_review.rst: the review's findings and the repairs after the
   first cut, each with the run that covers it.
+- doc/margin_attempts.rst: the attempts at the design margins still on
+  signoff/pending. `make feed` records the gain law with a 0.5, 1 and 2 nH
+  supply feed, `make noise_sweep` the gate-source capacitor sweep, and
+  `make crossings_srf` the sparam bench at the crossings with every coil's
+  self-resonance 30% lower.
 - doc/failures.rst: the failures met on the way, with cause and fix.
 
 ## 7. Tools
