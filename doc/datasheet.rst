@@ -59,8 +59,9 @@ The bias copies IREF into the units at 1:48 through a low-voltage cascode
 mirror whose reference devices are unit replicas. The switched lines charge
 from VCASW, a copy of the VCAS buffer (0.5 mA, 20 replica stacks, 4 pF),
 and VCAS feeds slice 0's line and the reference. A code change therefore
-does not pull the static gate of slice 0. Supply power is about 10.64 mW at
-tt (supply bench), against 9.55 mW for the earlier design.
+does not pull the static gate of slice 0. Supply power is 10.85 mW at tt
+in every code (supply bench, extracted core, CI run), against 9.55 mW for
+the earlier design.
 
 The core's TANK leaves through Rs, an 11.5 Ohm n-diffusion resistor
 (sky130_fd_pr__res_generic_nd, 22/2.1 um). The kit's cascode couples its
@@ -511,11 +512,10 @@ unit keeps its bias and sees the same input in every code, which is the
 expected reason, but no run has separated the share of the input devices
 from that of the cascodes and the tank. Code 15 was run again at -40 dBm a
 tone. Between the two levels the tones rose 0.996 dB per dB and the
-products 3.017 (2.42 GHz) and 3.015
-(2.48 GHz) dB per dB, and the intercept at -40 dBm was -2.92 dBm. The
-record covers tt alone. The slow and fast corners, mismatch and levels near
-compression were not run, and the specification sets no limit on the
-intercept.
+products 3.017 (2.42 GHz) and 3.015 (2.48 GHz) dB per dB, and the intercept
+at -40 dBm was -2.92 dBm. The record covers tt alone. The slow and fast
+corners, mismatch and levels near compression were not run, and the
+specification sets no limit on the intercept.
 
 4.11 Curves
 -----------
@@ -821,15 +821,14 @@ extraction's fingers are folded back into one instance a device
 (layout/fold.py) for the benches of the macro, and the core's sign-off is
 ``signoff run signoff/scull_core.toml``.
 
-The core of the earlier design, before VDUMP, VCASW, Rs and the
-signal-line guards, was 329.5 by 23.0 um (7,562 um²). Its sign-off ended
-in SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's
-full rules, an LVS match of 85 devices and 19 ports, a capacitance-only extraction
-(1,677 fF), and the slice weights within 2% at every corner. The picture
-below shows that core.
+The core covers 7,856 um² (the earlier design's 7,562 um² before Rs and
+the guards). Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
+errors in the KLayout deck and in Magic's full rules, an LVS match, a
+capacitance-only extraction (1,667 fF of wiring), and the slice weights
+within 0.031% at every corner. The picture below shows the core.
 
 .. image:: scull_core.png
-   :alt: drawn scull_core of the earlier design
+   :alt: drawn scull_core
 
 8. Files and records
 ====================

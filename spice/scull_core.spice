@@ -89,7 +89,7 @@ Xdump15  VDUMP CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad
 * The contacted strips of every cascode finger couple its drain to the unit
 * drain by about 2 fF, which makes the active signal cascodes a negative
 * conductance at TANK from about 5 GHz (-2 mS at 14 GHz at code 15, extracted
-* core). About 10 Ohm in series with the cascodes' 0.2 pF output turns it
+* core). About 11.5 Ohm in series with the cascodes' 0.3 pF output turns it
 * into loss there, while the unit currents pass unchanged in band.
 
 Xtank_series  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1

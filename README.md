@@ -20,9 +20,10 @@ make test      # the tests of the bench measurements and scripts
 Both commands install what they need. `make macro` simulates the extracted
 core with every other block as its schematic. They call `signoff`, the sign-off
 command of this machine, which the project needs and does not contain. Only a
-run that ends in SIGNOFF PASS is signed off. Both configurations,
-signoff/scull.toml and signoff/scull_core.toml, end in SIGNOFF PASS, and
-signoff/pending lists nothing.
+run that ends in SIGNOFF PASS is signed off. signoff/scull_core.toml
+ends in SIGNOFF PASS. signoff/scull.toml ends in SIGNOFF OPEN: every row of
+the specification is met, and four of the project's own design margins are
+missed and listed on signoff/pending.
 
 ## 1. Design
 
@@ -55,7 +56,8 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
 | scull_seq | sequencer gate netlist, 49 sky130_fd_sc_hd cells, generated |
-| scull_analog | level above: core, decap, bias, tank, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate-line run |
+| scull_input | level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate-line run |
+| scull_analog | level above: scull_input, the tank and the wire load to RFOUT |
 | scull | the macro: scull_analog, scull_seq and scull_seqdecap |
 
 The steering is make-before-break in both directions. The dump line of a
@@ -96,71 +98,70 @@ While the bias is on, the IREF pin sits between 0.83 V (ff_hot) and 0.96 V
 ## 3. Results
 
 The table below gives each row's worst figure over the corners it names, and
-over the 20 mismatch samples where the row has them, in two runs of this
-design:
+over the 20 mismatch samples where the row has them, from one run of
+`.ci/run` on a fresh clone of this design: `signoff run signoff/scull.toml`,
+in which scull_core is its extraction from the drawn layout with the fingers
+folded back (build/layout/scull_core_folded.spice) and every other block is
+its schematic. The rows from s21_margin on are the project's own design
+margins, not limits of the specification. Every row of the specification is
+met at every corner it names. Four margins are missed and stand on
+signoff/pending with their best figures, so the run ends in SIGNOFF OPEN,
+and doc/margin_attempts.rst records the attempts at them. The planted faults
+are all caught.
 
-- Extracted: `signoff run signoff/scull.toml`, in which scull_core is its
-  extraction from the drawn layout with the fingers folded back
-  (build/layout/scull_core_folded.spice, 1,677 fF of wiring), and every other
-  block is its schematic. This is the sign-off, and CI repeats it.
-- Schematic: `make schematic`, the same configuration with scull_core as its
-  schematic. The core's own wiring is then missing, because its estimated
-  loads left the netlist when the core was drawn. The wire loads between
-  blocks stay.
+| Row | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|
+| s21_max_code | ≥ 10 dB | 17.09 | 16.22 (ss_hot) | met |
+| nf_max_code | ≤ 4.5 dB | 2.18 | 2.71 (ss_hot) | met |
+| gain_range | ≥ 18 dB | 23.86 | 23.77 (ff_cold) | met |
+| gain_range_mismatch | ≥ 18 dB |  | 23.43 (tt sample 6) | met |
+| gain_steps | ≥ 0 dB | 0.543 | 0.533 (ff_cold) | met |
+| gain_steps_mismatch | ≥ 0 dB |  | 0.525 (tt sample 3) | met |
+| nf_rise_6_units | ≤ 6.5 dB | 2.39 | 2.76 (ss_hot) | met |
+| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.39 | 2.76 (ss_hot) | met (stretch) |
+| s11_every_code | ≤ -7 dB | -15.52 | -14.26 (ff_hot) | met |
+| rollett_k | ≥ 1 | 9.62 | 8.18 (ff_cold) | met |
+| function_tt | ≥ 10 dB | 17.22 | 17.22 (tt) | met |
+| function | ≥ 10 dB | 17.22 | 16.46 (ss_hot) | met |
+| wake_up | ≤ 1 us | 0.675 | 0.676 (ss_cold) | met |
+| power | ≤ 12 mW |  | 10.85 (tt code=9) | met |
+| standby_current_stretch | ≤ 1 uA |  | 0.165 (ff_hot) | met (stretch) |
+| model_agreement | ≤ 0.7 dB | 0.00411 | 0.0061 (ff_hot) | met |
+| logic_bench | ≤ 0 | 0 | 0 (tt) | met |
+| logic_reset | ≤ 0 | 0 | 0 (tt) | met |
+| flow_setup | ≥ 0 ns | 22.45 | 22.45 (tt) | met |
+| flow_hold | ≥ 0 ns | 0.155 | 0.155 (tt) | met |
+| flow_routing | ≤ 0 | 0 | 0 (tt) | met |
+| s21_margin | ≥ 16.5 dB | 17.09 | 16.22 (ss_hot) | missed, pending |
+| s11_margin | ≤ -15 dB | -15.52 | -14.26 (ff_hot) | missed, pending |
+| s22_band | ≤ -10 dB | -17.02 | -10.10 (ss_hot) | met |
+| output_passive | ≥ 0.001 mS | 0.00498 | 0.00405 (ss_hot) | met |
+| stability_20g | ≥ 1 | 7.26 | 5.62 (ff_cold) | met |
+| stability_20g_mu | ≥ 1 | 1.02 | 1.01 (ff_cold) | met |
+| nf_margin | ≤ 2.7 dB | 2.18 | 2.71 (ss_hot) | missed, pending |
+| gain_law | ≤ 0.5 dB | 0.199 | 0.279 (ff_cold) | met |
+| ready_gain | ≤ 0.2 dB | 0.013 | 0.128 (ss_cold) | met |
+| ready_cgs0 | ≤ 20 mV | 0.165 | 0.283 (ff_cold) | met |
+| wake_margin | ≤ 0.7 us | 0.675 | 0.676 (ss_cold) | met |
+| code_step | ≤ 10 % | 27.50 | 35.00 (ff_hot) | missed, pending |
+| model_code0 | ≤ 0.5 dB | 0.067 | 0.118 (ff_cold) | met |
 
-Every row is met at every corner it names, and the extracted run ends in
-SIGNOFF PASS with its three planted faults caught. The schematic column was
-made before the model, logic and flow benches existed, so it holds no
-figure of theirs. The extracted figures are those of the run behind the
-datasheet's tables (`make datasheet`).
-
-| Row | Limit | Schematic, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
-|---|---|---|---|---|---|
-| s21_max_code | ≥ 10 dB | 14.74 (ff_hot) | 15.40 | 14.65 (ff_hot) | met |
-| nf_max_code | ≤ 4.5 dB | 2.56 (ss_hot) | 2.41 | 2.97 (ss_hot) | met |
-| gain_range | ≥ 18 dB | 25.58 (ss_cold) | 25.61 | 25.52 (ss_cold) | met |
-| gain_range_mismatch | ≥ 18 dB | 25.40 (tt sample 8) | | 25.16 (tt sample 8) | met |
-| gain_steps | ≥ 0 dB | 0.546 (ss_cold) | 0.552 | 0.540 (ff_cold) | met |
-| gain_steps_mismatch | ≥ 0 dB | 0.528 (tt sample 20) | | 0.537 (tt sample 3) | met |
-| nf_rise_6_units | ≤ 6.5 dB | 3.09 (ss_hot) | 3.04 | 3.41 (ss_hot) | met |
-| nf_rise_6_units_stretch | ≤ 4.5 dB | 3.09 (ss_hot) | 3.04 | 3.41 (ss_hot) | met (stretch) |
-| s11_every_code | ≤ -7 dB | -12.39 (ss_cold) | -17.08 | -16.32 (ff_hot) | met |
-| rollett_k | ≥ 1 | 10.89 (ff_cold) | 6.60 | 5.74 (ss_hot) | met |
-| function_tt | ≥ 10 dB | 15.72 (tt) | 15.11 | 15.11 (tt) | met |
-| function | ≥ 10 dB | 14.72 (ff_hot) | 15.11 | 14.35 (ff_hot) | met |
-| wake_up | ≤ 1.0 us | 0.642 (ss_cold) | 0.585 | 0.586 (ss_cold) | met |
-| power | ≤ 12 mW | 9.552 (tt code 3) | 9.552 (code 0) | 9.552 (tt code 0) | met |
-| standby_current_stretch | ≤ 1.0 uA | 0.161 (ff_hot) | | 0.161 (ff_hot) | met (stretch) |
-| model_agreement | ≤ 0.7 dB | | 0.012 | 0.020 (ff_cold) | met |
-| logic_bench | ≤ 0 | | 0 | 0 (tt) | met |
-| logic_reset | ≤ 0 | | 0 | 0 (tt) | met |
-| flow_setup | ≥ 0 ns | | 22.49 | 22.49 (slow Liberty) | met |
-| flow_hold | ≥ 0 ns | | 0.156 | 0.156 (fast Liberty) | met |
-| flow_routing | ≤ 0 | | 0 | 0 | met |
-
-The extracted core's TANK carries 126 fF against the 60 fF first estimated,
-so the trim capacitor Ct was cut from 0.10 to 0.03 pF when the core was
-drawn. The schematic run, which lacks that wiring, is therefore tuned high,
-and its S11 and S22 read worse than the extracted core's. Every figure of
-the power row lies within 0.003 mW of 9.55 mW over the 16 codes. In the
-macro bench READY rose 0.582 us after EN at every corner and the VDDA current
-was within 2% of final 3 to 5 ns later (extracted). The tone gain lies about
-0.3 dB under the .sp gain at 2.44 GHz, because the tone is an 8-point
-piecewise-linear sine.
+The tone gain of the macro bench lies 0.059 to 0.062 dB under the .sp S21 at
+2.44 GHz at every corner (steps bench, same run), with a 64-point tone taken
+over 6 cycles. At 8 points a period the gap was 0.33 to 0.47 dB, from Gear
+integration damping the tank, not from the tone's shape. READY rose 0.675 us
+after EN at every corner, and the CGS0 dip, below 0.3 mV, is the coupling of
+the switched lines alone, because they charge from VCASW.
 
 The drawn core has its own configuration, signoff/scull_core.toml, whose
 `signoff run` ends in SIGNOFF PASS: zero DRC errors in the KLayout deck and
-Magic's full rules, an LVS match of 85 devices and 19 ports, a
-capacitance-only extraction, and its row on the slice weights (DC current of
-slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) met at every
-corner with errors under 0.003%. The core is 329.5 by 23.0 um (7,562 um²).
+Magic's full rules, an LVS match, a capacitance-only extraction, and its row
+on the slice weights (DC current of slices 1 to 4 against 1, 2, 4 and 8
+times slice 0, at most 2%) met at every corner.
 
-.ci/run on a fresh clone with an empty HOME took 443 s (7.4 minutes) on 8
-cores, and its figures equal those of the extracted column above. The model
-bench takes about 18 s a corner, the logic bench 17 s and the flow bench
-66 s. The macro
-bench's analysis took 139 to 228 s a corner (ff_cold slowest), and each code
-of the supply bench about 80 s.
+.ci/run on a fresh clone with an empty HOME took 588 s (9.8 minutes) on 8
+cores. The macro bench's analysis took 233 to 418 s a corner in that run
+(ff_cold slowest), over its budget of 4 minutes at ff_cold.
 
 ## 4. Benches
 
@@ -205,8 +206,8 @@ CORNER=ss_cold`. The sign-off of the macro is `make signoff`, and CI runs
 
 layout/scull_core.tcl draws the 16 units in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, with a dummy unit at each end, both
-cascodes above each unit, and the four driver slices with their gate
-resistors to the right. `make layout` runs it in Magic, `make fold` extracts
+cascodes above each unit, Rs on its side between the row and the drivers,
+and the four driver slices with their gate resistors to the right. `make layout` runs it in Magic, `make fold` extracts
 the core with `signoff extract` and folds each device's fingers back into
 one instance (layout/fold.py), and `make picture` draws doc/scull_core.png
 from the GDS with layout/picture.py.
