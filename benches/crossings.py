@@ -33,7 +33,8 @@ BENCHES = ["sparam", "steps", "noise", "standby", "macro"]
 # the whole macro runs take minutes, so they start first
 LONG = {"macro"}
 
-SUMMARY = re.compile(r"^(\w+) (\S+): (.+)$")
+# a run with --at settings names them after the corner
+SUMMARY = re.compile(r"^(\w+) (\S+)(?: \S+=\S+)*: (.+)$")
 MORE = re.compile(r" and \d+ more$")
 
 

@@ -205,67 +205,73 @@ slowest wake-up 0.647 us (ss_cold_1v98). No case needed a new row.
 ``signoff sim signoff/scull.toml steps --corner tt --samples 200 -j 2 --out build/mismatch/run``
 
 and keeps its output in build/mismatch/mismatch.log. No seed is given, so the
-samples are signoff's own fixed-seed draws. The run took 2 minutes 25
-seconds on two cores, with the same netlists as section 2 (the extracted
-core).
+samples are signoff's own fixed-seed draws. The figures below come from one
+such run with ``-j 3`` on the revised design (dump drains on VDUMP, the TANK
+series resistor, slice 4's 4 pF line), with the extracted core folded as in
+signoff/scull.toml.
 
 The results are summarised below, with the nominal tt run beside them.
 
-======================  =====  =======  ===============  =====  ================
-Figure                  Limit  Nominal  200 samples      Sigma  Worst sample
-======================  =====  =======  ===============  =====  ================
-range_db                ≥ 18   25.61    25.05 to 26.41   0.21   25.05 (23)
-step_min_db             ≥ 0    0.552    0.517 to 0.572   0.009  0.517 (150)
-s21_2g44_code15_db             15.52    14.88 to 16.02   0.24
-code0_error_db                 -1.62    -2.42 to -1.05   0.21
-======================  =====  =======  ===============  =====  ================
+==================  =====  =======  ==============  =====  ============
+Figure              Limit  Nominal  200 samples     Sigma  Worst sample
+==================  =====  =======  ==============  =====  ============
+range_db            ≥ 18   23.86    23.39 to 24.34  0.18   23.39 (67)
+step_min_db         ≥ 0    0.543    0.508 to 0.561  0.009  0.508 (150)
+law_error_max_db    ≤ 0.5  0.199    0.149 to 0.669  0.11   0.669 (67)
+s21_2g44_code15_db         17.28    16.24 to 17.85  0.27
+code0_error_db             0.20     -0.28 to 0.67   0.18
+==================  =====  =======  ==============  =====  ============
 
 Every one of the 200 samples ran, and each met both mismatch rows
-(gain_range_mismatch and gain_steps_mismatch), so there were no failures.
-The smallest step lay between codes 14 and 15 in 170 samples and between
-codes 13 and 14 in the other 30.
+(gain_range_mismatch and gain_steps_mismatch). The smallest step lay
+between codes 14 and 15 in 164 samples, between 13 and 14 in 35 and between
+11 and 12 in one. The gain law binds at the five corners only (row
+gain_law). Under mismatch, 13 of the 200 samples put a code more than
+0.5 dB off the law, the worst 0.67 dB at code 0 (sample 67). Code 0 is one
+unit against sixteen, so its error carries that unit's own mismatch, with
+a sigma of 0.18 dB.
 
 7. Gain law at tt
 =================
 
 The table gives S21 at 2.44 GHz for every code from the nominal tt run of
 section 6, and each code's error against 20·log10((code + 1)/16) relative
-to code 15, with its spread over the 200 samples.
+to code 15 (the in-band mean), with its spread over the 200 samples.
 
 ====  =====  ====================  ==========  ==========  =======================
 Code  Units  S21 at 2.44 GHz (dB)  Ideal (dB)  Error (dB)  Error, 200 samples (dB)
 ====  =====  ====================  ==========  ==========  =======================
-0     1      -10.18                -24.08      -1.62       -2.42 to -1.05
-1     2      -3.01                 -18.06      -0.47       -0.83 to -0.07
-2     3      0.86                  -14.54      -0.12       -0.43 to 0.14
-3     4      3.54                  -12.04      0.06        -0.24 to 0.27
-4     5      5.53                  -10.10      0.11        -0.07 to 0.27
-5     6      7.19                  -8.52       0.19        0.06 to 0.30
-6     7      8.56                  -7.18       0.22        0.10 to 0.34
-7     8      9.76                  -6.02       0.26        0.13 to 0.37
-8     9      10.58                 -5.00       0.05        -0.05 to 0.18
-9     10     11.51                 -4.08       0.07        0.00 to 0.17
-10    11     12.34                 -3.25       0.07        -0.02 to 0.14
-11    12     13.10                 -2.50       0.08        0.01 to 0.13
-12    13     13.75                 -1.80       0.03        -0.02 to 0.10
-13    14     14.39                 -1.16       0.03        -0.02 to 0.08
-14    15     14.97                 -0.56       0.01        -0.02 to 0.04
-15    16     15.52                 0.00        0           0 (reference)
+0     1      -6.60                 -24.08      0.20        -0.28 to 0.67
+1     2      -0.61                 -18.06      0.17        -0.12 to 0.45
+2     3      2.91                  -14.54      0.17        -0.07 to 0.40
+3     4      5.42                  -12.04      0.18        -0.03 to 0.36
+4     5      7.32                  -10.10      0.15        -0.06 to 0.32
+5     6      8.91                  -8.52       0.15        -0.02 to 0.29
+6     7      10.24                 -7.18       0.14        -0.00 to 0.27
+7     8      11.40                 -6.02       0.14        0.02 to 0.24
+8     9      12.44                 -5.00       0.16        0.04 to 0.25
+9     10     13.35                 -4.08       0.15        0.03 to 0.23
+10    11     14.16                 -3.25       0.13        0.05 to 0.20
+11    12     14.90                 -2.50       0.12        0.04 to 0.17
+12    13     15.54                 -1.80       0.06        0.01 to 0.12
+13    14     16.17                 -1.16       0.05        0.00 to 0.09
+14    15     16.74                 -0.56       0.02        -0.01 to 0.05
+15    16     17.28                 0.00        0           0 (reference)
 ====  =====  ====================  ==========  ==========  =======================
 
-Code 0 lies 1.6 dB under the ideal law. With the undamped tank of the first
-cut it lay 0.5 dB under, in a steps run on the schematic core. The model
-bench isolates the cause. It measures the input stage with TANK at AC
-ground, so the current of the 15 dumping units that returns into VDDA does
-not reach TANK, and its code 0 lies 0.65 dB above the ideal law at tt
-(-7.91 dB). The dump current through VDDA and Ld therefore takes 2.3 dB off
-code 0 in the whole circuit, in antiphase with the single unit's signal. Codes 2 to 14 lie within 0.26 dB of
-the ideal law at tt and within 0.43 dB in every sample.
+Every code lies within 0.20 dB of the law at tt. With the dump drains on
+VDDA, code 0 lay 1.62 dB under it, because the current of the 15 dumping
+units returned through VDDA and Ld in antiphase with the single unit's
+signal. On VDUMP that current stays at the core, and the feed record
+(``make feed``, extracted core) moves code 0 by at most 0.011 dB when the
+bench's supply feed goes from 1 nH to 0.5 or 2 nH, at tt and ss_hot.
 
 8. Model at the crossings
 =========================
 
-The model bench (section 5 of the datasheet) was run once at each crossing
+This section was made on the earlier design, with the dump drains on VDDA,
+and has not been run again. The model bench (section 5 of the datasheet)
+was run once at each crossing
 with ``signoff sim build/model/cross/cross.toml model --corner NAME -j 1``,
 where cross.toml is the crossings configuration of section 2 with the model
 bench of signoff/scull.toml added. The core is its folded extraction. The

@@ -31,13 +31,16 @@ XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 * code 15 against codes 0 to 7 by 0.55 dB at ff_cold. 4 pF halves it, and
 * slice 4's line resistor is halved in the core to keep the settling.
 
-* source snubber, 50 Ohm and 0.2 pF
+* source snubber, 25 Ohm and 0.4 pF
 * Ls's winding capacitance makes the source degeneration capacitive above
 * about 17 GHz, and RFIN then showed |S11| above 1 near 20 GHz. The series
-* R-C damps SRC there and costs 0.006 dB of noise figure in band.
+* R-C damps SRC there. 50 Ohm and 0.2 pF held nominal coils but not coils
+* whose self-resonance is 30% lower.
 XRsn1 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 XRsn2 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=9.85   l=9.85
+XRsn3 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XRsn4 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=14.0   l=14.0
 
 * dump return, 25 pF fed from VDDA through 33 Ohm
 * About 8% of the dump current's RF part reaches VDDA at 2.44 GHz, and the

@@ -38,6 +38,14 @@ def test_summary_line_with_more_figures():
     assert crossings.parse_summary("steps", "tt_cold", text) == {"range_db": 25.342, "s21_2g44_code11_db": 14.364}
 
 
+def test_summary_line_of_a_run_with_settings():
+    text = "sparam tt_hot coil_srf_scale=0.7: coil_srf_scale=0.7, k_min=8.14, s21_min_db=16.48"
+    figures = crossings.parse_summary("sparam", "tt_hot", text)
+    assert figures == {"coil_srf_scale": 0.7, "k_min": 8.14, "s21_min_db": 16.48}
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_summary("sparam", "tt", text)
+
+
 def test_summary_of_another_corner_is_not_taken():
     with pytest.raises(crossings.CrossingError):
         crossings.parse_summary("steps", "tt_hot", "steps tt_cold: range_db=25.342\n")
