@@ -51,17 +51,20 @@ without mismatch samples. The tables are written to
 build/crossings/figures.rst, and ``benches/crossings.py --record-only``
 writes them again from the runs already made.
 
-Every figure below comes from one run of ``python3 benches/crossings.py
---jobs 6`` on the design as committed with this document: scull_core is its
-extraction from the drawn layout with the fingers folded back, as in
-signoff/scull.toml, and every other block is its schematic, with the
-sequencer as its kit-cell netlist. The limit column gives the
+The sparam and noise figures below come from a run of ``python3
+benches/crossings.py --benches sparam,noise --jobs 6`` on the design as
+committed with this document. The steps, standby and macro figures come from
+a run with ``--jobs 5`` a few minutes earlier, whose only difference was the
+SRC snubber (50 Ohm and 0.2 pF instead of 25 Ohm and 0.4 pF). In both runs
+scull_core is its extraction from the drawn layout with the fingers folded
+back, as in signoff/scull.toml, and every other block is its schematic, with
+the sequencer as its kit-cell netlist. The limit column gives the
 specification's row on that figure. The rows bind at the five sign-off
 corners only, so at a crossing the limit is a reference and no sign-off.
 Figures with no limit are printed for the record.
 
-An earlier run of the same script on the schematic core, before the core
-was drawn, also met every limit at every crossing. Its figures are not kept.
+Runs of the same script on the earlier designs also met every limit at
+every crossing. Their figures are not kept.
 
 3. AC benches
 =============
@@ -69,133 +72,183 @@ was drawn, also met every limit at every crossing. Its figures are not kept.
 The sparam bench gives the following figures. s22_max_db is the highest S22
 in band over every code, delta_max the highest magnitude of
 S11·S22 - S12·S21 and mu_min the least Edwards-Sinsky mu, both from 0.1 to
-10 GHz over every code.
+10 GHz over every code. k_min_20g and mu_min_20g run from 1 to 20 GHz,
+s22_max_mag_20g and g_tank_min_ms (the conductance of the core at TANK,
+tank and match removed) from 0.1 to 20 GHz.
 
-================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
-Figure            Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot   ss_hot_low_rc  ff_cold_high_rc
-================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
-s21_min_db        ≥ 10   16.1          14.49        15.3     15.47    15.94    15       14.45          16.22
-s11_max_db        ≤ -7   -18.41        -15.64       -16.75   -17.31   -17.71   -16.62   -18.36         -16.55
-s11_worst_code           15            15           15       15       15       15       15             15
-s22_max_db               -11.01        -11.21       -17.04   -16.13   -16.67   -16.32   -13.06         -11.46
-s22_worst_code           0             15           7        7        7        7        15             0
-k_min             ≥ 1    5.747         7.611        6.637    6.562    6.706    6.415    9.421          2.223
-k_worst_code             15            15           15       15       15       15       15             15
-delta_max                0.9759        0.9729       0.9746   0.9746   0.974    0.9753   0.9723         0.9763
-delta_worst_code         15            15           15       15       15       15       15             15
-mu_min                   1.00015       1.00009      1.00012  1.00012  1.00012  1.00012  1.00009        1.00015
-mu_worst_code            15            15           15       15       15       15       15             15
-mu_worst_ghz             0.1           0.1          0.1      0.1      0.1      0.1      0.1            0.1
-s21_code0_db             -9.438        -11.36       -10.3    -10.16   -9.637   -10.64   -11.45         -9.229
-================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
+====================  =====  ============  ===========  =======  =======  ========  ========  =============  ===============
+Figure                Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold   tt_hot    ss_hot_low_rc  ff_cold_high_rc
+====================  =====  ============  ===========  =======  =======  ========  ========  =============  ===============
+coil_srf_scale               1             1            1        1        1         1         1              1
+s21_min_db            ≥ 10   17.67         16.27        16.9     17.14    17.71     16.54     16.11          17.9
+s11_max_db            ≤ -7   -17.09        -14.38       -15.63   -15.66   -16.46    -15.1     -14.49         -16.76
+s11_worst_code               2             9            8        8        3         8         3              8
+s22_max_db                   -10.58        -11.81       -16.56   -17.42   -17.14    -16.93    -15.34         -11.61
+s22_worst_code               0             7            0        0        0         0         7              0
+k_min                 ≥ 1    9.601         9.568        9.611    9.7      9.126     10.07     10.92          8.348
+k_worst_code                 15            15           15       15       15        15        15             15
+k_worst_ghz                  2.371         2.371        2.371    2.371    2.371     2.371     2.239          10
+delta_max                    0.9762        0.9731       0.9749   0.9749   0.9743    0.9756    0.9726         0.9766
+delta_worst_code             15            15           15       15       15        15        15             15
+mu_min                       1.0001        1.00006      1.00008  1.00008  1.00008   1.00008   1.00006        1.0001
+mu_worst_code                15            15           15       15       15        15        15             15
+mu_worst_ghz                 0.1           0.1          0.1      0.1      0.1       0.1       0.1            0.1
+s21_code0_db                 -6.242        -7.616       -6.941   -6.739   -6.119    -7.348    -7.776         -5.932
+k_min_20g                    6.9           9.465        9.206    8.233    6.578     10.07     10.92          6.391
+k_min_20g_code               15            15           15       15       15        15        15             15
+k_min_20g_ghz                17.28         16.79        16.79    16.79    16.79     2.371     2.304          16.31
+mu_min_20g                   1.01898       1.01172      1.01514  1.01507  1.01509   1.0151    1.01189        1.01875
+mu_min_20g_code              15            15           15       15       15        15        15             15
+mu_min_20g_ghz               1             1            1        1        1         1         1              1
+s22_max_mag_20g              0.9999        0.9999       0.9999   0.9999   0.9999    0.9999    0.9999         0.9999
+s22_max_mag_20g_code         15            15           15       15       15        15        15             15
+s22_max_mag_20g_ghz          0.1           0.1          0.1      0.1      0.1       0.1       0.1            0.1
+g_tank_min_ms                0.004887      0.005541     0.00525  0.00503  0.005695  0.004506  0.004108       0.006604
+g_tank_min_code              0             0            0        0        0         0         0              0
+g_tank_min_ghz               0.1           0.1          0.1      0.1      0.1       0.1       0.1            0.1
+g_core_code0_ms              0.2903        0.2597       0.2881   0.2737   0.2551    0.303     0.3036         0.2531
+g_core_code15_ms             0.3896        0.4114       0.4175   0.3852   0.4018    0.399     0.4113         0.4031
+g_tank_own_ms                5.83          4.796        5.267    5.267    5.288     5.243     4.811          5.818
+code_share_pct               1.622         3.001        2.328    2.014    2.646     1.731     2.105          2.472
+====================  =====  ============  ===========  =======  =======  ========  ========  =============  ===============
 
-mu is least at 0.1 GHz, the lowest point of the sweep, where both ports
-reflect nearly all the power and the two-port is nearly lossless. It stays
-above 1 there at every crossing, with the magnitude of Delta under 1. K is
-least at ff_cold_high_rc (2.2), where the high MIM corner adds to the
-capacitance of the unit drains and so to the cascodes' negative conductance
-at high frequency (doc/failures.rst, note 5.8). It is 5.7 or more at the
-five sign-off corners.
+The steps bench gives the following figures.
 
-The steps bench gives the following figures. The code errors are the mean
-in-band gain of each code, relative to code 15, less the ideal
-20·log10((code + 1)/16). The S21 at 2.44 GHz is interpolated in decibels
-between the two band points around it (2.4371 and 2.4464 GHz).
-
-==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
-Figure              Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62   tt_1v98   tt_cold  tt_hot    ss_hot_low_rc  ff_cold_high_rc
-==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
-range_db            ≥ 18   25.54         25.64        25.59     25.62     25.57    25.64     25.73          25.44
-step_min_db         ≥ 0    0.5548        0.5465       0.5513    0.5516    0.5482   0.5543    0.553          0.5491
-step_worst_code            14            14           14        14        14       14        14             14
-code0_error_db             -1.531        -1.658       -1.599    -1.622    -1.576   -1.644    -1.749         -1.439
-code1_error_db             -0.4875       -0.4149      -0.4543   -0.4763   -0.4189  -0.507    -0.5138        -0.3946
-code2_error_db             -0.1646       -0.04791     -0.1072   -0.1277   -0.0729  -0.157    -0.1422        -0.07643
-code3_error_db             0.004731      0.1403       0.07379   0.05345   0.105    0.02705   0.05174        0.08819
-code4_error_db             0.05898       0.1862       0.123     0.1064    0.1541   0.08029   0.1046         0.1349
-code5_error_db             0.1301        0.2604       0.1973    0.1807    0.225    0.1576    0.1851         0.201
-code6_error_db             0.1695        0.2956       0.2357    0.2197    0.2606   0.199     0.227          0.2346
-code7_error_db             0.2065        0.3295       0.2724    0.2566    0.2942   0.2386    0.2672         0.2663
-code8_error_db             0.02688       0.09762      0.05737   0.05392   0.08149  0.03332   0.04577        0.07195
-code9_error_db             0.04729       0.1133       0.07675   0.07309   0.09707  0.05575   0.06841        0.08672
-code10_error_db            0.05031       0.1073       0.07612   0.07281   0.09286  0.05851   0.06985        0.08342
-code11_error_db            0.05934       0.1093       0.08275   0.07947   0.09596  0.06821   0.07881        0.08664
-code12_error_db            0.01837       0.04787      0.03083   0.02983   0.04114  0.02094   0.02639        0.03707
-code13_error_db            0.01952       0.04081      0.02883   0.02797   0.03566  0.02208   0.02634        0.03225
-code14_error_db            0.004789      0.01396      0.008588  0.008298  0.01194  0.005386  0.007003       0.01087
-s21_2g44_code0_db          -9.329        -11.22       -10.26    -10.13    -9.604   -10.6     -11.33         -9.135
-s21_2g44_code1_db          -2.264        -3.957       -3.092    -2.957    -2.424   -3.444    -4.076         -2.069
-s21_2g44_code2_db          1.582         -0.06741     0.7775    0.9139    1.444    0.428     -0.1825        1.772
-s21_2g44_code3_db          4.25          2.62         3.457     3.594     4.121    3.111     2.51           4.435
-s21_2g44_code4_db          6.242         4.604        5.445     5.585     6.108    5.103     4.502          6.42
-s21_2g44_code5_db          7.897         6.262        7.103     7.243     7.763    6.763     6.166          8.07
-s21_2g44_code6_db          9.276         7.636        8.48      8.621     9.137    8.144     7.546          9.442
-s21_2g44_code7_db          10.47         8.829        9.677     9.818     10.33    9.343     8.746          10.63
-s21_2g44_code8_db          11.32         9.621        10.48     10.64     11.14    10.16     9.548          11.46
-s21_2g44_code9_db          12.25         10.55        11.42     11.57     12.07    11.1      10.49          12.39
-s21_2g44_code10_db         13.08         11.37        12.25     12.4      12.9     11.93     11.32          13.22
-s21_2g44_code11_db         13.85         12.13        13.01     13.16     13.65    12.69     12.08          13.98
-s21_2g44_code12_db         14.5          12.77        13.65     13.81     14.29    13.34     12.72          14.62
-s21_2g44_code13_db         15.15         13.4         14.29     14.45     14.93    13.99     13.37          15.26
-s21_2g44_code14_db         15.73         13.97        14.87     15.03     15.51    14.57     13.95          15.84
-s21_2g44_code15_db         16.29         14.52        15.42     15.58     16.06    15.12     14.5           16.39
-==================  =====  ============  ===========  ========  ========  =======  ========  =============  ===============
+====================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
+Figure                Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot   ss_hot_low_rc  ff_cold_high_rc
+====================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
+range_db              ≥ 18   23.91         23.81        23.84    23.88    23.83    23.89    23.88          23.83
+step_min_db           ≥ 0    0.5458        0.538        0.5417   0.5436   0.5395   0.5456   0.5436         0.5407
+step_worst_code              14            14           14       14       14       14       14             14
+code0_error_db               0.16          0.2376       0.2217   0.1878   0.2337   0.1735   0.1682         0.2428
+code1_error_db               0.137         0.2237       0.1969   0.1631   0.2192   0.1427   0.1495         0.2183
+code2_error_db               0.1355        0.2228       0.1936   0.1616   0.216    0.1416   0.153          0.2114
+code3_error_db               0.1444        0.2335       0.2032   0.1718   0.2234   0.1538   0.1687         0.2158
+code4_error_db               0.1161        0.1883       0.1635   0.137    0.184    0.1188   0.1304         0.1785
+code5_error_db               0.1215        0.1929       0.1687   0.1429   0.1866   0.127    0.1401         0.1796
+code6_error_db               0.1156        0.1812       0.1594   0.1352   0.1753   0.1212   0.1338         0.1683
+code7_error_db               0.1165        0.1786       0.1587   0.1355   0.1722   0.1236   0.1364         0.1645
+code8_error_db               0.1322        0.1892       0.1661   0.1514   0.1796   0.1392   0.1548         0.1681
+code9_error_db               0.1269        0.1798       0.1587   0.1452   0.1701   0.135    0.15           0.1586
+code10_error_db              0.1098        0.1552       0.1371   0.1255   0.1465   0.1171   0.13           0.1366
+code11_error_db              0.1016        0.1417       0.126    0.1159   0.1334   0.1094   0.1212         0.1239
+code12_error_db              0.05201       0.07414      0.06483  0.05912  0.071    0.05351  0.05952        0.06682
+code13_error_db              0.04021       0.05639      0.04972  0.04562  0.05378  0.04195  0.0466         0.05034
+code14_error_db              0.01469       0.02137      0.01851  0.01669  0.02056  0.0148   0.01646        0.01957
+law_error_max_db             0.16          0.2376       0.2217   0.1878   0.2337   0.1735   0.1687         0.2428
+law_error_worst_code         0             0            0        0        0        0        3              0
+s21_2g44_code0_db            -5.91         -7.482       -6.706   -6.526   -5.896   -7.124   -7.649         -5.64
+s21_2g44_code1_db            0.08811       -1.475       -0.7099  -0.5297  0.1099   -1.134   -1.647         0.3567
+s21_2g44_code2_db            3.608         2.046        2.809    2.991    3.629    2.387    1.878          3.872
+s21_2g44_code3_db            6.116         4.555        5.317    5.5      6.135    4.898    4.393          6.375
+s21_2g44_code4_db            8.026         6.448        7.216    7.403    8.034    6.801    6.293          8.276
+s21_2g44_code5_db            9.615         8.036        8.804    8.992    9.62     8.393    7.886          9.86
+s21_2g44_code6_db            10.95         9.364        10.13    10.32    10.95    9.726    9.219          11.19
+s21_2g44_code7_db            12.11         10.52        11.29    11.48    12.1     10.89    10.38          12.34
+s21_2g44_code8_db            13.15         11.55        12.32    12.52    13.13    11.93    11.42          13.37
+s21_2g44_code9_db            14.06         12.46        13.23    13.43    14.04    12.84    12.33          14.28
+s21_2g44_code10_db           14.87         13.26        14.04    14.24    14.84    13.65    13.14          15.08
+s21_2g44_code11_db           15.62         14.01        14.78    14.99    15.59    14.4     13.89          15.83
+s21_2g44_code12_db           16.26         14.63        15.42    15.62    16.22    15.04    14.52          16.46
+s21_2g44_code13_db           16.89         15.26        16.04    16.25    16.85    15.67    15.15          17.09
+s21_2g44_code14_db           17.47         15.82        16.61    16.82    17.41    16.24    15.72          17.66
+s21_2g44_code15_db           18.01         16.36        17.15    17.37    17.95    16.78    16.27          18.2
+====================  =====  ============  ===========  =======  =======  =======  =======  =============  ===============
 
 The noise bench gives the following figures.
 
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
 Figure       Limit                   ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot  ss_hot_low_rc  ff_cold_high_rc
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
-nf_max_db    ≤ 4.5                   1.828         2.91         2.429    2.388    1.825    2.912   3.014          1.763
-nf_rise_db   ≤ 6.5, ≤ 4.5 (stretch)  2.631         3.306        3.052    3.029    2.588    3.355   3.454          2.47
-nf_code5_db                          4.459         6.216        5.481    5.417    4.414    6.267   6.468          4.233
+nf_max_db    ≤ 4.5                   1.649         2.661        2.209    2.171    1.648    2.662   2.756          1.594
+nf_rise_db   ≤ 6.5, ≤ 4.5 (stretch)  2.036         2.665        2.425    2.398    1.991    2.716   2.798          1.905
+nf_code5_db                          3.686         5.326        4.634    4.57     3.639    5.378   5.553          3.498
 ===========  ======================  ============  ===========  =======  =======  =======  ======  =============  ===============
+
+The sparam bench was run once more at every crossing with every coil's
+self-resonance 30% lower (``make crossings_srf``, coil_srf_scale = 0.7).
+
+====================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
+Figure                Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62   tt_1v98   tt_cold   tt_hot    ss_hot_low_rc  ff_cold_high_rc
+====================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
+coil_srf_scale               0.7           0.7          0.7       0.7       0.7       0.7       0.7            0.7
+s21_min_db            ≥ 10   17.55         16.18        16.79     17.03     17.6      16.43     16.02          17.78
+s11_max_db            ≤ -7   -15.65        -13.47       -14.52    -14.5     -15.15    -14.06    -13.38         -15.6
+s11_worst_code               1             8            3         3         3         3         3              8
+s22_max_db                   -10.26        -11.25       -15.79    -16.66    -16.38    -16.16    -14.52         -11.32
+s22_worst_code               0             7            0         0         0         0         7              0
+k_min                 ≥ 1    4.907         5.917        5.88      5.394     4.604     6.438     6.672          4.276
+k_worst_code                 15            15           15        15        15        15        15             15
+k_worst_ghz                  10            10           10        10        10        10        10             10
+delta_max                    0.9763        0.9732       0.975     0.9749    0.9744    0.9756    0.9726         0.9767
+delta_worst_code             15            15           15        15        15        15        7              15
+mu_min                       1.0001        1            1.0001    1.0001    1.0001    1.0001    1              1.0001
+mu_worst_code                15            15           15        15        15        15        15             15
+mu_worst_ghz                 0.1           0.1          0.1       0.1       0.1       0.1       0.1            0.1
+s21_code0_db                 -6.353        -7.63        -7.045    -6.837    -6.216    -7.45     -7.858         -6.042
+k_min_20g                    -62.17        1.774        1.654     -7.517    -17.28    1.663     -145.1         2.392
+k_min_20g_code               0             15           15        0         0         15        0              15
+k_min_20g_ghz                19.39         16.31        16.79     17.78     18.3      16.79     19.39          16.31
+mu_min_20g                   -1.052        1.0089       1.0114    -1.0402   -1.0432   1.0114    -1.0496        1.014
+mu_min_20g_code              0             15           15        0         0         15        0              15
+mu_min_20g_ghz               19.953        1            1         17.783    18.302    1         19.953         1
+s22_max_mag_20g              0.9999        1            0.9999    0.9999    0.9999    0.9999    1              0.9999
+s22_max_mag_20g_code         15            15           15        15        15        15        15             15
+s22_max_mag_20g_ghz          0.1           0.1          0.1       0.1       0.1       0.1       0.1            0.1
+g_tank_min_ms                0.004888      0.005542     0.005251  0.005032  0.005697  0.004507  0.00411        0.006607
+g_tank_min_code              0             0            0         0         0         0         0              0
+g_tank_min_ghz               0.1           0.1          0.1       0.1       0.1       0.1       0.1            0.1
+g_core_code0_ms              0.2903        0.2597       0.2881    0.2737    0.2551    0.303     0.3036         0.2531
+g_core_code15_ms             0.3897        0.4114       0.4175    0.3853    0.4019    0.399     0.4113         0.4032
+g_tank_own_ms                5.83          4.796        5.267     5.267     5.288     5.243     4.811          5.818
+====================  =====  ============  ===========  ========  ========  ========  ========  =============  ===============
 
 4. Transient benches
 ====================
 
-The standby bench gives the following figures, with EN low and CLK stopped.
+The standby and macro benches give the following figures.
 
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
 Figure   Limit          ss_cold_1v98  ff_hot_1v62  tt_1v62    tt_1v98    tt_cold    tt_hot     ss_hot_low_rc  ff_cold_high_rc
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
-idd_ua   ≤ 1 (stretch)  0.00269       0.1426       0.001381   0.003802   0.001342   0.02717    0.005006       0.003391
-vdda_ua                 0.001834      0.002068     0.000299   0.002168   0.0007837  0.001751   0.0008678      0.002448
-vddd_ua                 0.000854      0.003397     0.0004164  0.000894   0.0005551  0.0007743  0.0004319      0.0009183
+idd_ua   ≤ 1 (stretch)  0.002206      0.1456       0.001422   0.003187   0.001193   0.02829    0.005429       0.002611
+vdda_ua                 0.001145      0.004423     0.0002461  0.001338   0.0005048  0.002676   0.001188       0.001446
+vddd_ua                 0.00106       0.004104     0.000511   0.001109   0.0006848  0.0009648  0.0005359      0.00114
 iref_ua                 2.045e-06     0.1371       0.0006653  0.0007399  2.953e-06  0.02465    0.003706       2.505e-05
 =======  =============  ============  ===========  =========  =========  =========  =========  =============  ===============
 
-At ff_hot_1v62 the IREF pin draws 0.137 uA, most of the standby current
-there. It is leakage at the pin with the IREF switch open, whose n-well
-sits on the pin, and it is still well under the stretch limit of 1 uA.
-
-The macro bench runs the whole macro with the sequencer at code 15, and
-gives the following figures.
-
-==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
-Figure          Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98  tt_cold  tt_hot  ss_hot_low_rc  ff_cold_high_rc
-==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
-wake_us         ≤ 1    0.6473        0.5854       0.5857   0.585    0.5855   0.5851  0.5858         0.6472
-gain_db         ≥ 10   15.83         14.13        15       15.16    15.64    14.71   14.13          15.96
-ready_us               0.5816        0.5816       0.5817   0.5816   0.5816   0.5816  0.5819         0.5815
-ready_rises            1             1            1        1        1        1       1              1
-idda_final_ma          5.207         5.181        5.118    5.283    5.153    5.235   5.142          5.298
-code_dip_share         0.8971        0.9324       0.9235   0.9098   0.9009   0.9206  0.9448         0.9006
-==============  =====  ============  ===========  =======  =======  =======  ======  =============  ===============
-
-At the two cold crossings at 1.98 V the VDDA current dips to 97.4 to 97.6%
-of final some 52 ns after READY, as the dump and signal lines cross, so
-wake_us ends about 65 ns after READY instead of within a few ns of it
-(tt_cold dips to 98.5%). code_dip_share holds the steering drivers' own
-switching spike of less than 1 ns at the code edge.
+======================  =====  ============  ===========  =======  ========  =======  =======  =============  ===============
+Figure                  Limit  ss_cold_1v98  ff_hot_1v62  tt_1v62  tt_1v98   tt_cold  tt_hot   ss_hot_low_rc  ff_cold_high_rc
+======================  =====  ============  ===========  =======  ========  =======  =======  =============  ===============
+wake_us                 ≤ 1    0.6754        0.6754       0.6755   0.6753    0.6754   0.6754   0.6756         0.6753
+gain_db                 ≥ 10   17.95         16.3         17.09    17.31     17.89    16.72    16.2           18.14
+ready_us                       0.6754        0.6754       0.6755   0.6753    0.6754   0.6754   0.6756         0.6753
+ready_rises                    1             1            1        1         1        1        1              1
+idda_final_ma                  5.923         5.901        5.767    6.072     5.875    5.958    5.74           6.193
+code_dip_share                 0.9103        0.9406       0.932    0.9214    0.9141   0.9313   0.9493         0.915
+gain_short_at_ready_db         0.07292       0.001354     0.0188   0.009375  0.02438  0.01434  0.002136       0.05808
+cgs0_dip_mv                    0.1361        0.1361       0.1459   0.1831    0.2026   0.1167   0.167          0.1368
+======================  =====  ============  ===========  =======  ========  =======  =======  =============  ===============
 
 5. Findings
 ===========
 
-Every block worked at every crossing, and every figure with a row met its
-limit there. The lowest S21 is 14.45 dB (ss_hot_low_rc), the highest noise
-figure 3.01 dB (ss_hot_low_rc), the least K 2.22 (ff_cold_high_rc) and the
-slowest wake-up 0.647 us (ss_cold_1v98). No case needed a new row.
+Every figure of a row of the specification meets that row's limit at every
+crossing. The lowest S21 is 16.11 dB (ss_hot_low_rc), the highest noise
+figure 2.76 dB (ss_hot_low_rc), the highest S11 -14.38 dB (ff_hot_1v62),
+the least K to 10 GHz 8.35 (ff_cold_high_rc) and the slowest wake-up
+0.6756 us. The core's conductance at TANK stays positive from 0.1 to 20 GHz
+at every crossing, with and without the lower self-resonance, and so does
+every code's gain law within 0.25 dB.
+
+With every coil's self-resonance 30% lower, K and mu fall below 1 near
+20 GHz at four crossings (ss_cold_1v98, tt_1v98, tt_cold and ss_hot_low_rc).
+Ls then resonates lower, and the source degeneration turns capacitive within
+the sweep, so the input port is active there. The SRC snubber of 25 Ohm and
+0.4 pF holds the other four crossings and the nominal coils. A larger
+snubber costs noise figure in band (0.8 pF gave 2.737 dB at ss_hot against
+2.716), and this case is left open. The design margins of signoff/pending
+are missed at the crossings as at the corners.
 
 6. Mismatch
 ===========

@@ -75,11 +75,13 @@ at every code and corner (sparam bench, g_tank_min_ms, extracted core, the
 design failures, note 5.10).
 
 The input is matched by Lg of 7.5 nH and Ls of 0.45 nH, solved on the
-extracted core (the margin attempts, section 1.1). A snubber of 50 Ohm (two
-res_high_po of 5.73/0.5 um in parallel) and 0.2 pF on SRC damps the source
+extracted core (the margin attempts, section 1.1). A snubber of 25 Ohm (four
+res_high_po of 5.73/0.5 um in parallel) and 0.4 pF on SRC damps the source
 above about 17 GHz, where the winding capacitance of Ls makes the
-degeneration capacitive, and holds K above 1 to 20 GHz (sparam bench,
-extracted core, the design failures, note 5.11).
+degeneration capacitive, and holds K above 1 to 20 GHz at every corner and
+crossing (sparam bench, extracted core, the design failures, note 5.11).
+With every coil's self-resonance 30% lower, K falls below 1 near 20 GHz at
+four of the eight crossings (the crossings record, section 5).
 
 The output tank is Ld of 5 nH with a 0.03 pF trim capacitor Ct and a
 1.1 kOhm damping resistor Rd, and a 0.58 pF series capacitor Cm (16.9 um
@@ -115,7 +117,7 @@ sequencer netlist, which make writes from the RTL. They are listed below.
    * - scull_decap
      - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
        5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on
-       VDUMP fed from VDDA through about 33 Ohm, and the 50 Ohm and 0.2 pF
+       VDUMP fed from VDDA through about 33 Ohm, and the 25 Ohm and 0.4 pF
        snubber on SRC
      - schematic
    * - scull_bias
@@ -357,11 +359,11 @@ each is that of the extracted core at the corner that binds.
    * - s21_margin
      - S21 at code 15, least in band
      - ≥ 16.5 dB
-     - pending, 16.22 dB at ss_hot
+     - pending, 16.16 dB at ss_hot
    * - s11_margin
      - S11 over the band and every code, most
      - ≤ -15 dB
-     - pending, -14.26 dB at ff_hot
+     - pending, -14.38 dB at ff_hot
    * - s22_band
      - S22 over the band and every code, most
      - ≤ -10 dB
@@ -381,7 +383,7 @@ each is that of the extracted core at the corner that binds.
    * - nf_margin
      - NF at code 15, most in band
      - ≤ 2.7 dB
-     - pending, 2.708 dB at ss_hot
+     - pending, 2.716 dB at ss_hot
    * - gain_law
      - error of every code against the law
      - ±0.5 dB

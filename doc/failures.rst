@@ -351,8 +351,11 @@ named or in scratch copies of them.
    With every coil given its winding capacitance, Ls made the source
    degeneration capacitive above about 17 GHz, and S11 reached +0.01 dB
    there (sparam bench, K of -187 at 20 GHz at ss_hot). A 50 Ohm and 0.2 pF
-   snubber on SRC in scull_decap holds K above 5 to 20 GHz for 0.006 dB of
-   noise figure.
+   snubber on SRC in scull_decap held K above 5 to 20 GHz for 0.006 dB of
+   noise figure, but not with every coil's self-resonance 30% lower, where
+   K fell to -430 at ss_hot_low_rc. The snubber is now 25 Ohm and 0.4 pF,
+   for 0.008 dB more noise figure at ss_hot, and that case still shows K
+   below 1 near 20 GHz at four crossings (doc/crossings.rst section 5).
 
 5.12 A match solved on the schematic core failed on the drawn core
    Lg 9.2 nH and Ls 0.5 nH gave S11 of -22 dB on the schematic core but

@@ -76,7 +76,10 @@ Rd (kOhm)  Cm (um)  S21 worst (dB)  S22 worst (dB)
 -------------------------------------------------
 
 From the adopted point (Lg 7.5 nH, Ls 0.45 nH, Rd 1.1 kOhm, Cm 16.9 um)
-three neighbours were run at the corners that bind. Every attempt misses at
+three neighbours were run at the corners that bind. These runs had the
+first SRC snubber (50 Ohm and 0.2 pF). The final snubber (25 Ohm and
+0.4 pF) moved NF at ss_hot by +0.008 dB, S11 at ff_hot by -0.12 dB and S21
+at ff_hot by -0.05 dB, and signoff/pending gives the figures of the CI run. Every attempt misses at
 least one of the three targets, each by less than 0.8 dB.
 
 The attempts are given below.

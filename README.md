@@ -50,7 +50,7 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 | Cell | Contents |
 |---|---|
 | scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), and the 11.5 Ohm TANK series resistor Rs; drawn |
-| scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 50 Ohm and 0.2 pF snubber on SRC |
+| scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 25 Ohm and 0.4 pF snubber on SRC |
 | scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
 | scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 1.1 kOhm damping resistor Rd and the series match Cm of 0.58 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
@@ -111,18 +111,18 @@ are all caught.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| s21_max_code | ≥ 10 dB | 17.09 | 16.22 (ss_hot) | met |
-| nf_max_code | ≤ 4.5 dB | 2.18 | 2.71 (ss_hot) | met |
-| gain_range | ≥ 18 dB | 23.86 | 23.77 (ff_cold) | met |
+| s21_max_code | ≥ 10 dB | 17.04 | 16.16 (ss_hot) | met |
+| nf_max_code | ≤ 4.5 dB | 2.19 | 2.72 (ss_hot) | met |
+| gain_range | ≥ 18 dB | 23.87 | 23.77 (ff_cold) | met |
 | gain_range_mismatch | ≥ 18 dB |  | 23.43 (tt sample 6) | met |
 | gain_steps | ≥ 0 dB | 0.543 | 0.533 (ff_cold) | met |
-| gain_steps_mismatch | ≥ 0 dB |  | 0.525 (tt sample 3) | met |
-| nf_rise_6_units | ≤ 6.5 dB | 2.39 | 2.76 (ss_hot) | met |
-| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.39 | 2.76 (ss_hot) | met (stretch) |
-| s11_every_code | ≤ -7 dB | -15.52 | -14.26 (ff_hot) | met |
-| rollett_k | ≥ 1 | 9.62 | 8.18 (ff_cold) | met |
-| function_tt | ≥ 10 dB | 17.22 | 17.22 (tt) | met |
-| function | ≥ 10 dB | 17.22 | 16.46 (ss_hot) | met |
+| gain_steps_mismatch | ≥ 0 dB |  | 0.526 (tt sample 3) | met |
+| nf_rise_6_units | ≤ 6.5 dB | 2.41 | 2.79 (ss_hot) | met |
+| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.41 | 2.79 (ss_hot) | met (stretch) |
+| s11_every_code | ≤ -7 dB | -15.65 | -14.38 (ff_hot) | met |
+| rollett_k | ≥ 1 | 9.67 | 8.80 (ff_cold) | met |
+| function_tt | ≥ 10 dB | 17.17 | 17.17 (tt) | met |
+| function | ≥ 10 dB | 17.17 | 16.40 (ss_hot) | met |
 | wake_up | ≤ 1 us | 0.675 | 0.676 (ss_cold) | met |
 | power | ≤ 12 mW |  | 10.85 (tt code=9) | met |
 | standby_current_stretch | ≤ 1 uA |  | 0.165 (ff_hot) | met (stretch) |
@@ -132,14 +132,14 @@ are all caught.
 | flow_setup | ≥ 0 ns | 22.45 | 22.45 (tt) | met |
 | flow_hold | ≥ 0 ns | 0.155 | 0.155 (tt) | met |
 | flow_routing | ≤ 0 | 0 | 0 (tt) | met |
-| s21_margin | ≥ 16.5 dB | 17.09 | 16.22 (ss_hot) | missed, pending |
-| s11_margin | ≤ -15 dB | -15.52 | -14.26 (ff_hot) | missed, pending |
+| s21_margin | ≥ 16.5 dB | 17.04 | 16.16 (ss_hot) | missed, pending |
+| s11_margin | ≤ -15 dB | -15.65 | -14.38 (ff_hot) | missed, pending |
 | s22_band | ≤ -10 dB | -17.02 | -10.10 (ss_hot) | met |
 | output_passive | ≥ 0.001 mS | 0.00498 | 0.00405 (ss_hot) | met |
-| stability_20g | ≥ 1 | 7.26 | 5.62 (ff_cold) | met |
+| stability_20g | ≥ 1 | 8.66 | 5.52 (ff_cold) | met |
 | stability_20g_mu | ≥ 1 | 1.02 | 1.01 (ff_cold) | met |
-| nf_margin | ≤ 2.7 dB | 2.18 | 2.71 (ss_hot) | missed, pending |
-| gain_law | ≤ 0.5 dB | 0.199 | 0.279 (ff_cold) | met |
+| nf_margin | ≤ 2.7 dB | 2.19 | 2.72 (ss_hot) | missed, pending |
+| gain_law | ≤ 0.5 dB | 0.198 | 0.277 (ff_cold) | met |
 | ready_gain | ≤ 0.2 dB | 0.013 | 0.128 (ss_cold) | met |
 | ready_cgs0 | ≤ 20 mV | 0.165 | 0.283 (ff_cold) | met |
 | wake_margin | ≤ 0.7 us | 0.675 | 0.676 (ss_cold) | met |
@@ -159,9 +159,9 @@ Magic's full rules, an LVS match, a capacitance-only extraction, and its row
 on the slice weights (DC current of slices 1 to 4 against 1, 2, 4 and 8
 times slice 0, at most 2%) met at every corner.
 
-.ci/run on a fresh clone with an empty HOME took 588 s (9.8 minutes) on 8
-cores. The macro bench's analysis took 233 to 418 s a corner in that run
-(ff_cold slowest), over its budget of 4 minutes at ff_cold.
+.ci/run on a fresh clone with an empty HOME took 671 s (11.2 minutes) on 8
+cores. The macro bench's analysis took 279 to 475 s a corner in that run,
+with the other benches sharing the cores, over its budget of 4 minutes.
 
 ## 4. Benches
 
