@@ -338,8 +338,9 @@ of 0.1 to 10 GHz. The steps bench prints law_error_max_db,
 and the codestep bench steps the code 0 to 15, 15 to 0, 7 to 8 and 8 to 7
 with the bias on and prints vdda_excursion_pct. The macro bench's tone is a
 64-point sine at 2.44 GHz, and its gain is taken over 6 cycles from 4 ns
-after the tone starts. It lies within about 0.04 dB of the .sp S21 at every
-corner. The 0.3 dB by which the earlier 8-point tone read low came from
+after the tone starts. It lies 0.059 to 0.062 dB under the .sp S21 at
+2.44 GHz at every corner (macro and steps benches, extracted core, CI
+run). The 0.3 dB by which the earlier 8-point tone read low came from
 Gear's damping of the tank at 8 points a period, not from the tone's shape.
 
 The project also sets its own design margins. They are targets of this
@@ -370,7 +371,7 @@ each is that of the extracted core at the corner that binds.
      - met
    * - output_passive
      - conductance of the core at TANK, 0.1 to 20 GHz, every code
-     - > 0
+     - ≥ 0.001 mS (positive)
      - met
    * - stability_20g
      - Rollett K, 1 to 20 GHz, every code

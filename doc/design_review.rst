@@ -383,8 +383,8 @@ signoff/pending is run in CI and printed there as unmet.
        Gear's damping of the tank at 8 points a period.
      - low
      - A 64-point tone, measured over 6 cycles.
-     - Now: macro bench gain_db against sparam S21 at 2.44 GHz, within
-       0.04 dB at every corner (README section 3).
+     - Now: macro bench gain_db against the steps bench's S21 at
+       2.44 GHz, within 0.06 dB at every corner (README section 3).
    * - 24
      - A gain reduction switched slices from signal to dump with no guard.
      - high
