@@ -216,6 +216,58 @@ def test_full_figures_refuse_short_sweep():
         sparam.full_figures({})
 
 
+def with_points(frequency, *extra):
+    return np.sort(np.concatenate([frequency, np.array(extra)]))
+
+
+def dipped(frequency, at, s22_dip=0.9, s22=0.2):
+    """A two-port whose |S22| rises at the one point `at`, so that mu falls there alone."""
+    s22_values = np.where(np.isclose(frequency, at), s22_dip, s22).astype(complex)
+    count = frequency.size
+    return frequency, [np.full(count, 0.1 + 0j), np.full(count, 0.01 + 0j), np.full(count, 2.0 + 0j), s22_values]
+
+
+def test_mu_hf_known_two_port():
+    figures = sparam.full_figures({0: constant(FULL, 0.1, 0.01, 2.0, 0.4)})
+    # Delta = 0.04 - 0.02, so mu = 0.99 / (|0.4 - 0.02 x 0.1| + 0.02)
+    assert figures["mu_min_hf"] == pytest.approx(0.99 / 0.418)
+
+
+def test_mu_hf_ignores_a_dip_under_3_ghz():
+    frequency = with_points(FULL, 2.9e9, 3.1e9)
+    figures = sparam.full_figures({6: dipped(frequency, 2.9e9)})
+    assert figures["mu_min_20g_ghz"] == pytest.approx(2.9)
+    assert figures["mu_min_hf"] == pytest.approx(float(sparam.edwards_mu(0.1, 0.01, 2.0, 0.2)))
+
+
+def test_mu_hf_finds_a_dip_over_3_ghz():
+    frequency = with_points(FULL, 2.9e9, 3.1e9)
+    figures = sparam.full_figures({6: dipped(frequency, 3.1e9)})
+    assert figures["mu_min_hf"] == pytest.approx(float(sparam.edwards_mu(0.1, 0.01, 2.0, 0.9)))
+    assert figures["mu_min_hf_code"] == 6
+    assert figures["mu_min_hf_ghz"] == pytest.approx(3.1)
+
+
+@pytest.mark.parametrize("worse_code, other_code", [(2, 13), (13, 2)])
+def test_mu_hf_worst_code_both_orders(worse_code, other_code):
+    frequency = with_points(FULL, 2.9e9, 3.1e9, 12e9)
+    # the other code dips lower, but under 3 GHz, where it must not count
+    full = {worse_code: dipped(frequency, 12e9, s22_dip=0.7), other_code: dipped(frequency, 2.9e9, s22_dip=0.95)}
+    figures = sparam.full_figures(full)
+    assert figures["mu_min_hf"] == pytest.approx(float(sparam.edwards_mu(0.1, 0.01, 2.0, 0.7)))
+    assert figures["mu_min_hf_code"] == worse_code
+    assert figures["mu_min_hf_ghz"] == pytest.approx(12.0)
+    assert figures["mu_min_20g_code"] == other_code
+
+
+def test_mu_hf_refuses_a_value_that_is_not_finite():
+    frequency, ports = dipped(FULL, 0)
+    ports[3] = ports[3].copy()
+    ports[3][np.argmin(np.abs(FULL - 8e9))] = np.nan
+    with pytest.raises(rf.MeasureError):
+        sparam.full_figures({0: (frequency, ports)})
+
+
 # ----------------------------------------------------------------------------
 # Conductance at TANK
 # ----------------------------------------------------------------------------
@@ -238,6 +290,59 @@ def test_tank_minimum_over_code_and_frequency(worse_code, other_code, falling):
     assert figures["g_tank_min_ms"] == pytest.approx(-0.2)
     assert figures["g_tank_min_code"] == worse_code
     assert figures["g_tank_min_ghz"] == pytest.approx((PROBE[0] if falling else PROBE[-1]) / 1e9)
+
+
+def probe_with_dip(frequency, at, dip=-0.05e-3, level=0.1e-3):
+    conductance = np.where(np.isclose(frequency, at), dip, level)
+    return frequency, conductance + 2j * np.pi * frequency * 0.2e-12
+
+
+CENTRE = {0: 0.02e-3 + 3e-3j, 15: 0.3e-3 + 3.4e-3j}
+
+
+def test_tank_hf_known_answer():
+    core = {0: (PROBE, np.full(PROBE.size, 0.05e-3) + 0j), 15: (PROBE, np.full(PROBE.size, 0.4e-3) + 0j)}
+    figures = sparam.tank_figures(core, CENTRE, 5e-3)
+    assert figures["g_tank_min_hf_ms"] == pytest.approx(0.05)
+    assert figures["g_tank_min_hf_code"] == 0
+    assert 5 <= figures["g_tank_min_hf_ghz"] <= 20
+
+
+def test_tank_hf_ignores_a_dip_under_5_ghz():
+    frequency = with_points(PROBE, 4.9e9, 5.1e9)
+    core = {0: probe_with_dip(frequency, 4.9e9), 15: probe_with_dip(frequency, 0)}
+    figures = sparam.tank_figures(core, CENTRE, 5e-3)
+    assert figures["g_tank_min_ms"] == pytest.approx(-0.05)
+    assert figures["g_tank_min_hf_ms"] == pytest.approx(0.1)
+
+
+def test_tank_hf_finds_a_dip_over_5_ghz():
+    frequency = with_points(PROBE, 4.9e9, 5.1e9)
+    core = {0: probe_with_dip(frequency, 0), 15: probe_with_dip(frequency, 5.1e9)}
+    figures = sparam.tank_figures(core, CENTRE, 5e-3)
+    assert figures["g_tank_min_hf_ms"] == pytest.approx(-0.05)
+    assert figures["g_tank_min_hf_code"] == 15
+    assert figures["g_tank_min_hf_ghz"] == pytest.approx(5.1)
+
+
+@pytest.mark.parametrize("worse_code, other_code", [(0, 15), (15, 0)])
+def test_tank_hf_worst_code_both_orders(worse_code, other_code):
+    # the other code's lower dip lies under 5 GHz, so only the whole-range figure takes it
+    frequency = with_points(PROBE, 4.9e9, 5.1e9, 15e9)
+    core = {worse_code: probe_with_dip(frequency, 15e9, dip=0.02e-3),
+            other_code: probe_with_dip(frequency, 4.9e9, dip=-0.3e-3)}
+    figures = sparam.tank_figures(core, CENTRE, 5e-3)
+    assert figures["g_tank_min_hf_ms"] == pytest.approx(0.02)
+    assert figures["g_tank_min_hf_code"] == worse_code
+    assert figures["g_tank_min_hf_ghz"] == pytest.approx(15.0)
+    assert figures["g_tank_min_code"] == other_code
+
+
+def test_tank_hf_refuses_a_value_that_is_not_finite():
+    frequency, admittance = probe_with_dip(PROBE, 0)
+    admittance[np.argmin(np.abs(PROBE - 10e9))] = np.nan
+    with pytest.raises(rf.MeasureError):
+        sparam.tank_figures({0: (frequency, admittance), 15: probe_with_dip(PROBE, 0)}, CENTRE, 5e-3)
 
 
 def test_code_share_known_answer():
@@ -384,4 +489,8 @@ def test_measure_prints_every_figure(tmp_path):
     assert figures["s22_max_mag_20g_code"] == 11
     assert figures["g_tank_min_ms"] == pytest.approx(0.02)
     assert figures["g_tank_min_code"] == 0
+    assert figures["g_tank_min_hf_ms"] == pytest.approx(0.02)
+    assert figures["g_tank_min_hf_code"] == 0
+    assert figures["mu_min_hf"] == pytest.approx(float(sparam.edwards_mu(0.1, 0.01, 2.0, 0.9)))
+    assert figures["mu_min_hf_code"] == 11
     assert figures["code_share_pct"] == pytest.approx(100 * 0.3e-3 / (5e-3 + 0.02e-3))

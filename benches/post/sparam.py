@@ -94,6 +94,8 @@ def full_figures(full):
     """Stability and |S22| to 20 GHz from {code: (frequency, [S11, S12, S21, S22])}.
 
     K and mu count from 1 GHz, so that the input's DC block does not set them.
+    mu_min_hf counts from 3 GHz, because mu_min_20g takes its least value at
+    1 GHz, where Cm blocks the output.
     """
     if not full:
         raise rf.MeasureError("no sweep to 20 GHz")
@@ -108,6 +110,7 @@ def full_figures(full):
     result = {}
     for name, sweeps, pick, low in (("k_min_20g", k_full, "min", 1e9),
                                     ("mu_min_20g", mu_full, "min", 1e9),
+                                    ("mu_min_hf", mu_full, "min", 3e9),
                                     ("s22_max_mag_20g", s22_full, "max", None)):
         value, code, frequency = rf.worst_point(sweeps, pick, low=low, high=20e9)
         result.update({name: value, f"{name}_code": code, f"{name}_ghz": frequency / 1e9})
@@ -141,7 +144,7 @@ def read_probe(path, node, source):
 
 
 def tank_figures(core, centre, tank):
-    """Core conductance at TANK over 0.1 to 20 GHz, and its code-dependent share.
+    """Core conductance at TANK over 0.1 to 20 GHz and 5 to 20 GHz, and its code-dependent share.
 
     core holds {code: (frequency, Y)} of the core alone, centre {code: Y} of
     the core at 2.44 GHz, and tank the tank's own Y at 2.44 GHz. The share is
@@ -154,7 +157,11 @@ def tank_figures(core, centre, tank):
         if frequency.min() > 0.1e9 * 1.001 or frequency.max() < 20e9 * 0.999:
             raise rf.MeasureError(f"code {code}: core probe does not span 0.1 to 20 GHz")
 
-    value, code, frequency = rf.worst_point({code: (f, y.real) for code, (f, y) in core.items()}, "min")
+    conductance = {code: (f, y.real) for code, (f, y) in core.items()}
+    value, code, frequency = rf.worst_point(conductance, "min")
+    # code 0's cascode output conductance sets the least value at 0.1 GHz,
+    # so the margin above the band is taken on its own
+    value_hf, code_hf, frequency_hf = rf.worst_point(conductance, "min", low=5e9, high=20e9)
     g_code0 = float(np.real(centre[0]))
     g_code15 = float(np.real(centre[15]))
     g_tank = float(np.real(tank))
@@ -165,6 +172,9 @@ def tank_figures(core, centre, tank):
         "g_tank_min_ms": value * 1e3,
         "g_tank_min_code": code,
         "g_tank_min_ghz": frequency / 1e9,
+        "g_tank_min_hf_ms": value_hf * 1e3,
+        "g_tank_min_hf_code": code_hf,
+        "g_tank_min_hf_ghz": frequency_hf / 1e9,
         "g_core_code0_ms": g_code0 * 1e3,
         "g_core_code15_ms": g_code15 * 1e3,
         "g_tank_own_ms": g_tank * 1e3,
