@@ -92,7 +92,7 @@ schematic: all
 # Crossings and mismatch, run outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: crossings crossings_srf mismatch feed noise_sweep
+.PHONY: crossings crossings_srf mismatch feed noise_sweep match_solve
 
 # sparam, steps, noise, standby and macro at each crossing, two runs at a time
 crossings: all
@@ -110,6 +110,10 @@ feed: all
 # gate-source capacitor sweep at ss_hot with the match re-solved
 noise_sweep: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/noise_sweep.py
+
+# Lg and Ls re-solved on the built core, S11 at five corners and NF at ss_hot
+match_solve: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/match_solve.py
 
 # 200 fixed-seed mismatch samples of the steps bench at tt
 mismatch: all

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import csv
+import glob
 import os
 import re
 import subprocess
@@ -87,6 +88,28 @@ def scratch_config(source, limits):
     return "\n".join(lines)
 
 
+def bench_config(folder, name, benches):
+    """A scratch configuration of the sign-off cells with the benches given, validated."""
+    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+        source = tomllib.load(handle)
+    lines = [f"# Written by a bench script from {CONFIG}. Not a sign-off.", "", f'include = "{LIMITS}"', ""]
+    for key in ("library", "spice", "vars"):
+        if key in source:
+            lines += table_lines(f"[{key}]", source[key])
+    for cell in source.get("cell", []):
+        lines += table_lines("[[cell]]", cell)
+    for bench in benches:
+        lines += table_lines("[[bench]]", bench)
+    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
+    path = os.path.join(folder, name)
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write("\n".join(lines))
+    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
+    if check.returncode != 0:
+        raise CrossingError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
+    return path
+
+
 def write_config(folder):
     with open(os.path.join(ROOT, CONFIG), "rb") as handle:
         source = tomllib.load(handle)
@@ -127,16 +150,30 @@ def parse_summary(bench, corner, text):
 def parse_post(path):
     """The post script's own lines 'name = value', with more digits than the summary."""
     figures = {}
-    if os.path.isfile(path):
-        with open(path) as handle:
-            for line in handle:
-                name, equals, value = line.partition(" = ")
-                if equals:
-                    try:
-                        figures[name.strip()] = float(value)
-                    except ValueError:
-                        raise CrossingError(f"{path}: unreadable line {line.strip()!r}") from None
+    if not os.path.isfile(path):
+        raise CrossingError(f"{path}: no such file")
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition(" = ")
+            if equals:
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    raise CrossingError(f"{path}: unreadable line {line.strip()!r}") from None
     return figures
+
+
+def post_log(out, bench, corner):
+    """The post script's output of a run folder that holds one run of one corner.
+
+    A run with --at settings names its folder after the corner and the
+    settings, so the folder is found, not assumed.
+    """
+    paths = glob.glob(os.path.join(ROOT, out, "spec", bench, "*", "post.log"))
+    paths = [path for path in paths if os.path.basename(os.path.dirname(path)).startswith(corner)]
+    if len(paths) != 1:
+        raise CrossingError(f"{bench} {corner}: {len(paths)} post script outputs in {out}, not one")
+    return paths[0]
 
 
 def number(name, value):
@@ -159,7 +196,7 @@ def run_one(config, folder, bench, corner, at=()):
     if result.returncode != 0:
         raise CrossingError(f"{bench} {corner}: exit {result.returncode}, see {os.path.relpath(log, ROOT)}")
     figures = parse_summary(bench, corner, result.stdout)
-    figures.update(parse_post(os.path.join(ROOT, out, "spec", bench, corner, "post.log")))
+    figures.update(parse_post(post_log(out, bench, corner)))
     return figures
 
 
@@ -170,8 +207,7 @@ def read_one(folder, bench, corner):
         raise CrossingError(f"{bench} {corner}: no log")
     with open(log) as handle:
         figures = parse_summary(bench, corner, handle.read())
-    out = os.path.join(ROOT, folder, "runs", f"{bench}.{corner}")
-    figures.update(parse_post(os.path.join(out, "spec", bench, corner, "post.log")))
+    figures.update(parse_post(post_log(os.path.join(folder, "runs", f"{bench}.{corner}"), bench, corner)))
     return figures
 
 

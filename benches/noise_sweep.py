@@ -9,20 +9,17 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
-from crossings import table_lines  # noqa: E402
+from crossings import CrossingError, bench_config  # noqa: E402
 from iip3_record import simple_table  # noqa: E402
 import noise  # noqa: E402
 import rf  # noqa: E402
 
-CONFIG = "signoff/scull.toml"
-LIMITS = "signoff/scull.limits.toml"
 OUT    = "build/noise_sweep"
 CORNER = "ss_hot"
 
@@ -203,27 +200,12 @@ def tag(capacitor_pf):
 
 
 def write_config(folder):
-    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
-        source = tomllib.load(handle)
-    lines = [f"# Written by benches/noise_sweep.py from {CONFIG}. Not a sign-off.", "",
-             f'include = "{LIMITS}"', ""]
-    for key in ("library", "spice", "vars"):
-        if key in source:
-            lines += table_lines(f"[{key}]", source[key])
-    for cell in source.get("cell", []):
-        lines += table_lines("[[cell]]", cell)
-    for capacitor_pf, _ in CAPACITORS:
-        for kind in ("match", "noise"):
-            lines += table_lines("[[bench]]", {"name": f"{kind}_{tag(capacitor_pf)}",
-                                               "deck": os.path.join(folder, f"{kind}_{tag(capacitor_pf)}.sp")})
-    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
-    path = os.path.join(folder, "noise_sweep.toml")
-    with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write("\n".join(lines))
-    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        raise SweepError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
-    return path
+    benches = [{"name": f"{kind}_{tag(capacitor_pf)}", "deck": os.path.join(folder, f"{kind}_{tag(capacitor_pf)}.sp")}
+               for capacitor_pf, _ in CAPACITORS for kind in ("match", "noise")]
+    try:
+        return bench_config(folder, "noise_sweep.toml", benches)
+    except CrossingError as error:
+        raise SweepError(str(error)) from None
 
 
 def simulate(config, folder, bench, deck_text, schematic):

@@ -63,3 +63,16 @@ def test_post_lines(tmp_path):
     path.write_text("mu_min = one\n")
     with pytest.raises(crossings.CrossingError):
         crossings.parse_post(str(path))
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_post(str(tmp_path / "absent.log"))
+
+
+@pytest.mark.parametrize("folder", ["tt_hot", "tt_hot_coil_srf_scale_0.7"])
+def test_post_log_of_a_run_with_or_without_settings(tmp_path, monkeypatch, folder):
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    run = tmp_path / "out" / "spec" / "sparam" / folder
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("k_min = 8.1\n")
+    assert crossings.post_log("out", "sparam", "tt_hot") == str(run / "post.log")
+    with pytest.raises(crossings.CrossingError):
+        crossings.post_log("out", "sparam", "ss_hot_low_rc")
