@@ -463,3 +463,39 @@ named or in scratch copies of them.
 9.3 A swept level must appear in braces
    signoff sim refused an --at parameter that the deck used only inside a
    longer expression. The IIP3 deck sets .param pin_level = {pin_dbm}.
+
+10. Input stability
+===================
+
+10.1 The SRC snubber did not hold a lower self-resonance
+   With every coil's self-resonance 30% lower, the magnitude of S11 stayed
+   above 1 from about 12.6 to 22 GHz at every code at ss_hot_low_rc (1.0046
+   at 15.9 GHz, K of -142 at 20 GHz at code 0), and mu fell to -1.04 at
+   ff_cold (sparam bench). Above about 11 GHz Ls resonates with the
+   capacitance at SRC, so the degeneration turns capacitive and the gate
+   shows a negative resistance. The snubber's capacitor adds to that
+   capacitance, so a larger one gained little (0.8 pF reached 0.993 and cost
+   0.2 dB of S21). The SRC snubber was replaced by 50 Ohm and 0.07 pF from
+   RFIN to VSS, which loads the port where the gate's negative resistance
+   is seen through Lg's winding capacitance. K and mu now stay above 1 from
+   1 to 20 GHz at both self-resonances, and the match was solved again
+   (SCULL attempts at the open margins, section 1.4).
+
+10.2 Codes 0 and 15 did not bound S11
+   At ff_cold the worst S11 in band lay at code 8, where slice 4 steers,
+   0.2 dB above codes 0 and 15 at the lower band edge (sparam bench, every
+   coil's self-resonance 30% lower). A match solved on codes 0 and 15 alone
+   would read that much low, so benches/match_solve.py also takes code 8.
+
+10.3 Three stability and output figures sat at the ends of their windows
+   The least core conductance at TANK lay at 0.1 GHz at code 0 (one
+   cascode's output conductance, 4 to 7 uS), the least mu from 1 GHz at
+   1 GHz and the largest output reflection at 0.1 GHz, where Cm blocks DC,
+   at every corner and crossing, so none of them showed the margin above
+   the band. The sparam bench now also prints the least conductance from 5
+   to 20 GHz and the least mu from 3 to 20 GHz, each with its code and
+   frequency, and rows output_margin and stability_hf_mu hold them. The
+   conductance from 5 GHz still takes its least value at 5.0 GHz at code 15
+   (0.68 to 1.19 mS over the five corners, 0.58 mS at ff_cold with every
+   coil's self-resonance 30% lower), because it rises with frequency over
+   that window.

@@ -80,7 +80,8 @@ three neighbours were run at the corners that bind. These runs had the
 first SRC snubber (50 Ohm and 0.2 pF). The final snubber (25 Ohm and
 0.4 pF) moved NF at ss_hot by +0.008 dB, S11 at ff_hot by -0.12 dB and S21
 at ff_hot by -0.05 dB, and signoff/pending gives the figures of the CI run. Every attempt misses at
-least one of the three targets, each by less than 0.8 dB.
+least one of the three targets. S11 is missed by 0.36 to 1.44 dB (the last
+row), S21 at ss_hot by 0.26 to 0.38 dB and NF by up to 0.017 dB.
 
 The attempts are given below.
 
@@ -99,6 +100,77 @@ The third row also gave S22 of -9.98 dB at ss_hot. S21 at ss_hot stays near
 16.2 dB in every attempt, because Rd must hold the loaded Q for S22. A
 larger S21 at that corner needs a match that is broadband by construction
 (a second resonator, with a second coil) or more transconductance.
+
+1.4 Damping for a lower self-resonance, and the match re-solved
+---------------------------------------------------------------
+
+With every coil's self-resonance 30% lower (coil_srf_scale = 0.7), the SRC
+snubber of 25 Ohm and 0.4 pF left the magnitude of S11 above 1 from about
+12.6 to 22 GHz at the crossing ss_hot_low_rc, the worst. The damping
+candidates were run there with Lg 7.5 nH and Ls 0.45 nH. The magnitude of
+S11 is the largest from 1 to 25 GHz at codes 0 and 15, from a scratch copy
+of the sparam deck that sweeps those codes alone, and NF is the noise
+bench's figure at ss_hot with the nominal coils. Every part is a kit device
+unless it is marked ideal.
+
+The candidates are compared below.
+
+==================================================  ==============  ==============
+Damping                                             Largest S11     NF ss_hot (dB)
+==================================================  ==============  ==============
+None                                                1.0153          2.700
+SRC, 25 Ohm and 0.4 pF (previous)                   1.0046          2.716
+SRC, 25 Ohm and 0.8 pF                              0.9931          2.737
+SRC 25 Ohm and 0.4 pF with RFIN 50 Ohm and 0.05 pF  0.9890          2.737
+RFIN, 50 Ohm and 0.07 pF (adopted)                  0.9833          2.738
+RFIN, 50 Ohm and 0.1 pF, ideal                      0.9507          2.747
+==================================================  ==============  ==============
+
+A larger SRC snubber gains little, because its capacitor adds to the
+capacitance that Ls resonates with, and it costs S21 (15.93 dB at code 15
+at the crossing with 0.8 pF, against 16.11 dB with the adopted snubber). A
+snubber at RFIN loads the port, where the gate's negative resistance is
+seen through Lg's winding capacitance, and it costs no S21. It was adopted
+and the SRC snubber was removed.
+
+Its shunt capacitance moves the match, so Lg and Ls were solved again with
+benches/match_solve.py (make match_solve). The script takes the worst S11
+over codes 0, 8 and 15 and three points of the band at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, and NF at code 15 at ss_hot from five points. It keeps
+the lowest NF among the points whose S11 is -15.25 dB or less, on a grid of
+0.25 nH by 0.05 nH and then of 0.1 nH by 0.01 nH. A run takes about six
+minutes with two simulations at a time.
+
+The attempts at s11_margin and nf_margin are given below. S11 is the worst
+over the band and the codes named, NF the worst in band at code 15. Every
+run was on the extracted core with its fingers folded and every other block
+its schematic.
+
+======  ==============  =======  =======  =============  =========  ===================================
+Number  Damping         Lg (nH)  Ls (nH)  S11 (dB)       NF ss_hot  Run
+                                                         (dB)
+======  ==============  =======  =======  =============  =========  ===================================
+1       SRC 25 Ohm,     7.5      0.45     -14.38 ff_hot  2.716      CI run, sparam and noise benches,
+        0.4 pF                                                      every code
+2       SRC 25 Ohm,     7.5      0.50     -15.26 ff_hot  2.742      match_solve decks, codes 0, 8, 15
+        0.4 pF
+3       None            7.5      0.45     not run        2.700      noise bench
+4       SRC 25 Ohm,     7.5      0.45     -14.64 ff_hot  2.737      scratch sparam deck, codes 0 and
+        0.8 pF                                                      15, and noise bench
+5       RFIN 50 Ohm,    7.5      0.45     -14.00 ff_hot  2.738      scratch sparam deck, codes 0 and
+        0.07 pF                                                     15, and noise bench
+6       RFIN 50 Ohm,    7.65     0.50     -15.36 ff_hot  2.782      sparam and noise benches, every
+        0.07 pF                                                     code (adopted)
+======  ==============  =======  =======  =============  =========  ===================================
+
+Attempts 3 and 4 change the damping's topology, and the gate-source
+capacitor of section 1.1 is a third structural attempt. The adopted point
+meets s11_margin at every corner (-15.36 dB at ff_hot, code 8) and misses
+nf_margin by 0.082 dB. Without any damping the noise figure is 2.700 dB at
+the old match, and solving the match for S11 of -15 dB cost 0.026 dB with
+the old damping (attempt 2 against attempt 1), so no stable input tried
+here meets both rows. The adopted point also lowers
+S21 at ss_hot to 16.00 dB (sparam bench), against 16.16 dB before.
 
 2. VDDA current at a code step
 ==============================

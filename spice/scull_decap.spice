@@ -31,16 +31,18 @@ XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 * code 15 against codes 0 to 7 by 0.55 dB at ff_cold. 4 pF halves it, and
 * slice 4's line resistor is halved in the core to keep the settling.
 
-* source snubber, 25 Ohm and 0.4 pF
-* Ls's winding capacitance makes the source degeneration capacitive above
-* about 17 GHz, and RFIN then showed |S11| above 1 near 20 GHz. The series
-* R-C damps SRC there. 50 Ohm and 0.2 pF held nominal coils but not coils
-* whose self-resonance is 30% lower.
-XRsn1 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XRsn2 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XRsn3 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XRsn4 SRC   snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=14.0   l=14.0
+* input snubber, 50 Ohm and 0.07 pF from RFIN
+* Ls resonates with the capacitance at SRC near 11 GHz. Above that the
+* source degeneration is capacitive and the gate shows a negative
+* resistance, which reached RFIN as |S11| above 1 from about 12 GHz up with
+* every coil's self-resonance 30% lower. A snubber on SRC held that only at
+* 0.8 pF, for 0.2 dB of S21. This one loads the port itself, where the
+* gate's negative resistance is seen through Lg's winding capacitance, and
+* takes about 0.06 mS at 2.44 GHz. SRC stays a port of this cell, with
+* nothing on it here, so that the input stage's instance is unchanged.
+XRsn1 RFIN  snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XRsn2 RFIN  snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=5.77   l=5.77
 
 * dump return, 25 pF fed from VDDA through 33 Ohm
 * About 8% of the dump current's RF part reaches VDDA at 2.44 GHz, and the

@@ -12,8 +12,8 @@ Xdecap  VDDA VSS RFIN VB SRC VDUMP CGS0_DC CGS1_DC CGS2_DC CGS3_DC CGS4_DC
 Xbias   VDDA VSS IREF BIAS_EN VB VCAS VCASW scull_bias
 
 * input match coils, off the core
-Xlg     VB  RFG scull_coil l=7.5n
-Xls     SRC VSS scull_coil l=0.45n
+Xlg     VB  RFG scull_coil l=7.65n
+Xls     SRC VSS scull_coil l=0.5n
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
