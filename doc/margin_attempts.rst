@@ -131,7 +131,10 @@ capacitance that Ls resonates with, and it costs S21 (15.93 dB at code 15
 at the crossing with 0.8 pF, against 16.11 dB with the adopted snubber). A
 snubber at RFIN loads the port, where the gate's negative resistance is
 seen through Lg's winding capacitance, and it costs no S21. It was adopted
-and the SRC snubber was removed.
+and the SRC snubber was removed. With every self-resonance 40% lower the
+largest magnitude of S11 at the crossing reaches 0.9990, and with all of
+them 30% higher 0.9379, so the adopted snubber holds to about 40% below the
+fitted self-resonances.
 
 Its shunt capacitance moves the match, so Lg and Ls were solved again with
 benches/match_solve.py (make match_solve). The script takes the worst S11
