@@ -19,6 +19,7 @@ alter @vbiasen[pwl] = [ 0 0 100n 0 101n $&high ]
 
 tran 1n 2.1u 0 5n
 wrdata bias.txt v(bias_en) v(iref) v(xdut.xinput.xbias.mg) v(xdut.xinput.vb) i(vmeter_r) i(l.xdut.xinput.xls.l1)
++ v(xdut.xinput.xbias.vcref) v(xdut.xinput.vcas) v(xdut.xinput.vcasw)
 .endc
 
 .end

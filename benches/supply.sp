@@ -3,6 +3,10 @@
 .include ../spice/scull.spice
 .include macro_fixture.spice
 
+* reference current into the fixture's mirror, 100 uA unless a run sets iref_ua
+.param iref_ua = 100
+.csparam iref_set = {iref_ua*1e-6}
+
 * EN rises at 100 ns. Power is the mean from 0.75 to 0.95 us after it, once
 * READY is high and the current has settled.
 Vclk   clk_in   0  pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
@@ -25,6 +29,7 @@ Rload   rfout 0  50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alter iref dc = $&iref_set
 tran 1n 1.1u 0 10n
 wrdata supply.txt v(supply) v(en) v(clk) v(ready) i(vmeter_a) i(vmeter_d) i(vmeter_r)
 + i(l.xdut.xanalog.xtank.xld.l1)

@@ -42,7 +42,7 @@ XMref  ref    mg       VSS    VSS   sky130_fd_pr__nfet_01v8  w=8     nf=4   l=0.
 XMfs   pg     mg       VSS    VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1/4 of Mref, about 25 uA
 XMpd   pg     pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMpr   vcref  pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=4     nf=2   l=0.5   ad=0.58   as=1.16   pd=4.58   ps=9.16    $ 1:1
-XMpb   VCAS   pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.5   ad=11.6   as=12.18  pd=91.6   ps=96.18   $ 20:1, about 0.5 mA
+XMpb   VCAS   pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=8     nf=4   l=0.5   ad=1.16   as=1.74   pd=9.16   ps=13.74   $ 2:1, about 50 uA
 
 * VCAS_REF stack
 * The diode is a cascode replica at the same current density. The short
@@ -53,54 +53,23 @@ XCcr   vcref  VSS      sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2               
 
 * VCAS buffer
 * A source follower cannot reach VCAS_REF at 1.62 V, because an nfet_01v8
-* follower needs its gate near 1.9 V. A 20x copy of the VCAS_REF stack
-* shunts the output instead, at the same density, so it tracks VCAS_REF
-* and sources up to its bias when the gate lines connect. The stacks are
-* repeated rather than made multi-finger, because 0.42 um fingers fall
-* outside the model bins.
+* follower needs its gate near 1.9 V. A copy of the VCAS_REF stack shunts
+* the output instead, at the same density, so it tracks VCAS_REF. VCAS
+* holds only static gates (slice 0's signal line and its decap), so a 2x
+* copy of about 50 uA is enough. The stacks are repeated rather than made
+* multi-finger, because 0.42 um fingers fall outside the model bins.
 XMbt1  VCAS   VCAS     bstk1  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMbt2  VCAS   VCAS     bstk2  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt3  VCAS   VCAS     bstk3  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt4  VCAS   VCAS     bstk4  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt5  VCAS   VCAS     bstk5  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt6  VCAS   VCAS     bstk6  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt7  VCAS   VCAS     bstk7  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt8  VCAS   VCAS     bstk8  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt9  VCAS   VCAS     bstk9  VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt10 VCAS   VCAS     bstk10 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt11 VCAS   VCAS     bstk11 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt12 VCAS   VCAS     bstk12 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt13 VCAS   VCAS     bstk13 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt14 VCAS   VCAS     bstk14 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt15 VCAS   VCAS     bstk15 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt16 VCAS   VCAS     bstk16 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt17 VCAS   VCAS     bstk17 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt18 VCAS   VCAS     bstk18 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt19 VCAS   VCAS     bstk19 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMbt20 VCAS   VCAS     bstk20 VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMbb1  bstk1  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMbb2  bstk2  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb3  bstk3  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb4  bstk4  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb5  bstk5  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb6  bstk6  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb7  bstk7  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb8  bstk8  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb9  bstk9  VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb10 bstk10 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb11 bstk11 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb12 bstk12 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb13 bstk13 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb14 bstk14 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb15 bstk15 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb16 bstk16 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb17 bstk17 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb18 bstk18 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb19 bstk19 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMbb20 bstk20 VCAS     VSS    VSS   sky130_fd_pr__nfet_01v8  w=0.42  nf=1   l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XCca   VCAS   VSS      sky130_fd_pr__cap_mim_m3_1  w=44.6  l=44.6                                                           $ 4 pF
 
 * switched-line copy of the VCAS buffer
+* A 20x copy, about 0.6 mA, because the pass pfets are near threshold at
+* ss_cold and lose drive with every mV that VCASW sags. After the slowest
+* code step at ss_cold the tank settled to 2% in 111 ns with 14 stacks and
+* in 100 ns with 20. Three times the decap gained under 1 ns, because the
+* sag is set by the stacks' conductance, not by the first charge.
 XMpbw  VCASW  pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.5   ad=11.6   as=12.18  pd=91.6   ps=96.18
 XMwt1   VCASW  VCASW    wstk1   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMwt2   VCASW  VCASW    wstk2   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -15,13 +15,16 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import bias  # noqa: E402
 import rf  # noqa: E402
 
-COLUMNS = ["time", "v(bias_en)", "v(iref)", "v(xdut.xinput.xbias.mg)", "v(xdut.xinput.vb)", "i(vmeter_r)", "i(l.xdut.xinput.xls.l1)"]
+COLUMNS = ["time", "v(bias_en)", "v(iref)", "v(xdut.xinput.xbias.mg)", "v(xdut.xinput.vb)", "i(vmeter_r)",
+           "i(l.xdut.xinput.xls.l1)", "v(xdut.xinput.xbias.vcref)", "v(xdut.xinput.vcas)", "v(xdut.xinput.vcasw)"]
 EDGE = 100e-9
 TAU_VB = 50e-9
 TAU_MG = 20e-9
+TAU_VCAS = 30e-9
 
 
-def settling_run(vdd=1.8, pin=0.88, mirror=0.82, gate=0.80, reference=100e-6, units=4.8e-3):
+def settling_run(vdd=1.8, pin=0.88, mirror=0.82, gate=0.80, reference=100e-6, units=4.8e-3,
+                 cascode=(1.100, 1.104, 1.097)):
     """Exponential approach after a BIAS_EN edge at 100 ns, 1 ns steps."""
     time = np.arange(0, 2.1e-6 + 0.5e-9, 1e-9)
     rise = np.clip((time - EDGE) / 1e-9 + 0.5, 0, 1)
@@ -36,6 +39,9 @@ def settling_run(vdd=1.8, pin=0.88, mirror=0.82, gate=0.80, reference=100e-6, un
         "v(xdut.xinput.vb)": gate * step_vb,
         "i(vmeter_r)": reference * step_mg,
         "i(l.xdut.xinput.xls.l1)": units * step_vb,
+        "v(xdut.xinput.xbias.vcref)": cascode[0] * step_mg,
+        "v(xdut.xinput.vcas)": cascode[1] * (1 - np.exp(-after / TAU_VCAS)),
+        "v(xdut.xinput.vcasw)": cascode[2] * step_mg,
     }
 
 
@@ -110,6 +116,18 @@ def test_measure_known_run(tmp_path):
     assert figures["ratio"] == pytest.approx(1.0, rel=1e-6)
     assert figures["settle_ns"] == pytest.approx(-50 * math.log(0.003), rel=0.01)
     assert figures["settle_mg_ns"] == pytest.approx(-20 * math.log(0.003), rel=0.01)
+    assert figures["vcas_v"] == pytest.approx(1.104, abs=1e-6)
+    assert figures["vcas_error_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["vcasw_error_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["settle_vcas_ns"] == pytest.approx(-30 * math.log(0.003), rel=0.01)
+
+
+@pytest.mark.parametrize("pin, mirror", [(0.95, 0.88), (0.88, 0.95)])
+def test_pin_drop_keeps_its_sign(tmp_path, pin, mirror):
+    write_run(tmp_path, settling_run(pin=pin, mirror=mirror))
+    figures = bias.measure(str(tmp_path))
+    assert figures["pin_drop_v"] == pytest.approx(pin - mirror, abs=1e-6)
+    assert figures["iref_pin_v"] == pytest.approx(pin, abs=1e-6)
 
 
 def test_ratio_follows_units_over_reference(tmp_path):

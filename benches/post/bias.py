@@ -40,6 +40,9 @@ def measure(folder):
     gate = final("v(xdut.xinput.vb)")
     reference = final("i(vmeter_r)")
     units = final("i(l.xdut.xinput.xls.l1)")
+    reference_cascode = final("v(xdut.xinput.xbias.vcref)")
+    vcas = final("v(xdut.xinput.vcas)")
+    vcasw = final("v(xdut.xinput.vcasw)")
     if reference <= 0 or units <= 0:
         raise rf.MeasureError("reference or unit current is not positive")
 
@@ -51,6 +54,10 @@ def measure(folder):
         "units_ma": units * 1e3,
         "ratio": units / (RATIO * reference),
         "settle_ns": rf.settle_time(time, rf.column(table, "v(xdut.xinput.vb)", path), edge, gate, TOLERANCE) * 1e9,
+        "vcas_v": vcas,
+        "vcas_error_mv": (vcas - reference_cascode) * 1e3,
+        "vcasw_error_mv": (vcasw - reference_cascode) * 1e3,
+        "settle_vcas_ns": rf.settle_time(time, rf.column(table, "v(xdut.xinput.vcas)", path), edge, vcas, TOLERANCE) * 1e9,
         "settle_mg_ns": rf.settle_time(time, rf.column(table, "v(xdut.xinput.xbias.mg)", path), edge, mirror, TOLERANCE) * 1e9,
     }
 

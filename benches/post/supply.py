@@ -32,7 +32,9 @@ def measure(folder):
         raise rf.MeasureError(f"{path}: READY is low while power is measured")
     power = sum(rf.window_mean(time, supply * rf.column(table, meter, path), start, stop) for meter in METERS)
     short = rf.gain_short_db(time, rf.column(table, TANK, path), ready_at, start, stop)
-    return {"power_mw": power * 1e3, "ready_rises": rises, "gain_short_at_ready_db": short}
+    reference = rf.window_mean(time, rf.column(table, "i(vmeter_r)", path), start, stop)
+    return {"power_mw": power * 1e3, "ready_rises": rises, "gain_short_at_ready_db": short,
+            "iref_ua": reference * 1e6, "vdd_v": rf.window_mean(time, supply, start, stop)}
 
 
 if __name__ == "__main__":
