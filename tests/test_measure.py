@@ -331,6 +331,8 @@ def test_supply_sums_three_pins(tmp_path):
     supply_run(tmp_path, ready_at_edge(100e-9, rf.READY_EDGE), analog=5.2e-3)
     figures = supply.measure(str(tmp_path))
     assert figures["power_mw"] == pytest.approx(1.8 * (5.2e-3 + 1.1e-4) * 1e3)
+    assert figures["iref_ua"] == pytest.approx(100)
+    assert figures["vdd_v"] == pytest.approx(1.8)
     assert figures["ready_rises"] == 1
     assert figures["gain_short_at_ready_db"] == pytest.approx(0.0, abs=1e-9)
 
@@ -478,6 +480,53 @@ def test_macro_refuses_ready_off_the_count(tmp_path, count):
     macro_run(tmp_path, lambda time: np.where(time >= rise, 1.8, 0.0), lambda time: np.full_like(time, 5e-3))
     with pytest.raises(rf.MeasureError):
         macro.measure(str(tmp_path))
+
+
+def test_ready_count_is_the_sequencers_own(tmp_path):
+    # two synchronizer stages, the bias edge, 16 dump cycles and 3 settle
+    # cycles, written out so that a changed count in rf.py fails here
+    assert (rf.BIAS_EDGE, rf.CODE_EDGE, rf.READY_EDGE) == (3, 19, 22)
+    assert rf.sequencer_defines() == ["-DBIAS_EDGE=3", "-DDUMP_EDGES=16", "-DSETTLE_EDGES=3", "-DREADY_EDGE=22"]
+
+    macro_run(tmp_path, lambda time: np.where(time >= clock_edge(MACRO_EN, 22) + 1e-9, 1.8, 0.0),
+              lambda time: np.full_like(time, 5e-3))
+    figures = macro.measure(str(tmp_path))
+    assert figures["ready_us"] == pytest.approx((clock_edge(MACRO_EN, 22) + 1e-9 - MACRO_EN) * 1e6, abs=1e-4)
+
+    macro_run(tmp_path, lambda time: np.where(time >= clock_edge(MACRO_EN, 21) + 1e-9, 1.8, 0.0),
+              lambda time: np.full_like(time, 5e-3))
+    with pytest.raises(rf.MeasureError):
+        macro.measure(str(tmp_path))
+
+
+def test_ready_count_matches_the_rtl():
+    with open(os.path.join(ROOT, "rtl", "scull_seq.sv")) as handle:
+        text = handle.read()
+    assert "parameter int SETTLE_CYCLES = 3" in text
+    assert "count == 4'd15" in text
+    assert "sync_second <= sync_first" in text
+
+
+def test_macro_gate_rise_is_no_dip(tmp_path):
+    # CGS0 rises 12 mV in 5 ns from the code edge and decays back over 40 ns
+    def gate(time):
+        after = np.clip(time - CODE_AT, 0, None)
+        return 1.0 + 0.012 * np.minimum(after / 5e-9, np.exp(-np.clip(after - 5e-9, 0, None) / 40e-9))
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3), gate=gate)
+    assert macro.measure(str(tmp_path))["cgs0_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_macro_gate_dip_beside_a_rise(tmp_path, rise_first):
+    # a 30 mV rise and a 7 mV fall after the code edge, in either order
+    def gate(time):
+        def bump(at, height):
+            return height * np.clip(1 - np.abs(time - at) / 4e-9, 0, None)
+        early, late = (CODE_AT + 10e-9, CODE_AT + 70e-9)
+        rise_at, fall_at = (early, late) if rise_first else (late, early)
+        return 1.0 + bump(rise_at, 0.030) - bump(fall_at, 0.007)
+    macro_run(tmp_path, ready_on_count, lambda time: np.full_like(time, 5e-3), gate=gate)
+    assert macro.measure(str(tmp_path))["cgs0_dip_mv"] == pytest.approx(7, abs=0.05)
 
 
 def test_macro_refuses_ready_late_after_its_edge(tmp_path):

@@ -148,7 +148,7 @@ def measure(folder):
 
     failures = 0
     listed = []
-    include = ["-I", os.path.dirname(bench)]
+    include = ["-I", os.path.dirname(bench), *rf.sequencer_defines()]
     for name, sources, options in (("logic_tb", [rtl, model, bench], include),
                                    ("logic_states_tb", [rtl, states], include)):
         text = simulate(folder, name, name, sources, options)

@@ -11,8 +11,8 @@ module logic_states_tb;
     // ------------------------------------------------------------------------
 
     localparam realtime PERIOD        = 31.25;
-    localparam int      READY_EDGES   = 23;
-    localparam int      WAKE_EDGES    = 22;
+    localparam int      READY_EDGE    = `READY_EDGE;
+    localparam int      LEGAL_EDGE    = READY_EDGE + 1;
     localparam int      WATCH_EDGES   = 4;
     localparam int      STATES        = 32768;
     localparam int      LAST_EDGE     = 950000;
@@ -55,7 +55,7 @@ module logic_states_tb;
         end
     endfunction
 
-    // A state is legal from READY_EDGES on if the sequencer counts with every
+    // A state is legal from LEGAL_EDGE on if the sequencer counts with every
     // slice dumped, or holds READY with a steady STEER that is the deposited
     // code or a latched GAIN.
     task automatic deposit(input logic [14:0] state);
@@ -82,9 +82,9 @@ module logic_states_tb;
         dut.gain_valid   = state[14];
 
         ready_seen = 1'b0;
-        for (int edge_count = 1; edge_count <= READY_EDGES + WATCH_EDGES; edge_count++) begin
+        for (int edge_count = 1; edge_count <= LEGAL_EDGE + WATCH_EDGES; edge_count++) begin
             @(negedge CLK);
-            if (edge_count >= READY_EDGES) begin
+            if (edge_count >= LEGAL_EDGE) begin
                 if (READY === 1'b1 && !ready_seen) begin
                     ready_seen  = 1'b1;
                     ready_steer = STEER;
@@ -105,7 +105,7 @@ module logic_states_tb;
         repeat (2) @(posedge CLK);
         @(negedge CLK);
         EN = 1'b1;
-        repeat (READY_EDGES) @(posedge CLK);
+        repeat (LEGAL_EDGE) @(posedge CLK);
 
         shuffle();
         for (int index = 0; index < STATES; index++)
@@ -124,12 +124,12 @@ module logic_states_tb;
         begin
             int edge_count;
             edge_count = 0;
-            while (READY !== 1'b1 && edge_count < READY_EDGES + WATCH_EDGES) begin
+            while (READY !== 1'b1 && edge_count < LEGAL_EDGE + WATCH_EDGES) begin
                 @(posedge CLK);
                 #1;
                 edge_count++;
             end
-            check(edge_count == WAKE_EDGES && READY === 1'b1 && BIAS_EN === 1'b1 && STEER === 4'd6,
+            check(edge_count == READY_EDGE && READY === 1'b1 && BIAS_EN === 1'b1 && STEER === 4'd6,
                   $sformatf("wake-up after the register states: READY %b after %0d cycles, STEER %0d",
                             READY, edge_count, STEER));
         end

@@ -11,10 +11,10 @@ module logic_tb;
     // ------------------------------------------------------------------------
 
     localparam realtime PERIOD        = 31.25;
-    localparam int      SYNC_EDGES    = 3;
-    localparam int      DUMP_EDGES    = 16;
-    localparam int      SETTLE_EDGES  = 3;
-    localparam int      READY_EDGES   = 22;
+    localparam int      BIAS_EDGE     = `BIAS_EDGE;
+    localparam int      DUMP_EDGES    = `DUMP_EDGES;
+    localparam int      SETTLE_EDGES  = `SETTLE_EDGES;
+    localparam int      READY_EDGE    = `READY_EDGE;
     localparam int      WATCH_EDGES   = 4;
     localparam int      LAST_EDGE     = 2500;
     localparam real     IDD_TOLERANCE = 0.02;
@@ -100,15 +100,15 @@ module logic_tb;
                                                         STEER, captured));
                 end
             end
-            if (EN === 1'b1 && enable_edges == READY_EDGES + 1)
-                check(READY === 1'b1, $sformatf("READY low %0d cycles after EN rose", READY_EDGES));
+            if (EN === 1'b1 && enable_edges == READY_EDGE + 1)
+                check(READY === 1'b1, $sformatf("READY low %0d cycles after EN rose", READY_EDGE));
         end
     end
 
     always @(posedge BIAS_EN)
         if (normal) begin
-            check(EN === 1'b1 && enable_edges == SYNC_EDGES,
-                  $sformatf("BIAS_EN rose %0d edges after EN, not %0d", enable_edges, SYNC_EDGES));
+            check(EN === 1'b1 && enable_edges == BIAS_EDGE,
+                  $sformatf("BIAS_EN rose %0d edges after EN, not %0d", enable_edges, BIAS_EDGE));
             dump_edges   = 0;
             settle_edges = 0;
         end
@@ -123,8 +123,8 @@ module logic_tb;
                   $sformatf("%0d dump cycles before READY, not %0d", dump_edges, DUMP_EDGES));
             check(settle_edges == SETTLE_EDGES,
                   $sformatf("%0d settle cycles before READY, not %0d", settle_edges, SETTLE_EDGES));
-            check(enable_edges == READY_EDGES,
-                  $sformatf("READY rose %0d cycles after EN, not %0d", enable_edges, READY_EDGES));
+            check(enable_edges == READY_EDGE,
+                  $sformatf("READY rose %0d cycles after EN, not %0d", enable_edges, READY_EDGE));
             latched = captured;
 
             // The model updates its outputs once a nanosecond, so one update
@@ -182,7 +182,7 @@ module logic_tb;
     endtask
 
     task automatic wait_ready;
-        for (int edge_count = 0; edge_count < READY_EDGES + 4 && READY !== 1'b1; edge_count++)
+        for (int edge_count = 0; edge_count < READY_EDGE + 4 && READY !== 1'b1; edge_count++)
             @(posedge CLK);
         #1;
     endtask
@@ -204,7 +204,7 @@ module logic_tb;
 
     // returns mid-cycle, so the caller's next change is away from an edge
     task automatic wait_dump_edges(input int count);
-        for (int edge_count = 0; edge_count < READY_EDGES + 4; edge_count++) begin
+        for (int edge_count = 0; edge_count < READY_EDGE + 4; edge_count++) begin
             @(negedge CLK);
             if (dump_edges >= count)
                 break;

@@ -10,12 +10,23 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
-# Rising CLK edges after EN: two synchronizer stages and BIAS_EN, 16 of dump,
-# then 3 of settling before READY. READY follows its edge through one flop
-# and two gates.
-CODE_EDGE = 19
-READY_EDGE = 22
-READY_DELAY = 5e-9
+# Rising CLK edges after EN, as the sequencer counts them. The logic benches
+# take the same counts as defines from sequencer_defines(). READY follows
+# its edge through one flop and two gates.
+SYNC_EDGES   = 2
+DUMP_EDGES   = 16
+SETTLE_EDGES = 3
+BIAS_EDGE    = SYNC_EDGES + 1
+CODE_EDGE    = BIAS_EDGE + DUMP_EDGES
+READY_EDGE   = CODE_EDGE + SETTLE_EDGES
+READY_DELAY  = 5e-9
+
+
+def sequencer_defines():
+    """The edge counts as iverilog defines for the logic benches."""
+    counts = {"BIAS_EDGE": BIAS_EDGE, "DUMP_EDGES": DUMP_EDGES, "SETTLE_EDGES": SETTLE_EDGES,
+              "READY_EDGE": READY_EDGE}
+    return [f"-D{name}={value}" for name, value in counts.items()]
 
 
 class MeasureError(Exception):
