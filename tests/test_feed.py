@@ -126,6 +126,24 @@ def test_record_passes_small_moves(tmp_path):
     assert "met." in (tmp_path / "feed_record.rst").read_text()
 
 
+def test_record_names_its_run_and_every_feed(tmp_path):
+    results = {(corner, feed_nh): figures_with(0.10) for corner in feed_record.CORNERS
+               for feed_nh in feed_record.FEEDS_NH}
+    feed_record.write_record(str(tmp_path), results, False, "0123456789ab")
+    text = (tmp_path / "feed_record.rst").read_text()
+    assert "on commit 0123456789ab" in text
+    assert f"signoff sim {tmp_path}/feed.toml feed --corner CORNER --at lfeed_nh=FEED" in text
+    assert "extracted layout of scull_core" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith(("tt ", "ss_hot "))]
+    assert [(row[0], row[1]) for row in rows] == [("ss_hot", "0.5"), ("ss_hot", "1"), ("ss_hot", "2"),
+                                                  ("tt", "0.5"), ("tt", "1"), ("tt", "2")]
+
+
+def test_revision_names_a_commit():
+    commit = feed_record.revision()
+    assert len(commit.split()[0]) == 12
+
+
 def test_record_needs_the_reference_feed(tmp_path):
     results = {("tt", 0.5): figures_with(0.05), ("tt", 2.0): figures_with(0.20)}
     with pytest.raises(feed_record.RecordError):
