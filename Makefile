@@ -133,24 +133,13 @@ flow: seq
 
 .PHONY: datasheet
 
-DATASHEET := build/datasheet
-CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
+CI_RUN := build/signoff/scull
 
-# the sign-off runs, the bias and standby benches at every corner, and the
-# tables of doc/characteristics.rst written from them
-datasheet: all
-	rm -rf $(DATASHEET)
-	mkdir -p $(DATASHEET)
-	$(SIGNOFF) run $(CONFIG) --out $(DATASHEET)/run > $(DATASHEET)/run.log 2>&1; \
-		status=$$?; tail -n 1 $(DATASHEET)/run.log; exit $$status
-	for corner in $(CORNERS); do \
-		for bench in bias standby; do \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner \
-				--out $(DATASHEET)/records/$${bench}_$$corner || exit 1; \
-		done; \
-	done
-	$(PYTHON) doc/tables.py $(DATASHEET)/run $(DATASHEET)/records \
-		-o doc/characteristics.rst -m doc/model_figures.rst
+# the README's results and the tables of doc/characteristics.rst and
+# doc/model_figures.rst, from the report and the runs of the last
+# `signoff run signoff/scull.toml`
+datasheet: venv
+	$(PYTHON) doc/tables.py $(CI_RUN) -o doc/characteristics.rst -m doc/model_figures.rst -r README.md
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,11 @@
 # ============================================================================
-# tables.py    Datasheet tables from the characterisation runs
+# tables.py    Datasheet and README tables from the CI run's report
 # ============================================================================
 
 import argparse
 import csv
+import json
+import math
 import os
 import re
 import sys
@@ -11,7 +13,13 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS_FILE = os.path.join(ROOT, "signoff", "scull.limits.toml")
+CONFIG_FILE = os.path.join(ROOT, "signoff", "scull.toml")
+PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
+RUN = os.path.join(ROOT, "build", "signoff", "scull")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+WHERE = re.compile(r" at ([^;]+?)(?:;|$)")
+RESULTS_START = "<!-- results: written by doc/tables.py from the CI run's report, do not edit -->"
+RESULTS_END = "<!-- end of results -->"
 
 
 class TableError(Exception):
@@ -19,7 +27,7 @@ class TableError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Reading the runs
+# Reading the run
 # ----------------------------------------------------------------------------
 
 def read_figures(folder):
@@ -44,7 +52,7 @@ def bench_figures(spec, bench, where):
 
 
 def read_rows(spec):
-    """Worst value of each row at each place, from values.csv."""
+    """Every value of each row at each place, from the run's values.csv."""
     path = os.path.join(spec, "values.csv")
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such file")
@@ -52,38 +60,95 @@ def read_rows(spec):
     with open(path) as handle:
         for entry in csv.DictReader(handle):
             try:
-                rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["unit"]))
-            except (KeyError, ValueError):
+                value = float(entry["value"])
+                rows.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"]))
+            except (KeyError, TypeError, ValueError):
                 raise TableError(f"{path}: unreadable entry {entry}") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: {entry['row']} at {entry['where']} is {entry['value']}")
     if not rows:
         raise TableError(f"{path}: no rows")
     return rows
 
 
-def read_limits(path=LIMITS_FILE):
-    """The corners in order, and each row's bound as text, from the limits file."""
+def read_report(run):
+    return read_report_file(os.path.join(run, "report.json"))
+
+
+def read_report_file(path):
+    """Verdict and each spec row's status, worst figure and place, from report.json."""
     try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        with open(path) as handle:
+            report = json.load(handle)
+    except OSError:
+        raise TableError(f"{path}: no such file") from None
+    except json.JSONDecodeError as error:
         raise TableError(f"{path}: {error}") from None
-    corners = [corner["name"] for corner in limits.get("corner", [])]
-    bounds = {}
-    for row in limits.get("spec", []):
-        if "min" in row:
-            bounds[row["name"]] = f"≥ {row['min']:g}"
-        elif "max" in row:
-            bounds[row["name"]] = f"≤ {row['max']:g}"
+    try:
+        verdict = report["verdict"]
+        spec = report["checks"]["spec"]
+        items, figures = spec["items"], spec["figures"]
+    except (KeyError, TypeError):
+        raise TableError(f"{path}: no verdict or no spec check") from None
+    rows = {}
+    for item in items:
+        try:
+            name, status, text = item["name"], item["status"], item["text"]
+        except (KeyError, TypeError):
+            raise TableError(f"{path}: unreadable spec item {item}") from None
+        if name == "corners":
+            continue
+        figure = figures.get(f"spec.{name}")
+        value = figure.get("value") if isinstance(figure, dict) else None
+        where = WHERE.search(text)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or where is None:
+            raise TableError(f"{path}: row {name} has no worst figure or place ({text!r})")
+        rows[name] = {"status": status, "value": float(value), "where": where.group(1).strip(), "text": text}
+    if not rows:
+        raise TableError(f"{path}: no spec rows")
+    return verdict, rows
+
+
+def read_bounds(*paths):
+    """The corners in order, and each row's bound and unit, from the limits file and the configuration."""
+    corners, bounds = [], {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        corners += [corner["name"] for corner in config.get("corner", [])]
+        for row in config.get("spec", []):
+            parts = [f"{sign} {row[key]:g}" for key, sign in (("min", "≥"), ("max", "≤")) if key in row]
+            if parts:
+                bounds[row["name"]] = (", ".join(parts), row.get("unit", ""), bool(row.get("stretch")))
     if not corners or not bounds:
-        raise TableError(f"{path}: no corners or no bounded rows")
+        raise TableError(f"{', '.join(paths)}: no corners or no bounded rows")
     return corners, bounds
+
+
+def read_limits(path=LIMITS_FILE):
+    corners, bounds = read_bounds(path)
+    return corners, {name: bound for name, (bound, _, _) in bounds.items()}
+
+
+def read_pending(path=PENDING_FILE):
+    """Rows that signoff/pending lists as scull:spec:ROW."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    return {line.split()[0].split(":")[2] for line in lines
+            if line.startswith("scull:spec:") and len(line.split()[0].split(":")) == 3}
 
 
 CORNERS, BOUNDS = read_limits()
 
 
 # ----------------------------------------------------------------------------
-# Writing reStructuredText
+# Writing reStructuredText and Markdown
 # ----------------------------------------------------------------------------
 
 def table(title, header, body):
@@ -98,23 +163,28 @@ def number(value, digits):
     return "n/a" if value is None else f"{value:.{digits}f}"
 
 
-def record_figures(records, bench, corner):
-    return read_figures(os.path.join(records, f"{bench}_{corner}", "spec", bench, corner))
+def significant(value):
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.2f}"
 
 
-def per_corner(spec, bench, items, records=None):
+def per_corner(spec, bench, items, corners=None):
     """One line per figure, one column per corner."""
-    figures = {corner: record_figures(records, bench, corner) if records else bench_figures(spec, bench, corner)
-               for corner in CORNERS}
+    corners = corners or CORNERS
+    figures = {corner: bench_figures(spec, bench, corner) for corner in corners}
     body = []
     for name, label, digits in items:
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             if name not in figures[corner]:
                 raise TableError(f"{bench} at {corner} printed no {name}")
             cells.append(number(figures[corner][name], digits))
         body.append([label] + cells)
     return body
+
+
+def corner_of(where):
+    """The corner of a place in values.csv: tt, tt code=9, tt_code_9 or tt sample 3."""
+    return re.sub(r"_code_\d+$", "", where.split()[0])
 
 
 def spec_table(rows, limits):
@@ -125,8 +195,7 @@ def spec_table(rows, limits):
         lower = bound.startswith(("≥", ">"))
         by_corner = {}
         for where, value, unit in rows[name]:
-            corner = where.split()[0]
-            corner = re.sub(r"_code_\d+$", "", corner)
+            corner = corner_of(where)
             worse = by_corner.get(corner)
             if worse is None or (value < worse if lower else value > worse):
                 by_corner[corner] = value
@@ -134,9 +203,42 @@ def spec_table(rows, limits):
     return body
 
 
+def status_of(name, entry, pending, stretch):
+    if entry["status"] == "pass":
+        return "met (stretch)" if stretch else "met"
+    if entry["status"] in ("fail", "pending", "open"):
+        return "missed, pending" if name in pending else "missed"
+    raise TableError(f"row {name} has the status {entry['status']!r}")
+
+
+def results_table(verdict, report_rows, rows, bounds, pending):
+    """The README's results: every row of the configuration, worst from the report, tt from values.csv."""
+    lines = [f"Verdict of the run: SIGNOFF {verdict}.", "",
+             "| Row | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|"]
+    for name, (bound, unit, stretch) in bounds.items():
+        if name not in report_rows:
+            raise TableError(f"report.json has no row {name}")
+        entry = report_rows[name]
+        typical = [value for where, value, _ in rows.get(name, []) if where == "tt"]
+        limit = f"{bound} {unit}".strip()
+        cells = [name, limit, significant(typical[0]) if len(typical) == 1 else "",
+                 f"{significant(entry['value'])} ({entry['where']})", status_of(name, entry, pending, stretch)]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def splice_readme(text, results):
+    """README text with the block between the result markers replaced."""
+    if text.count(RESULTS_START) != 1 or text.count(RESULTS_END) != 1:
+        raise TableError("README.md must hold each result marker once")
+    head, rest = text.split(RESULTS_START)
+    _, tail = rest.split(RESULTS_END)
+    return f"{head}{RESULTS_START}\n{results}\n{RESULTS_END}{tail}"
+
+
 def banner(name):
     return [".. ===========================================================================",
-            f".. {name}    Generated by doc/tables.py from the runs",
+            f".. {name}    Generated by doc/tables.py from the CI run",
             ".. ===========================================================================",
             "",
             ".. Generated file: edit doc/tables.py and run make datasheet, not this file.",
@@ -148,7 +250,7 @@ def section(title, intro, header, body):
 
 
 EXTRACTED = ("extracted core (the folded extraction of the drawn scull_core, every other block "
-             "its schematic), from ``make datasheet``")
+             "its schematic), from the CI run's ``signoff run signoff/scull.toml``")
 
 ROWS = {
     "s21_max_code":            ("S21, code 15, least in band (dB)", 2),
@@ -167,22 +269,63 @@ ROWS = {
     "power":                   ("Supply power, worst code (mW)", 2),
     "standby_current_stretch": ("Power-down current (uA)", 3),
     "model_agreement":         ("Model against transistors, code 15 (dB)", 3),
+    "logic_bench":             ("Failed checks of the sequencer bench", 0),
+    "logic_reset":             ("Unknown outputs after reset", 0),
+    "flow_setup":              ("Worst setup slack, slow and fast (ns)", 3),
+    "flow_hold":               ("Worst hold slack, slow and fast (ns)", 3),
+    "flow_routing":            ("Routing violations", 0),
 }
 
 
-def write(run, records, output, model_output):
-    spec = os.path.join(run, "spec")
-    rows = read_rows(spec)
-    out = banner(os.path.basename(output))
+MARGINS = {
+    "s21_margin":       ("S21, code 15, least in band (dB)", 2),
+    "s11_margin":       ("S11, every code, most in band (dB)", 1),
+    "s22_band":         ("S22, every code, most in band (dB)", 1),
+    "output_passive":   ("Conductance at TANK, 0.1 to 20 GHz, least (mS)", 5),
+    "stability_20g":    ("Rollett K, 1 to 20 GHz, least", 2),
+    "stability_20g_mu": ("Edwards-Sinsky mu, 1 to 20 GHz, least", 3),
+    "nf_margin":        ("NF, code 15, most in band (dB)", 3),
+    "gain_law":         ("Largest error against the gain law (dB)", 3),
+    "ready_gain":       ("Gain short of final at READY, code 15 (dB)", 3),
+    "ready_cgs0":       ("CGS0 dip at the code edge (mV)", 3),
+    "wake_margin":      ("Wake-up (us)", 3),
+    "code_step":        ("VDDA excursion at a code step (%)", 1),
+    "power_margin":     ("Supply power, worst code (mW)", 2),
+    "iref_headroom":    ("IREF pin above the mirror node (V)", 3),
+    "iref_compliance":  ("IREF pin voltage (V)", 3),
+    "model_code0":      ("Model against transistors, code 0 (dB)", 3),
+}
+
+
+def tone_gap(spec):
+    """Tone gain of the macro bench under the steps bench's S21 at 2.44 GHz, code 15."""
+    cells = []
+    for corner in CORNERS:
+        steps = bench_figures(spec, "steps", corner)
+        macro = bench_figures(spec, "macro", corner)
+        if "s21_2g44_code15_db" not in steps or "gain_db" not in macro:
+            raise TableError(f"no S21 at 2.44 GHz or no tone gain at {corner}")
+        cells.append(number(steps["s21_2g44_code15_db"] - macro["gain_db"], 3))
+    return ["Tone gain under the .sp S21 at 2.44 GHz (dB)"] + cells
+
+
+def characteristics(spec, rows, name, config=CONFIG_FILE):
+    out = banner(name)
+    _, margins = read_bounds(LIMITS_FILE, config)
 
     out += section(
         "4.2 Specification rows",
         "The table below gives every row of the specification with a figure at each corner, the worst "
         "over the corners it names, the 16 codes of the power row and the 20 mismatch samples at tt. "
-        f"Source: {EXTRACTED}, which runs ``signoff run signoff/scull.toml``. The model row compares "
-        "the model with the extracted core. n/a marks a corner that the row does not name.",
+        f"Source: {EXTRACTED}, its spec/values.csv. The model row compares the model with the "
+        "extracted core. n/a marks a corner that the row does not name.",
         ["Figure", "Limit"] + CORNERS,
-        spec_table(rows, {name: (label, BOUNDS[name], digits) for name, (label, digits) in ROWS.items()}))
+        spec_table(rows, {row: (label, BOUNDS[row], digits) for row, (label, digits) in ROWS.items()}))
+    out += ["The project's own design margins of section 4.1 are listed below in the same way, from the "
+            "same run.", "",
+            table("", ["Figure", "Target"] + CORNERS,
+                  spec_table(rows, {row: (label, margins[row][0], digits)
+                                    for row, (label, digits) in MARGINS.items()}))]
 
     out += section(
         "4.3 S21 at 2.44 GHz",
@@ -218,57 +361,67 @@ def write(run, records, output, model_output):
     out += section(
         "4.6 Wake-up and tone gain",
         "The macro bench wakes the whole macro, sequencer included, to code 15 and then applies a "
-        f"2.44 GHz tone. Source: {EXTRACTED}.",
+        "2.44 GHz tone. The last line sets its tone gain against the steps bench's S21 at 2.44 GHz. "
+        f"Source: {EXTRACTED}.",
         ["Figure"] + CORNERS,
         per_corner(spec, "macro", [
             ("wake_us", "Wake-up (us)", 3),
             ("ready_us", "EN to READY (us)", 3),
             ("gain_db", "Tone gain at 2.44 GHz, code 15 (dB)", 2),
-            ("idda_final_ma", "VDDA current after wake-up (mA)", 3)]))
+            ("gain_short_at_ready_db", "Gain short of final at READY (dB)", 3),
+            ("cgs0_dip_mv", "CGS0 dip at the code edge (mV)", 3),
+            ("idda_final_ma", "VDDA current after wake-up (mA)", 3)]) + [tone_gap(spec)])
 
-    power = [[f"{code}", number(bench_figures(spec, "supply", f"tt_code_{code}")["power_mw"], 3)]
-             for code in range(16)]
+    power = []
+    for code in range(16):
+        figures = bench_figures(spec, "supply", f"tt_code_{code}")
+        if "power_mw" not in figures or "gain_short_at_ready_db" not in figures:
+            raise TableError(f"supply at tt code {code} printed no power_mw or gain_short_at_ready_db")
+        power.append([f"{code}", number(figures["power_mw"], 3), number(figures["gain_short_at_ready_db"], 4)])
     out += section(
         "4.7 Power at each code",
         "The supply bench wakes the macro to each code at tt and sums the VDDA, VDDD and IREF pin "
-        f"currents times the supply voltage. Source: {EXTRACTED}.",
-        ["Code", "Power at tt (mW)"], power)
+        "currents times the supply voltage, and prints the gain short of final when READY rises. "
+        f"Source: {EXTRACTED}.",
+        ["Code", "Power at tt (mW)", "Gain short at READY (dB)"], power)
 
     out += section(
         "4.8 IREF pin",
         "The bias bench steps BIAS_EN at code 0 and takes the final values 1.6 to 1.95 us later. The "
-        "system reference must hold 100 uA at the pin voltage listed. Source: the same netlists, from "
-        "``signoff sim signoff/scull.toml bias --corner CORNER`` in ``make datasheet``.",
+        "system reference must hold 100 uA at the pin voltage listed, and rows iref_headroom and "
+        f"iref_compliance bound the pin. Source: {EXTRACTED}.",
         ["Figure"] + CORNERS,
         per_corner(spec, "bias", [
             ("iref_pin_v", "IREF pin voltage (V)", 3),
             ("mirror_v", "Mirror node (V)", 3),
             ("pin_drop_v", "Pin above mirror node (V)", 3),
             ("iref_ua", "Reference current (uA)", 2),
-            ("ratio", "Unit current over 48 IREF", 3)], records))
+            ("ratio", "Unit current over 48 IREF", 3),
+            ("settle_ns", "VB within 0.3% of final (ns)", 0),
+            ("settle_vcas_ns", "VCAS within 0.3% of final (ns)", 0)]))
 
     out += section(
         "4.9 Power-down current",
         "The standby bench holds EN low with CLK stopped and sums the currents of VDDA, VDDD and the "
-        "IREF pin. The specification's stretch row binds at ff_hot only. Source: the same netlists, "
-        "from ``signoff sim signoff/scull.toml standby --corner CORNER`` in ``make datasheet``.",
-        ["Figure"] + CORNERS,
+        "IREF pin. The specification's stretch row binds at ff_hot only, so the run holds that corner "
+        f"alone. Source: {EXTRACTED}.",
+        ["Figure", "ff_hot"],
         per_corner(spec, "standby", [
             ("idd_ua", "Power-down current, sum (uA)", 3),
             ("vdda_ua", "VDDA (uA)", 4),
             ("vddd_ua", "VDDD (uA)", 4),
-            ("iref_ua", "IREF pin (uA)", 4)], records))
+            ("iref_ua", "IREF pin (uA)", 4)], ["ff_hot"]))
+    return out
 
-    with open(output, "w") as handle:
-        handle.write("\n".join(out))
 
-    model = banner(os.path.basename(model_output))
-    model += section(
+def model_figures(spec, name):
+    out = banner(name)
+    out += section(
         "5.4 Model figures and errors",
         "The model bench prints the model's figures and its errors against the whole analog level "
         "at each corner. Each error is the largest magnitude of the difference over the band points "
         "and 2.44 GHz. Source: the model, with parameters from block simulations of the extracted "
-        "core, against the extracted core, from ``make datasheet``.",
+        "core, against the extracted core, from the CI run's ``signoff run signoff/scull.toml``.",
         ["Figure"] + CORNERS,
         per_corner(spec, "model", [
             ("model_s21_db", "Model S21, code 15, 2.44 GHz (dB)", 2),
@@ -282,19 +435,39 @@ def write(run, records, output, model_output):
             ("model_nf_db", "Model NF, code 15, most in band (dB)", 2),
             ("model_wake_us", "Model wake-up, worst code (us)", 3),
             ("model_idd_ma", "Model supply current (mA)", 3)]))
-    with open(model_output, "w") as handle:
-        handle.write("\n".join(model))
+    return out
+
+
+def write(run, output, model_output, readme, config=CONFIG_FILE, pending=PENDING_FILE):
+    """Every table from one run, written only once all of them have been made."""
+    verdict, report_rows = read_report(run)
+    spec = os.path.join(run, "spec")
+    rows = read_rows(spec)
+    _, bounds = read_bounds(LIMITS_FILE, config)
+    results = results_table(verdict, report_rows, rows, bounds, read_pending(pending))
+    try:
+        with open(readme) as handle:
+            readme_text = splice_readme(handle.read(), results)
+    except OSError as error:
+        raise TableError(f"{readme}: {error}") from None
+    texts = {output: characteristics(spec, rows, os.path.basename(output), config),
+             model_output: model_figures(spec, os.path.basename(model_output))}
+    for path, lines in texts.items():
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines))
+    with open(readme, "w") as handle:
+        handle.write(readme_text)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a signoff run of signoff/scull.toml")
-    parser.add_argument("records", help="folder of the bias and standby runs, one BENCH_CORNER folder each")
-    parser.add_argument("-o", "--output", default="doc/characteristics.rst")
-    parser.add_argument("-m", "--model-output", default="doc/model_figures.rst")
+    parser = argparse.ArgumentParser(description="Write the datasheet and README tables from a CI run.")
+    parser.add_argument("run", nargs="?", default=RUN, help="folder of the CI run of signoff/scull.toml")
+    parser.add_argument("-o", "--output", default=os.path.join(ROOT, "doc", "characteristics.rst"))
+    parser.add_argument("-m", "--model-output", default=os.path.join(ROOT, "doc", "model_figures.rst"))
+    parser.add_argument("-r", "--readme", default=os.path.join(ROOT, "README.md"))
     args = parser.parse_args(argv)
     try:
-        write(args.run, args.records, args.output, args.model_output)
+        write(args.run, args.output, args.model_output, args.readme)
     except TableError as error:
         raise SystemExit(f"tables: {error}")
 

@@ -70,6 +70,8 @@ def test_bounds_come_from_the_limits_file(tmp_path):
 
 def test_the_project_limits_bound_every_datasheet_row():
     assert set(tables.ROWS) <= set(tables.BOUNDS)
+    _, bounds = tables.read_bounds(tables.LIMITS_FILE, tables.CONFIG_FILE)
+    assert set(tables.MARGINS) == set(bounds) - set(tables.BOUNDS)
     assert tables.BOUNDS["gain_steps"] == "≥ 0"
 
 
@@ -78,3 +80,126 @@ def test_a_limits_file_without_corners_fails(tmp_path):
     path.write_text('[[spec]]\nname = "gain"\nmin = 10\n')
     with pytest.raises(tables.TableError):
         tables.read_limits(str(path))
+
+
+# ----------------------------------------------------------------------------
+# The CI run's report
+# ----------------------------------------------------------------------------
+
+CASE = os.path.join(ROOT, "tests", "cases", "tables_report.json")
+BOUNDS = {"power": ("≤ 12", "mW", False), "s21_margin": ("≥ 16.5", "dB", False),
+          "nf_rise_6_units_stretch": ("≤ 4.5", "dB", True)}
+VALUES = {"power": [("tt code=9.0", 9.8624, "mW"), ("tt code=0.0", 9.8411, "mW")],
+          "s21_margin": [("tt", 17.04, "dB"), ("ss_hot", 16.16, "dB")],
+          "nf_rise_6_units_stretch": [("tt", 2.41, "dB"), ("ss_hot", 2.79, "dB")]}
+
+
+def report_folder(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    return str(tmp_path)
+
+
+def test_the_report_gives_each_row_its_worst_and_place():
+    verdict, rows = tables.read_report_file(CASE)
+    assert verdict == "OPEN"
+    assert rows["power"]["value"] == pytest.approx(9.8624)
+    assert rows["power"]["where"] == "tt code=9.0"
+    assert rows["s21_margin"]["where"] == "ss_hot"
+    assert "corners" not in rows
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.read_report(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", [
+    '{"verdict": "OPEN", "checks": {"spec": {"items": [',
+    '{"verdict": "OPEN", "checks": {}}',
+    '{"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "power", "status": "pass", '
+    '"text": "9.86 mW at tt"}], "figures": {"spec.power": {"value": "9.86"}}}}}',
+    '{"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "power", "status": "pass", '
+    '"text": "9.86 mW at tt"}], "figures": {"spec.power": {"value": NaN}}}}}',
+    '{"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "power", "status": "pass", '
+    '"text": "9.86 mW"}], "figures": {"spec.power": {"value": 9.86}}}}}',
+    '{"verdict": "OPEN", "checks": {"spec": {"items": [], "figures": {}}}}'])
+def test_a_garbled_report_fails(tmp_path, text):
+    with pytest.raises(tables.TableError):
+        tables.read_report(report_folder(tmp_path, text))
+
+
+def test_the_results_table_of_a_known_report():
+    verdict, rows = tables.read_report_file(CASE)
+    text = tables.results_table(verdict, rows, VALUES, BOUNDS, {"s21_margin"})
+    lines = text.splitlines()
+    assert lines[0] == "Verdict of the run: SIGNOFF OPEN."
+    assert "| power | ≤ 12 mW |  | 9.862 (tt code=9.0) | met |" in lines
+    assert "| s21_margin | ≥ 16.5 dB | 17.04 | 16.16 (ss_hot) | missed, pending |" in lines
+    assert "| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.41 | 2.79 (ss_hot) | met (stretch) |" in lines
+
+
+def test_a_row_missed_off_the_pending_list_says_so():
+    verdict, rows = tables.read_report_file(CASE)
+    text = tables.results_table(verdict, rows, VALUES, BOUNDS, set())
+    assert "| s21_margin | ≥ 16.5 dB | 17.04 | 16.16 (ss_hot) | missed |" in text.splitlines()
+
+
+def test_a_row_missing_from_the_report_fails():
+    verdict, rows = tables.read_report_file(CASE)
+    bounds = dict(BOUNDS, power_margin=("≤ 10", "mW", False))
+    with pytest.raises(tables.TableError):
+        tables.results_table(verdict, rows, VALUES, bounds, set())
+
+
+def test_an_unknown_status_fails():
+    verdict, rows = tables.read_report_file(CASE)
+    rows["power"]["status"] = "skipped"
+    with pytest.raises(tables.TableError):
+        tables.results_table(verdict, rows, VALUES, BOUNDS, set())
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", ""])
+def test_a_garbled_values_file_fails(tmp_path, value):
+    (tmp_path / "values.csv").write_text(f"row,where,value,unit,netlist\npower,tt,{value},mW,layout\n")
+    with pytest.raises(tables.TableError):
+        tables.read_rows(str(tmp_path))
+
+
+def test_the_readme_block_is_replaced_once():
+    text = f"# Title\n\n{tables.RESULTS_START}\nold table\n{tables.RESULTS_END}\n\nmore\n"
+    assert tables.splice_readme(text, "new table") == \
+        f"# Title\n\n{tables.RESULTS_START}\nnew table\n{tables.RESULTS_END}\n\nmore\n"
+    with pytest.raises(tables.TableError):
+        tables.splice_readme("# Title\n", "new table")
+    with pytest.raises(tables.TableError):
+        tables.splice_readme(text + tables.RESULTS_START, "new table")
+
+
+def test_pending_rows_are_read_by_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nscull:spec:s21_margin  best 16.16 dB\nscull_core:lvs  later\nscull:spec:code_step  35%\n")
+    assert tables.read_pending(str(path)) == {"s21_margin", "code_step"}
+    with pytest.raises(tables.TableError):
+        tables.read_pending(str(tmp_path / "missing"))
+
+
+def test_the_configuration_adds_its_own_rows():
+    _, bounds = tables.read_bounds(tables.LIMITS_FILE, tables.CONFIG_FILE)
+    assert bounds["power_margin"] == ("≤ 10", "mW", False)
+    assert bounds["iref_compliance"] == ("≥ 0.8, ≤ 1", "V", False)
+    assert bounds["nf_rise_6_units_stretch"][2] is True
+
+
+def test_a_failing_run_writes_nothing(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(open(CASE).read())
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npower,tt code=9.0,9.86,mW,layout\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{tables.RESULTS_START}\nold\n{tables.RESULTS_END}\n")
+    config = tmp_path / "config.toml"
+    config.write_text("")
+    with pytest.raises(tables.TableError):
+        tables.write(str(run), str(tmp_path / "c.rst"), str(tmp_path / "m.rst"), str(readme), str(config))
+    assert readme.read_text() == f"{tables.RESULTS_START}\nold\n{tables.RESULTS_END}\n"
+    assert not (tmp_path / "c.rst").exists()
