@@ -18,6 +18,14 @@ effect, and the low threshold leaves overdrive with the mirror node at
 switch gate is at VDDA, the mirror gate and VCAS are grounded behind the
 switch, and the pin draws only the switch's leakage.
 
+The cascode gates take two copies of VCAS_REF, each a pfet mirror into
+repeated replica stacks at the reference's current density. VCAS holds only
+static gates (slice 0's signal line through its resistor, and its decap), so
+it is a 2x copy of about 50 uA. VCASW charges the switched gate lines of the
+steering drivers and is a 20x copy of about 0.6 mA, sized for the code step
+in section 9. Both have 4 pF and sit on VCAS_REF at DC, because the stacks
+run at the reference's density.
+
 The testbenches take IREF from a low-voltage cascode pfet_01v8 mirror
 (80/1 um devices under 80/0.5 um cascodes, 4 kOhm bias resistor) on its own
 supply at the corner's vdd, fed by an ideal 100 uA. In a DC sweep of the
@@ -27,18 +35,18 @@ to 1.1 V at ss_cold, tt and ff_hot.
 2. Runs
 =======
 
-Every figure below comes from the schematic, with each block as
-transistors, and from one run of the command given in each section. The
-bias bench is part of the sign-off configuration. The other decks are
-records, kept out of CI because of their run time or because they carry no
-row, and are run through their own configuration.
+Each figure below comes from one run of the command given in its section.
+The bias, supply and codestep benches are part of the sign-off
+configuration, and sections 3, 4, 8 and 9 come from them on the extracted
+core (the folded extraction of the drawn scull_core, every other block its
+schematic) with the 2x VCAS branch. The other decks are records, kept out
+of CI because of their run time or because they carry no row, and are run
+through their own configuration.
 
-The records of sections 5 to 7 were run on the schematic core before the
-weak series nfet of the steering and the damped output tank went in, so
-their wake-up and noise figures predate those changes. Sections 3 and 4 were
-repeated on the final design with the extracted core, and the pin voltages
-and reference currents agreed to three digits and the settling times within
-4 ns. The commands in each section repeat every run.
+Sections 5 to 7 are records of an earlier design. They were run on the
+schematic core before the guard nfets of the steering, the damped output
+tank and the VCASW copy went in, with one VCAS branch of about 0.5 mA. The
+commands in each section repeat every run.
 
 3. IREF pin and reference
 =========================

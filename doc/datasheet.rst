@@ -57,11 +57,11 @@ without a current path while the code changes.
 
 The bias copies IREF into the units at 1:48 through a low-voltage cascode
 mirror whose reference devices are unit replicas. The switched lines charge
-from VCASW, a copy of the VCAS buffer (0.5 mA, 20 replica stacks, 4 pF),
-and VCAS feeds slice 0's line and the reference. A code change therefore
-does not pull the static gate of slice 0. Supply power is 10.85 mW at tt
-in every code (supply bench, extracted core, CI run), against 9.55 mW for
-the earlier design.
+from VCASW, a 20x copy of the VCAS_REF stack (about 0.6 mA, 4 pF), which is
+sized for the code step (section 3.2). VCAS, a 2x copy of about 50 uA with
+4 pF, holds only static gates (slice 0's signal line and its decap). A code
+change therefore does not pull the static gate of slice 0. Supply power at
+tt is given for every code in section 4.7.
 
 The core's TANK leaves through Rs, an 11.5 Ohm n-diffusion resistor
 (sky130_fd_pr__res_generic_nd, 22/2.1 um). The kit's cascode couples its
@@ -228,12 +228,12 @@ sequence after EN rises is listed below, in CLK edges after the EN edge.
      - READY rises
 
 READY therefore follows EN by 21 to 22 periods (656 to 688 ns at 32 MHz).
-When READY rises the gain is within 0.2 dB of its final value. Wake-up, the
+When READY rises the gain is within 0.2 dB of its final value. Row
+ready_gain judges this at code 15 at every corner (macro bench). The supply
+bench prints the same figure, gain_short_at_ready_db, for every code at tt,
+and no row judges it there. Wake-up, the
 time from the EN edge until READY is high and the VDDA current stays within
-2% of its final value, is about 0.675 us at tt (macro bench). In the
-earlier design the supply current settled within 2% in 0.27 to 0.41 us
-after BIAS_EN (startup_settle_ns of the model bench, section 5.2), inside
-the 16 dump cycles.
+2% of its final value, is given for every corner in section 4.6 (macro bench).
 
 3.2 Gain code
 -------------
@@ -242,11 +242,15 @@ GAIN[3:0] is read once, on the 16th dump edge, and 1 + GAIN units then feed
 the tank. A change of GAIN while READY is high is ignored until the next
 enable. Every code must lie within 0.5 dB of the ideal law
 20·log10((GAIN + 1)/16) relative to code 15 (row gain_law, steps bench,
-law_error_max_db). Slice 4's eight cascodes feed their gate-drain current
-into one line, and with a 2 pF decap that line moved with TANK and held
-codes 0 to 7 0.55 dB above the law at ff_cold. The 4 pF decap brought the
-largest error there to 0.28 dB (steps bench, extracted core, the design
-failures, note 2.9).
+law_error_max_db), which binds at the five corners without mismatch.
+Slice 4's eight cascodes feed their gate-drain current into one line, which
+therefore has a 4 pF decap. Under mismatch the law is looser. In 200
+mismatch samples of the steps bench at tt, 13 put a code more than 0.5 dB
+off the law, the worst 0.67 dB at code 0, whose one unit carries its own
+mismatch (the crossings and mismatch records, section 6). That run used
+the extracted core with the 25 Ohm and 0.4 pF SRC snubber, the dump drains
+on VDUMP and the TANK series resistor, with the 20x VCAS branch that is now
+2x. The VCAS level is the same, and the run has not been repeated.
 
 A code step makes the steering drivers draw a spike of VDDA current within
 2.3 ns of the STEER edge, because each dump pass pfet has its gate on STEER
@@ -261,11 +265,10 @@ drawn (the margin attempts, section 2).
 
 EN falling clears every register at once. READY is gated with EN itself and
 falls first, then BIAS_EN turns the bias off and every slice returns to its
-dump cascode. In the transistor runs of the earlier sequencer, whose READY
-gate also carried EN, READY fell 89 to 182 ps ahead of BIAS_EN (section
-6.4). With BIAS_EN low the IREF pin is open and the mirror gate and VCAS
-are grounded. The earlier design drew 0.161 uA at ff_hot with CLK stopped
-(section 4.9).
+dump cascode. READY's gate carries EN, so READY falls first on transistors
+too (section 6.4). With BIAS_EN low the IREF pin is open and the mirror
+gate, VCAS and VCASW are grounded. The power-down current is given in
+section 4.9.
 
 3.4 Requirements on the system
 ------------------------------
@@ -338,77 +341,71 @@ of 0.1 to 10 GHz. The steps bench prints law_error_max_db,
 and the codestep bench steps the code 0 to 15, 15 to 0, 7 to 8 and 8 to 7
 with the bias on and prints vdda_excursion_pct. The macro bench's tone is a
 64-point sine at 2.44 GHz, and its gain is taken over 6 cycles from 4 ns
-after the tone starts. It lies 0.059 to 0.062 dB under the .sp S21 at
-2.44 GHz at every corner (macro and steps benches, extracted core, CI
-run). The 0.3 dB by which the earlier 8-point tone read low came from
-Gear's damping of the tank at 8 points a period, not from the tone's shape.
+after the tone starts. Section 4.6 lists how far it lies under the .sp
+S21 at 2.44 GHz of the steps bench at each corner.
 
 The project also sets its own design margins. They are targets of this
 design, not limits of the specification, and are kept as rows of
-signoff/scull.toml, judged at every corner. They are listed below. The four
-rows still open are carried in signoff/pending, and the figure given for
-each is that of the extracted core at the corner that binds.
+signoff/scull.toml, judged at every corner unless the row names fewer. They
+are listed below, and their figures at each corner follow the
+specification's rows in section 4.2. The rows still open are carried in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 44 14 22
+   :widths: 22 56 22
 
    * - Row
      - Figure
      - Target
-     - Status
    * - s21_margin
      - S21 at code 15, least in band
      - ≥ 16.5 dB
-     - pending, 16.16 dB at ss_hot
    * - s11_margin
      - S11 over the band and every code, most
      - ≤ -15 dB
-     - pending, -14.38 dB at ff_hot
    * - s22_band
      - S22 over the band and every code, most
      - ≤ -10 dB
-     - met
    * - output_passive
      - conductance of the core at TANK, 0.1 to 20 GHz, every code
      - ≥ 0.001 mS (positive)
-     - met
    * - stability_20g
      - Rollett K, 1 to 20 GHz, every code
      - ≥ 1
-     - met
    * - stability_20g_mu
      - Edwards-Sinsky mu, 1 to 20 GHz, every code
      - ≥ 1
-     - met
    * - nf_margin
      - NF at code 15, most in band
      - ≤ 2.7 dB
-     - pending, 2.716 dB at ss_hot
    * - gain_law
      - error of every code against the law
      - ±0.5 dB
-     - met
    * - ready_gain
-     - gain short of final when READY rises
+     - gain short of final when READY rises, code 15
      - ≤ 0.2 dB
-     - met
    * - ready_cgs0
      - dip of CGS0 at the code edge
      - ≤ 20 mV
-     - met
    * - wake_margin
      - wake-up, as defined in section 3.1
      - ≤ 0.7 us
-     - met
    * - code_step
      - VDDA current excursion at a code step
      - ≤ 10%
-     - pending, 35.0% at ff_hot
+   * - power_margin
+     - supply power at tt, every code
+     - ≤ 10 mW
+   * - iref_headroom
+     - IREF pin above the mirror node
+     - ≤ 0.15 V
+   * - iref_compliance
+     - IREF pin voltage with the bias on
+     - 0.8 to 1.0 V
    * - model_code0
      - model's S21 error at code 0
      - ≤ 0.5 dB
-     - met
 
 .. include:: characteristics.rst
 
@@ -428,104 +425,18 @@ to it, IIP3 = Pin + (P_tone - P_IM3)/2, and the lower of the two results is
 given. A run fails if a product lies less than 20 dB above the empty bins
 at 2.43, 2.45 and 2.47 GHz, which show the numerical floor.
 
-The run was made on the earlier design (Lg 8.5 nH, Ls 0.7 nH, Rd
-0.81 kOhm, dump drains on VDDA) and has not been repeated on the revised
-one. The results are listed below. Source: the extracted core, from one
-run of ``make iip3`` (benches/iip3_record.py, which runs ``signoff sim
-build/iip3/iip3.toml iip3 --corner tt --at code=N --at pin_dbm=-30``).
-None of the 17 runs failed. The products lay 37.5 to 40.2 dB above the
-floor, and the upper product was the worse by 0.23 to 0.41 dB at every
-code.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 20 30 20
-
-   * - Code
-     - Gain (dB)
-     - Output IM3 (dBm)
-     - IIP3 (dBm)
-   * - 0
-     - -10.22
-     - -96.3
-     - -1.94
-   * - 1
-     - -3.07
-     - -88.7
-     - -2.19
-   * - 2
-     - 0.80
-     - -84.6
-     - -2.33
-   * - 3
-     - 3.47
-     - -81.7
-     - -2.40
-   * - 4
-     - 5.46
-     - -79.5
-     - -2.54
-   * - 5
-     - 7.12
-     - -77.7
-     - -2.59
-   * - 6
-     - 8.50
-     - -76.2
-     - -2.64
-   * - 7
-     - 9.69
-     - -74.9
-     - -2.69
-   * - 8
-     - 10.50
-     - -73.8
-     - -2.87
-   * - 9
-     - 11.44
-     - -72.8
-     - -2.89
-   * - 10
-     - 12.27
-     - -71.9
-     - -2.91
-   * - 11
-     - 13.03
-     - -71.1
-     - -2.93
-   * - 12
-     - 13.67
-     - -70.5
-     - -2.95
-   * - 13
-     - 14.31
-     - -69.8
-     - -2.97
-   * - 14
-     - 14.89
-     - -69.2
-     - -2.98
-   * - 15
-     - 15.45
-     - -68.6
-     - -3.01
-
-The intercept moves by only 1.1 dB over the 25.7 dB of gain range. Every
-unit keeps its bias and sees the same input in every code, which is the
-expected reason, but no run has separated the share of the input devices
-from that of the cascodes and the tank. Code 15 was run again at -40 dBm a
-tone. Between the two levels the tones rose 0.996 dB per dB and the
-products 3.017 (2.42 GHz) and 3.015 (2.48 GHz) dB per dB, and the intercept
-at -40 dBm was -2.92 dBm. The record covers tt alone. The slow and fast
-corners, mismatch and levels near compression were not run, and the
-specification sets no limit on the intercept.
+``make iip3`` runs benches/iip3_record.py, which runs ``signoff sim
+build/iip3/iip3.toml iip3 --corner tt --at code=N --at pin_dbm=-30`` at every
+code and once more at code 15 with -40 dBm a tone, and checks that the
+products rise about 3 dB per dB between the two levels. It covers tt alone.
+It has not been run on this design, and the specification sets no limit on
+the intercept.
 
 4.11 Curves
 -----------
 
 The curves below come from one run of each bench at tt on the extracted
-core, made by ``make plots`` on the earlier design. They have not been
-drawn again for the revised one.
+core, made by ``make plots``.
 
 S21 of every code over 0.1 to 10 GHz, with the band marked, is shown
 below (``signoff sim signoff/scull.toml sparam --corner tt``).
@@ -635,12 +546,8 @@ The input stage is measured with TANK at AC ground, so the share of the
 dump current that still reaches VDDA through the VDUMP feed never reaches
 TANK through Ld, as it does in the whole circuit. The error is largest at
 code 0 and is bounded there by row model_code0 (0.5 dB). Code 15 dumps
-nothing. In the earlier design, whose dump drains returned on VDDA, the
-model held code 15 within 0.02 dB of the transistors at the five corners
-and at the eight crossings of the ranges, while its S21 at code 0 lay 2.1
-to 2.5 dB above theirs and its noise figure at code 5 0.13 to 0.19 dB
-under (model bench, extracted core, the crossings and mismatch records,
-section 8). The model does not cover the sequencer's VDDD current, and its
+nothing. Section 5.4 lists the errors at code 15 and code 0 at each
+corner. The model does not cover the sequencer's VDDD current, and its
 wake-up time is that of the RTL with the bias start-up of the analog level,
 resolved to 1 ns.
 
@@ -658,39 +565,11 @@ build/seq/scull_seq.v is handed to the stock OpenROAD flow as
 SYNTH_NETLIST_FILES, so the routed sequencer is placed from that netlist and
 is not synthesised again.
 
-The flow removes the six synthesis port buffers and adds its own. The cells
-that it adds or changes are listed below (one run of the flow bench, the
-sequencer flow record, section 5). That run, and the figures of sections
-6.3 and 6.4, were made on the earlier sequencer, which raised READY with
-the gain code and had no settle count. The instance names belong to its
-netlist.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 34 50
-
-   * - Change
-     - Cell
-     - Instances and cause
-   * - removed
-     - buf_2 (6), conb_1 (1)
-     - the synthesis port buffers _47_ to _52_ and the tie cell _46_, ahead
-       of timing-driven placement
-   * - added
-     - conb_1 (1)
-     - tie cell beside sync_first
-   * - added
-     - buf_2 (7)
-     - port buffers of EN, GAIN[3:0], BIAS_EN and READY
-   * - added
-     - buf_4 (4)
-     - port buffers of STEER[4:1], sized up for the 0.25 pF load
-   * - added
-     - clkbuf_8 (3), clkinv_1 (1)
-     - clock tree and its balancing load
-   * - added
-     - tapvpwrvgnd_1 (30), fill_1, 2, 4, 8 (240)
-     - well taps and fill
+The flow removes the synthesis port buffers and the tie cell ahead of
+timing-driven placement, and adds its own port buffers (buf_2, and buf_4 on
+STEER[4:1] for the 0.25 pF load), a tie cell, the clock tree with its
+balancing load, well taps and fill. The sequencer flow record lists the
+cells of one such run by instance.
 
 No synthesised instance is resized. The transistor benches therefore see
 the STEER outputs driven by buf_2 where the routed sequencer has buf_4, and
@@ -738,37 +617,10 @@ recorded on transistors instead (section 6.4).
 
 The flow bench (flow/flow.sh) runs the stock OpenROAD flow on sky130hd with
 CORNERS = slow fast, the PDK's ss_100C_1v60 and ff_n40C_1v95 Liberty, a 5%
-derate on cell and net delays and a 0.1 ns hold margin. Its figures are
-listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 28
-
-   * - Figure
-     - slow
-     - fast
-     - Worst
-     - Limit
-   * - setup_slack_ns
-     - 22.493
-     - 23.885
-     - 22.493
-     - ≥ 0
-   * - hold_slack_ns
-     - 0.629
-     - 0.156
-     - 0.156
-     - ≥ 0
-   * - violations
-     -
-     -
-     - 0
-     - ≤ 0
-
-The figures come from ``signoff run signoff/scull.toml`` (flow bench) on
-the earlier sequencer. The constraints, the settings and the paths are in
-the sequencer flow record.
+derate on cell and net delays and a 0.1 ns hold margin. Its worst setup
+and hold slack over the two corners and its routing violations are the rows
+flow_setup, flow_hold and flow_routing of section 4.2. The constraints, the
+settings and the paths are in the sequencer flow record.
 
 6.4 EN fall order
 -----------------
@@ -824,8 +676,7 @@ extraction's fingers are folded back into one instance a device
 (layout/fold.py) for the benches of the macro, and the core's sign-off is
 ``signoff run signoff/scull_core.toml``.
 
-The core covers 7,856 um² (the earlier design's 7,562 um² before Rs and
-the guards). Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
+The core covers 7,856 um². Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
 errors in the KLayout deck and in Magic's full rules, an LVS match, a
 capacitance-only extraction (1,667 fF of wiring), and the slice weights
 within 0.031% at every corner. The picture below shows the core.
@@ -848,8 +699,10 @@ below.
    * - make signoff
      - ``signoff run signoff/scull.toml``, every row at every corner
    * - make datasheet
-     - the runs behind sections 4.2 to 4.9 and 5.4, and the tables
-       characteristics.rst and model_figures.rst, which doc/tables.py writes
+     - the tables of sections 4.2 to 4.9 and 5.4 (characteristics.rst and
+       model_figures.rst) and the README's results, which doc/tables.py
+       writes in one call from the report and the runs of the last
+       ``signoff run signoff/scull.toml``
    * - make touchstone
      - a Touchstone file of every code at each corner in build/touchstone/
    * - make plots

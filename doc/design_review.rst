@@ -15,7 +15,10 @@ model and logic work added rows 10 to 14. Each finding that held is listed
 below with its fix and the run that covers it. "Now" means the run is in the
 sign-off of signoff/scull.toml or signoff/scull_core.toml, "record" that it
 was run once and recorded in the document named, and "later" that the run
-is not built yet and its part stands on signoff/pending.
+is not built yet and its part stands on signoff/pending. "Record of an
+earlier design" marks a figure from a run on a design that has since
+changed, with the run named, and the row or run that covers the design as
+it stands beside it.
 
 .. list-table::
    :header-rows: 1
@@ -34,10 +37,10 @@ is not built yet and its part stands on signoff/pending.
      - The slowest pole Rf·Cf + (Rf + Rfeed)·(Cin + Cgate) is estimated at
        48 ns at tt (2 kOhm, 10 pF, 3 kOhm feed, 5 pF Cin, 0.6 pF of gates). The final current is
        taken from 2.0 to 2.3 us after EN, before the tone.
-     - Now: macro bench, wake_us at every corner (row wake_up), and the bias
-       bench, which prints when VB and the mirror gate stay within 0.3% of
-       final (VB after 322 ns at tt, 379 ns at ss_cold and 401 ns at ss_hot,
-       doc/bias_runs.rst section 4).
+     - Now: macro bench, wake_us at every corner (rows wake_up and
+       wake_margin), and the bias bench at every corner (rows iref_headroom
+       and iref_compliance), which also prints when VB, VCAS and the mirror
+       gate stay within 0.3% of final (the bias records, section 4).
    * - 2
      - Standby at ff_hot. A grounded mirror gate sinks IREF, so the macro
        draws 100 uA in power-down.
@@ -46,9 +49,11 @@ is not built yet and its part stands on signoff/pending.
        and both cascode biases are clamped behind it. The bench reference is
        a pfet_01v8 mirror, so an open pin draws only leakage.
      - Now: standby bench at ff_hot, printing the VDDA, VDDD and IREF
-       currents (row standby_current_stretch). Record: one wake-up at tt
-       after standby, 0.637 us and then 0.643 us, with the IREF current back
-       within 1% in 95 ns (doc/bias_runs.rst section 5).
+       currents (row standby_current_stretch). Record of an earlier design:
+       one wake-up at tt after standby on the schematic core before the
+       guard nfets and the damped tank, 0.637 us and then 0.643 us, with the
+       IREF current back within 1% in 95 ns (benches/bias_wake.sp,
+       the bias records, section 5).
    * - 3
      - Any code at tt. A cascoded diode reference leaves its cascode in
        triode, so the 1:48 ratio errs by 16 to 35% and power reaches 10.4 to
@@ -56,10 +61,11 @@ is not built yet and its part stands on signoff/pending.
      - medium
      - A low-voltage cascode mirror. The reference cascode takes a generated
        VCAS_REF, and the unit cascodes take a VCAS branch that tracks it.
-     - Now: supply bench at tt, one run for each code (row power). Record: a
-       VDDA sweep from 1.62 to 1.98 V at tt, ss_cold and ff_hot, where the
-       unit current over 48·IREF moves by 0.0023 to 0.0026
-       (doc/bias_runs.rst section 6).
+     - Now: supply bench at tt, one run for each code (rows power and
+       power_margin). Record of an earlier design: a VDDA sweep from 1.62 to
+       1.98 V at tt, ss_cold and ff_hot on the schematic core, where the
+       unit current over 48·IREF moved by 0.0023 to 0.0026
+       (benches/bias_vdda.sp, the bias records, section 6).
    * - 4
      - Model agreement at code 15. A model that takes the input stage with
        TANK at AC ground misses the cascode drains, so its tank resonates
@@ -67,19 +73,21 @@ is not built yet and its part stands on signoff/pending.
      - high
      - The model bench takes the input stage as a two-port with a port at
        TANK, and the tank behind the same supply network.
-     - Now: model bench at every corner (row model_agreement), with the S21
-       error at code 0 printed beside it. Code 15 agrees within 0.02 dB at
-       the five corners and the eight crossings, and code 0 errs by 2.1 to
-       2.5 dB through the dump current in VDDA, which the two-port leaves
-       out (datasheet, sections 5.4 and 5.5).
+     - Now: model bench at every corner (rows model_agreement and
+       model_code0), with the errors in the datasheet, section 5.4. Record of
+       an earlier design: with the dump drains on VDDA, code 15 agreed within
+       0.02 dB at the five corners and the eight crossings, and code 0 erred
+       by 2.1 to 2.5 dB (model bench, the crossings record).
    * - 5
      - Code 0 at tt. Weak VDDA decoupling lets the 15 dumping units inject
        current into TANK through Ld, and the feed resonates with a Q of 35.
      - medium
      - 50 pF of direct VDDA decoupling and a 62 pF section damped by 5.2
-       Ohm. An AC run of the decap block behind the feed gave \|Z(VDDA)\| of
-       1.31 Ohm (tt) and 1.42 Ohm (ff) at 2.44 GHz, and a feed resonance near
-       555 MHz whose peak is 1.79 (tt) and 1.97 (ff) times sqrt(1 nH / 50 pF).
+       Ohm. Record of an earlier design: an AC run of the first cut's decap
+       block behind the feed gave \|Z(VDDA)\| of 1.31 Ohm (tt) and 1.42 Ohm
+       (ff) at 2.44 GHz, and a feed resonance near 555 MHz whose peak was
+       1.79 (tt) and 1.97 (ff) times sqrt(1 nH / 50 pF). The feed record
+       (make feed) prints \|Z(VDDA)\| of the design as it stands.
      - Now: steps bench prints codes 0 to 3 against 20·log10(n/16) at every
        corner. sparam bench takes Rollett K from 0.1 to 10 GHz at every code
        (row rollett_k).
@@ -102,8 +110,9 @@ is not built yet and its part stands on signoff/pending.
      - No global step limit. The tone is a piecewise-linear sine whose
        breakpoints set the step only while it runs, after the final-current
        window.
-     - Now: macro bench at every corner. ngspice reported 121 s of analysis
-       time at ss_cold on one thread in the CI run.
+     - Now: macro bench at every corner. Record of an earlier design:
+       ngspice reported 121 s of analysis time at ss_cold on one thread in
+       the CI run of the first cut, before the 64-point tone.
    * - 8
      - Wake to code 15 at ss_hot. Four signal lines at 0 V connect to VCAS at
        once and ask for 440 uA, which a 50 uA VCAS branch cannot give, so the
@@ -125,9 +134,8 @@ is not built yet and its part stands on signoff/pending.
      - Now: the model bench runs .noise and takes S11 for every code at its
        corner, and prints nf_error_15_db and nf_error_5_db against the
        noise bench's method, s11_error_db over every code and point, and
-       s11_max_error_db on the worst S11. At the five corners the noise
-       figure errs by under 0.001 dB at code 15 and 0.14 to 0.19 dB at code
-       5, and the worst S11 by at most 0.011 dB (datasheet, section 5.4).
+       s11_max_error_db on the worst S11, each at the five corners in the
+       datasheet, section 5.4.
    * - 10
      - CI with the core drawn. Magic extracts each finger as its own device,
        so the core grows from 72 MOS to about 1,100 and a 16-wake-up supply
@@ -138,11 +146,10 @@ is not built yet and its part stands on signoff/pending.
        layout/fold.py. The unfolded extraction timed the macro bench out at
        15 minutes at ff_cold, while the folded one took 291 s against 245 s
        for the schematic.
-     - Now: .ci/run on a fresh clone with an empty HOME, the core drawn and
-       extracted and the model, logic and flow benches in, took 443 s (7.4
-       minutes) on 8 cores. The rows of signoff/scull.toml took 355 s and
-       its three faults 18 s, signoff/scull_core.toml under 1 minute, and
-       the tests 6 s.
+     - Now: the power rows run the supply bench once for each code. Record
+       of an earlier design: .ci/run on a fresh clone with an empty HOME,
+       with the core drawn and extracted but before the revision, took 443 s
+       (7.4 minutes) on 8 cores.
    * - 11
      - The planted faults once the core is drawn. A patch to the core's
        schematic changes no figure of scull.toml, whose benches simulate the
@@ -155,20 +162,21 @@ is not built yet and its part stands on signoff/pending.
        with make layout.
      - Now: the [[fault]] entries of signoff/scull.toml, circuit_gate_decap
        (row gain_steps) and circuit_tank_capacitor (a Ct of 37.2 um square
-       in scull_tank, row s21_max_code, which moves the model's S21 from
-       15.51 to -0.91 dB at tt with it), and of signoff/scull_core.toml
-       (lvs), in CI.
+       in scull_tank, row s21_max_code), and of signoff/scull_core.toml
+       (lvs), in CI. Record of an earlier design: the tank fault moved the
+       model's S21 from 15.51 to -0.91 dB at tt in the CI run of the first
+       drawn core.
    * - 12
      - The IREF switch at ss_cold. The mirror node sits at 0.88 V, where
        neither device of a transmission gate has overdrive.
      - high
-     - One pfet_01v8_lvt, 80/1 um, with its n-well on the pin. The pin sits
-       51 to 69 mV above the mirror node at every corner, and the bench
+     - One pfet_01v8_lvt, 80/1 um, with its n-well on the pin. The bench
        reference is a low-voltage cascode pfet mirror that holds 100 uA
-       there.
-     - Now: the bias bench prints the pin voltage, the mirror node and the
-       reference current at every corner (doc/bias_runs.rst section 3), and
-       the standby bench the open pin's leakage at ff_hot.
+       over the pin's range.
+     - Now: bias bench at every corner, rows iref_headroom (the pin at most
+       0.15 V above the mirror node) and iref_compliance (the pin from 0.8
+       to 1.0 V), with the figures in the bias records, section 3, and the
+       standby bench for the open pin's leakage at ff_hot.
    * - 13
      - The routed sequencer. The stock flow synthesises again, buffers and
        resizes, so the netlist whose slack is signed off differs from the
@@ -180,9 +188,9 @@ is not built yet and its part stands on signoff/pending.
        lists the cells that the flow adds or changes, and one transistor
        run with EN falling records the fall order.
      - Now: flow bench (rows flow_setup, flow_hold, flow_routing), with the
-       cells it changes in the datasheet, section 6.1. Record: the enfall
-       bench at the five corners on the extracted core, where READY falls
-       89 to 182 ps ahead of BIAS_EN (datasheet, section 6.4).
+       cells it changes in the sequencer flow record. Record: the enfall
+       bench at the five corners on the extracted core (datasheet, section
+       6.4).
    * - 14
      - The logic bench's model parameters. A command with no_corners cannot
        read the model bench's results, since benches share none. A count
@@ -215,7 +223,7 @@ The claims below were checked and did not hold.
        nV/sqrt(Hz) from 1 to 10 MHz, the thermal noise of about 10.9 kOhm,
        so the resistor makes noise. At code 15 the poly resistors carry
        3.2% of the excess noise factor at tt and 3.5% at ff_hot
-       (doc/bias_runs.rst section 7).
+       (the bias records, section 7).
 
 3. Repairs after the first cut
 ==============================
@@ -243,14 +251,14 @@ schematic unless the run is said to use the extracted core.
        where it is not 1.
      - Macro bench at every corner and the supply bench at every code
        (ready_rises 1), the macro bench at the eight crossings
-       (doc/crossings.rst section 4), and the tests of the restart refusal in
+       (the crossings record, section 4), and the tests of the restart refusal in
        tests/test_measure.py.
    * - R2
      - The IREF pin needed 1.26 V at ss_cold, where the bench reference left
        saturation and gave 92.7 uA.
      - The lvt switch of row 12 and a low-voltage cascode bench reference.
-     - Bias bench at every corner: pin 0.83 to 0.96 V, 51 to 69 mV above the
-       mirror node, 99.96 to 100.00 uA (doc/bias_runs.rst section 3).
+     - Bias bench at every corner, rows iref_headroom and iref_compliance
+       (the bias records, section 3).
    * - R3
      - Applying the code starved the units. Each dump line fell in about 1
        ns while its signal line rose slowly, so the VDDA current fell to 15
@@ -258,14 +266,12 @@ schematic unless the run is said to use the extracted core.
      - Make-before-break steering. The dump pull-down has a weak nfet in
        series whose gate is the slice's signal line, so a dump line falls
        only once its signal line has risen.
-     - codestep bench (codes 0 to 15 at once), on the extracted core at the
-       five corners: from 5 ns after the edge the VDDA current stays at 98.3
-       to 99.4% of final, and it is within 2% of final 3.4 to 3.8 ns after
-       the edge. The first-cut core gave 15 to 26% and 35 to 63 ns (tt,
-       ss_cold, ff_hot). The tank current, and with it the gain, settles
-       within 1% in 61 to 110 ns. The macro bench prints code_dip_share,
-       which holds the drivers' own switching spike of less than 1 ns at
-       the code edge (0.90 to 0.94, extracted).
+     - Now: codestep bench at every corner (row code_step, pending), which
+       prints the tank's settling after each step, and the macro bench's
+       code_dip_share. Record of an earlier design: with the first guard,
+       the extracted core's VDDA current stayed at 98.3 to 99.4% of final
+       from 5 ns after a step from 0 to 15, and the first-cut core gave 15
+       to 26% and 35 to 63 ns (codestep bench, tt, ss_cold, ff_hot).
    * - R4
      - The gain law was compressed. At tt code 3 lay 1.42 dB above
        20·log10(4/16), and the step from code 14 to 15 was 0.40 dB.
@@ -275,7 +281,7 @@ schematic unless the run is said to use the extracted core.
        S21 up by 0.4 dB at tt, for 0.26 dB more noise figure. The bias
        replicas of the cascode were lengthened with them.
      - steps bench prints S21 at 2.44 GHz and the error of every code
-       (doc/crossings.rst section 6 for 200 samples at tt).
+       (the crossings record, section 6 for 200 samples at tt).
    * - R5
      - The output match held only at tt (S22 of -5.4 dB at ss and -3.8 dB
        at ff), and K alone was printed.
@@ -283,13 +289,14 @@ schematic unless the run is said to use the extracted core.
        across the tank now holds its Q near 5, for about 2 dB of S21, Cm is
        0.61 pF, and Ct is a 0.03 pF trim, cut from 0.10 pF once the
        extracted core showed 126 fF at TANK.
-     - sparam bench prints s22_max_db, delta_max and mu_min at every
-       corner. On the extracted core S22 is -10.4 dB or better, the
-       magnitude of Delta at most 0.977 and mu above 1.
+     - Now: sparam bench at every corner (rows s22_band, stability_20g and
+       stability_20g_mu). Record of an earlier design: with Rd of 0.81 kOhm
+       the extracted core gave S22 of -10.4 dB or better and the magnitude
+       of Delta at most 0.977 (sparam bench).
    * - R6
      - The runs that the first cut left for later.
      - Run and recorded.
-     - Bias bench (settling), and doc/bias_runs.rst sections 5 to 7 (wake-up
+     - Bias bench (settling), and the bias records, sections 5 to 7 (wake-up
        after standby, VDDA sweep, noise share of the poly resistors).
    * - R7
      - The drawn core was unstable. Its extraction put 5.1 fF between each
@@ -298,15 +305,17 @@ schematic unless the run is said to use the extracted core.
        TANK: Rollett K of -6.5 at 10 GHz at tt, with S22 above 1.
      - The cascodes' metal1 strips cover only the half of each finger where
        their own bar crosses (3.3 fF a cascode).
-     - sparam bench on the extracted core: K of 5.7 (ss_hot) to 7.7
-       (ff_cold), mu above 1 at every code and corner.
+     - Now: rows rollett_k, stability_20g and stability_20g_mu (sparam
+       bench, extracted core). Record of an earlier design: K of 5.7
+       (ss_hot) to 7.7 (ff_cold) before Rs and the revised match.
 
 4. Review of the signed-off design and of its revision
 ======================================================
 
 The signed-off design was reviewed with single-bench runs on the extracted
 core (rows 15 to 23), and the plan of its revision by reading (rows 24 to
-28). Each finding is listed below with the change made and the run or row
+28). Rows 29 to 34 come from the runs of the revised design and its CI
+run. Each finding is listed below with the change made and the run or row
 that covers it. The rows named are those of signoff/scull.toml. A row on
 signoff/pending is run in CI and printed there as unmet.
 
@@ -324,10 +333,10 @@ signoff/pending is run in CI and printed there as unmet.
        10 GHz. Rd was the only loss that kept the output port passive.
      - high
      - The core's TANK leaves through an 11.5 Ohm n-diffusion resistor
-       (doc/failures.rst 5.10), so its conductance at TANK is positive to
+       (the design failures, note 5.10), so its conductance at TANK is positive to
        20 GHz. Rd stays, at 1.1 kOhm instead of 0.81 kOhm, because a
        lossless match cannot hold S22 over the MIM corners
-       (doc/margin_attempts.rst section 1.2).
+       (the margin attempts, section 1.2).
      - Now: rows output_passive, stability_20g, stability_20g_mu and s22_band
        (sparam bench to 20 GHz). Row s21_margin on signoff/pending.
    * - 16
@@ -335,13 +344,13 @@ signoff/pending is run in CI and printed there as unmet.
        above 0 dB at 14.1 GHz with Rd in place.
      - high
      - As 15.
-     - Record: doc/crossings.rst, K, S22 and g_tank_min_ms to 20 GHz at
+     - Record: the crossings record, K, S22 and g_tank_min_ms to 20 GHz at
        every crossing, and again with every coil's self-resonance 30% lower.
    * - 17
      - Code 0 at tt 1.62 dB under the law with the dump drains on VDDA.
      - high
      - The dump drains return on VDUMP, 25 pF at the core fed through about
-       33 Ohm. Slice 4's gate line got 4 pF (doc/failures.rst 2.9).
+       33 Ohm. Slice 4's gate line got 4 pF (the design failures, note 2.9).
      - Now: row gain_law (steps bench) and row model_code0 (model bench).
        Record: the feed bench at 0.5, 1 and 2 nH (make feed). The planted
        fault circuit_dump_decap fails gain_law.
@@ -384,19 +393,22 @@ signoff/pending is run in CI and printed there as unmet.
      - low
      - A 64-point tone, measured over 6 cycles.
      - Now: macro bench gain_db against the steps bench's S21 at
-       2.44 GHz, within 0.06 dB at every corner (README section 3).
+       2.44 GHz at every corner (datasheet, section 4.6).
    * - 24
      - A gain reduction switched slices from signal to dump with no guard.
      - high
      - Each signal-line pull-down has a series guard gated by its dump line.
      - Now: row code_step (codestep bench, 0 to 15, 15 to 0, 7 to 8 and 8
        to 7), on signoff/pending for the drivers' VDDA spike
-       (doc/failures.rst 2.10). The tank settles in every direction.
+       (the design failures, note 2.10). The tank settles in every direction.
    * - 25
      - An idle VCAS branch would starve a code step.
      - high
-     - No idle VCAS. VCASW keeps 0.5 mA.
-     - Now: row power (supply bench), rows ready_gain and code_step.
+     - No idle VCAS. VCASW keeps about 0.6 mA (20 stacks), sized for the
+       code step, and VCAS, which holds static gates only, was cut to about
+       50 uA.
+     - Now: rows power and power_margin (supply bench), rows ready_gain and
+       code_step, and the VCASW sizing in the bias records, section 8.
    * - 26
      - With Rd removed the active cascodes' conductance would push code 0
        above the law.
@@ -409,7 +421,7 @@ signoff/pending is run in CI and printed there as unmet.
      - high
      - Swept at ss_hot with the match re-solved. NF rose, so it was not
        adopted.
-     - Record: make noise_sweep (doc/margin_attempts.rst section 1.1). Row
+     - Record: make noise_sweep (the margin attempts, section 1.1). Row
        nf_margin on signoff/pending.
    * - 28
      - The check of the output port at the five corners alone, and gate
@@ -418,4 +430,58 @@ signoff/pending is run in CI and printed there as unmet.
      - Every gate line carries a run estimate of 10 Ohm and 0.15 nH in the
        level above, and the crossings record the port to 20 GHz.
      - Now: row output_passive with the estimates in place. Record:
-       doc/crossings.rst.
+       the crossings record.
+   * - 29
+     - The TANK series resistor Rs is a loss in band, 0.42 dB of S21 at
+       ss_hot. The negative conductance it masks comes from the drawing:
+       the cascode drain strips run beside the unit-drain strips, and the
+       gate lines find their RF ground only beyond a run estimated at
+       0.15 nH.
+     - high
+     - Redraw the cascodes and their strips, place local decaps for the
+       gate lines in the core, and remove Rs.
+     - Now: rows output_margin and stability_hf_mu on the redrawn core, and
+       row s21_margin (pending).
+   * - 30
+     - output_passive, stability_20g_mu and s22_max_mag_20g take their
+       worst at the ends of their windows, so the window and not the
+       circuit sets the figure.
+     - medium
+     - The figures are taken over 5 to 20 GHz for the core's conductance at
+       TANK and over 3 to 20 GHz for mu.
+     - Now: rows output_margin and stability_hf_mu.
+   * - 31
+     - With every coil's self-resonance 30% lower the input port is active
+       near 17 to 19 GHz.
+     - high
+     - A damped SRC, and the stability rows run at both self-resonances.
+     - Now: row stability_hf_mu at both self-resonances. Record: the
+       crossings record with the lower self-resonance (make crossings_srf).
+   * - 32
+     - code_step reads 35% at ff_hot, because the slow inverter pair that
+       meets 10% on the schematic core is not drawn.
+     - high
+     - The slow inverter pair is drawn with the core.
+     - Now: row code_step on the extracted core at every corner.
+   * - 33
+     - Power at tt of 10.85 mW, 85% of the rise over the design before
+       VCASW being VCASW's standing current, while VCAS kept 0.6 mA for
+       static gates.
+     - medium
+     - The VCAS branch cut to a 2x copy of about 50 uA, with VCASW kept at
+       20 stacks for the code step. Power at most 10 mW at tt.
+     - Now: row power_margin (supply bench, 16 codes at tt), and the supply
+       and codestep records in the bias records, sections 7 and 8.
+   * - 34
+     - The records behind the pending margins were one set of nearby match
+       points with the first snubber, one sentence did not hold, the
+       datasheet tables were older than the CI run, and review figures
+       rested on a superseded design.
+     - medium
+     - The records are run again on the final design, the README's results
+       table and the datasheet's tables are written by doc/tables.py from
+       the CI run's report.json in one call, and the history of earlier
+       designs stands in the design failures, section 11.
+     - Now: tests/test_tables.py on the report reader. Record: the records
+       themselves, each naming its run, and the marks "record of an earlier
+       design" in this table.

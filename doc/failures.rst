@@ -463,3 +463,81 @@ named or in scratch copies of them.
 9.3 A swept level must appear in braces
    signoff sim refused an --at parameter that the deck used only inside a
    longer expression. The IIP3 deck sets .param pin_level = {pin_dbm}.
+
+10. Bias power
+==============
+
+10.1 The VCAS branch kept the current of the switched lines
+   Once VCASW took the switched gate lines, VCAS still drew about 0.6 mA
+   for static gates alone (slice 0's signal line and its decap), and the
+   power at tt rose from 9.55 to 10.85 mW. VCAS is now a 2x copy of the
+   VCAS_REF stack (8/0.5 um pfet, two stacks, about 50 uA), which holds the
+   same level, and the power at tt fell to 9.86 mW at code 9 (supply bench,
+   extracted core).
+
+10.2 A weaker VCASW slowed the code step at ss_cold
+   With the VCASW copy cut to 14 and 10 stacks, the tank took 111 and
+   130 ns to settle within 2% after the slowest code step at ss_cold,
+   against 100 ns with 20 (codestep bench, extracted core). The pass pfets
+   are near threshold there, so every mV that VCASW sags costs drive. Three
+   times the VCASW decap gained under 1 ns. VCASW keeps 20 stacks.
+
+10.3 The code-step excursion rose in percent with the VCAS cut
+   The drivers' spike at a code step is the same in current, but the final
+   VDDA current is about 0.55 mA lower, so the excursion at tt read 30.3%
+   against 27.5% (codestep bench, extracted core, drivers not yet redrawn).
+   A driver that meets 10% at the old current has about 10% less margin.
+
+11. Earlier designs
+===================
+
+The figures below belong to designs that the macro has since left. They
+are kept here, each with the run that made it, because the datasheet, the
+README and the review table describe the design as it stands.
+
+11.1 Power before the VCAS cut
+   The design before VCASW drew 9.55 mW at tt, and with VCASW beside a VCAS
+   branch of 0.6 mA it drew 10.85 mW at code 9 (supply bench, extracted
+   core, CI run of that design), 85% of the rise being VCASW's standing
+   current. At the same design the supply bench gave 12.82 mW with IREF at
+   120 uA and 12.22 mW at 1.98 V (tt).
+
+11.2 Bias start-up of the model bench
+   In the design whose dump drains returned on VDDA, the model bench's
+   startup_settle_ns put the supply current within 2% 0.27 to 0.41 us after
+   BIAS_EN, inside the 16 dump cycles.
+
+11.3 Power-down current
+   The design of the first bias records drew 0.161 uA at ff_hot with EN
+   low and CLK stopped (standby bench, the bias records, section 3).
+
+11.4 Tone gain at 8 points a period
+   The macro bench's first tone had 8 points a period and read 0.33 to
+   0.47 dB under the .sp S21 at 2.44 GHz, from Gear's damping of the tank
+   (note 3.11 and the known traps of ngspice). The 64-point tone reads
+   within about 0.06 dB.
+
+11.5 Linearity of the design before the revision
+   The two-tone IIP3 (``make iip3``) ran on the extracted core of the design
+   with Lg 8.5 nH, Ls 0.7 nH, Rd 0.81 kOhm and the dump drains on VDDA, at
+   tt with two tones of -30 dBm at 2.44 and 2.46 GHz. The intercept fell
+   from -1.94 dBm at code 0 to -3.01 dBm at code 15, while the gain rose
+   from -10.22 to 15.45 dB. Code 15 at -40 dBm a tone gave -2.92 dBm, with
+   the products rising 3.017 and 3.015 dB per dB. The run has not been
+   repeated on the revised design.
+
+11.6 Model errors with the dump drains on VDDA
+   The model held code 15 within 0.02 dB of the transistors at the five
+   corners and the eight crossings, while its S21 at code 0 lay 2.1 to
+   2.5 dB above theirs and its noise figure at code 5 0.13 to 0.19 dB under
+   (model bench, extracted core, the crossings record).
+
+11.7 Sequencer without the settle count
+   The flow bench's cell list, its slack (setup 22.493 ns slow, hold 0.156
+   ns fast) and the EN fall order (READY 89 to 182 ps ahead of BIAS_EN,
+   enfall bench at the five corners) were taken on the sequencer that
+   raised READY with the gain code.
+
+11.8 Core area before Rs and the guards
+   The drawn core covered 7,562 um² before the TANK series resistor and the
+   guard nfets, against 7,856 um² now.

@@ -20,10 +20,9 @@ make test      # the tests of the bench measurements and scripts
 Both commands install what they need. `make macro` simulates the extracted
 core with every other block as its schematic. They call `signoff`, the sign-off
 command of this machine, which the project needs and does not contain. Only a
-run that ends in SIGNOFF PASS is signed off. signoff/scull_core.toml
-ends in SIGNOFF PASS. signoff/scull.toml ends in SIGNOFF OPEN: every row of
-the specification is met, and four of the project's own design margins are
-missed and listed on signoff/pending.
+run that ends in SIGNOFF PASS is signed off. The verdict of
+signoff/scull.toml heads the results of section 3, and every figure not yet
+met stands on signoff/pending.
 
 ## 1. Design
 
@@ -51,7 +50,7 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 |---|---|
 | scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), and the 11.5 Ohm TANK series resistor Rs; drawn |
 | scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 25 Ohm and 0.4 pF snubber on SRC |
-| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
+| scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS (a 2x replica copy of about 50 uA) for the static gates and VCASW (a 20x copy of about 0.6 mA) for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
 | scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 1.1 kOhm damping resistor Rd and the series match Cm of 0.58 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
@@ -97,18 +96,17 @@ While the bias is on, the IREF pin sits between 0.83 V (ff_hot) and 0.96 V
 
 ## 3. Results
 
-The table below gives each row's worst figure over the corners it names, and
-over the 20 mismatch samples where the row has them, from one run of
-`.ci/run` on a fresh clone of this design: `signoff run signoff/scull.toml`,
-in which scull_core is its extraction from the drawn layout with the fingers
-folded back (build/layout/scull_core_folded.spice) and every other block is
-its schematic. The rows from s21_margin on are the project's own design
-margins, not limits of the specification. Every row of the specification is
-met at every corner it names. Four margins are missed and stand on
-signoff/pending with their best figures, so the run ends in SIGNOFF OPEN,
-and doc/margin_attempts.rst records the attempts at them. The planted faults
-are all caught.
+The table below is written by doc/tables.py from the report of the CI run
+(build/signoff/scull/report.json of `signoff run signoff/scull.toml`), in
+the same call that writes the datasheet's tables, so the two cannot
+differ. In that run scull_core is its extraction from the drawn layout with
+the fingers folded back (build/layout/scull_core_folded.spice) and every
+other block is its schematic. The rows from s21_margin on are the project's
+own design margins, not limits of the specification. A missed row stands
+on signoff/pending with its best figure, and doc/margin_attempts.rst
+records the attempts at it.
 
+<!-- results: written by doc/tables.py from the CI run's report, do not edit -->
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
 | s21_max_code | ≥ 10 dB | 17.04 | 16.16 (ss_hot) | met |
@@ -145,23 +143,13 @@ are all caught.
 | wake_margin | ≤ 0.7 us | 0.675 | 0.676 (ss_cold) | met |
 | code_step | ≤ 10 % | 27.50 | 35.00 (ff_hot) | missed, pending |
 | model_code0 | ≤ 0.5 dB | 0.067 | 0.118 (ff_cold) | met |
-
-The tone gain of the macro bench lies 0.059 to 0.062 dB under the .sp S21 at
-2.44 GHz at every corner (steps bench, same run), with a 64-point tone taken
-over 6 cycles. At 8 points a period the gap was 0.33 to 0.47 dB, from Gear
-integration damping the tank, not from the tone's shape. READY rose 0.675 us
-after EN at every corner, and the CGS0 dip, below 0.3 mV, is the coupling of
-the switched lines alone, because they charge from VCASW.
+<!-- end of results -->
 
 The drawn core has its own configuration, signoff/scull_core.toml, whose
-`signoff run` ends in SIGNOFF PASS: zero DRC errors in the KLayout deck and
-Magic's full rules, an LVS match, a capacitance-only extraction, and its row
-on the slice weights (DC current of slices 1 to 4 against 1, 2, 4 and 8
-times slice 0, at most 2%) met at every corner.
-
-.ci/run on a fresh clone with an empty HOME took 671 s (11.2 minutes) on 8
-cores. The macro bench's analysis took 279 to 475 s a corner in that run,
-with the other benches sharing the cores, over its budget of 4 minutes.
+`signoff run` checks DRC in the KLayout deck and Magic's full rules, LVS, a
+capacitance-only extraction, and its row on the slice weights (DC current
+of slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) at every
+corner.
 
 ## 4. Benches
 
@@ -178,9 +166,9 @@ can step across a CLK edge and flip a flop.
 | steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, law_error_max_db, S21 at 2.44 GHz and the error of every code |
 | noise | scull_analog, codes 15 and 5 | .noise in band, source at 290 K, noiseless load | nf_max_db, nf_rise_db |
 | macro | scull, code 15 | transient: wake-up, then a 64-point 2.44 GHz tone | wake_us, gain_db, gain_short_at_ready_db, cgs0_dip_mv, ready_rises, code_dip_share |
-| supply | scull, one code a run (16 runs) | transient | power_mw, gain_short_at_ready_db, ready_rises |
+| supply | scull, one code a run (16 runs) | transient | power_mw, gain_short_at_ready_db, ready_rises, iref_ua, vdd_v |
 | standby | scull, EN low, CLK stopped | transient | idd_ua and the three pin currents |
-| bias | scull_analog, BIAS_EN stepped | transient | IREF pin voltage and current, mirror ratio, settling (no row) |
+| bias | scull_analog, BIAS_EN stepped | transient | iref_pin_v, pin_drop_v, the reference current, the mirror ratio, VCAS and VCASW against VCAS_REF, settling |
 | codestep | scull_analog, codes 0 to 15, 15 to 0, 7 to 8 and 8 to 7 | transient | vdda_excursion_pct, the VDDA extremes and the tank settling of each step |
 | core_weights | scull_core alone (signoff/scull_core.toml) | transient | weight_error_pct |
 | model | block decks, scull_analog and the SystemVerilog model in Icarus (command) | .sp, .noise, transient, RTL | gain_error_db and the model's other errors |
@@ -234,14 +222,15 @@ These runs are kept out of CI and recorded in doc/:
   which READY and BIAS_EN fall.
 - The two-tone IIP3 at every code (`make iip3`) is in section 4.10 of the
   datasheet.
-- doc/design_review.rst: the review's findings and the repairs after the
-  first cut, each with the run that covers it.
+- doc/design_review.rst: the review's findings, each with its fix and the
+  run that covers it.
 - doc/margin_attempts.rst: the attempts at the design margins still on
   signoff/pending. `make feed` records the gain law with a 0.5, 1 and 2 nH
   supply feed, `make noise_sweep` the gate-source capacitor sweep, and
   `make crossings_srf` the sparam bench at the crossings with every coil's
   self-resonance 30% lower.
-- doc/failures.rst: the failures met on the way, with cause and fix.
+- doc/failures.rst: the failures met on the way, with cause and fix, and
+  the figures of earlier designs.
 
 ## 7. Tools
 
