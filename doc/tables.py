@@ -17,7 +17,8 @@ CONFIG_FILE = os.path.join(ROOT, "signoff", "scull.toml")
 PENDING_FILE = os.path.join(ROOT, "signoff", "pending")
 RUN = os.path.join(ROOT, "build", "signoff", "scull")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
-WHERE = re.compile(r" at ([^;]+?)(?:;|$)")
+WHERE = re.compile(r"\) at ([^;]+?)(?:;|$)")
+STRETCH = re.compile(r"^stretch row ([a-z0-9_]+), (met|missed)\b[^:]*: (.+)$")
 RESULTS_START = "<!-- results: written by doc/tables.py from the CI run's report, do not edit -->"
 RESULTS_END = "<!-- end of results -->"
 
@@ -87,9 +88,16 @@ def read_report_file(path):
     try:
         verdict = report["verdict"]
         spec = report["checks"]["spec"]
-        items, figures = spec["items"], spec["figures"]
+        items, figures, notes = spec["items"], spec["figures"], spec.get("notes", [])
     except (KeyError, TypeError):
         raise TableError(f"{path}: no verdict or no spec check") from None
+
+    # stretch rows gate nothing, so the report gives them as notes
+    for note in notes if isinstance(notes, list) else []:
+        match = STRETCH.match(note) if isinstance(note, str) else None
+        if match:
+            items = items + [{"name": match.group(1), "status": "pass" if match.group(2) == "met" else "fail",
+                              "text": match.group(3)}]
     rows = {}
     for item in items:
         try:

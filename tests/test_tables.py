@@ -105,6 +105,7 @@ def test_the_report_gives_each_row_its_worst_and_place():
     assert rows["power"]["value"] == pytest.approx(9.8624)
     assert rows["power"]["where"] == "tt code=9.0"
     assert rows["s21_margin"]["where"] == "ss_hot"
+    assert rows["iref_compliance"]["where"] == "ff_hot"
     assert "corners" not in rows
 
 
