@@ -91,8 +91,10 @@ The macro's ports are listed below.
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
 | READY | output | high three CLK cycles after the gain code is applied, with the gain within 0.2 dB of final; never high while the bias is off |
 
-While the bias is on, the IREF pin sits between 0.83 V (ff_hot) and 0.96 V
-(ss_cold), 51 to 69 mV above the mirror node (bias bench, schematic).
+While the bias is on, rows iref_headroom and iref_compliance hold the IREF
+pin at most 0.15 V above the mirror node and between 0.8 and 1.0 V at every
+corner (bias bench), and section 4.8 of the datasheet gives its voltage at
+each corner.
 
 ## 3. Results
 
@@ -107,42 +109,47 @@ on signoff/pending with its best figure, and doc/margin_attempts.rst
 records the attempts at it.
 
 <!-- results: written by doc/tables.py from the CI run's report, do not edit -->
+Verdict of the run: SIGNOFF PARTIAL.
+
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
 | s21_max_code | ≥ 10 dB | 17.04 | 16.16 (ss_hot) | met |
-| nf_max_code | ≤ 4.5 dB | 2.19 | 2.72 (ss_hot) | met |
+| nf_max_code | ≤ 4.5 dB | 2.187 | 2.716 (ss_hot) | met |
 | gain_range | ≥ 18 dB | 23.87 | 23.77 (ff_cold) | met |
-| gain_range_mismatch | ≥ 18 dB |  | 23.43 (tt sample 6) | met |
-| gain_steps | ≥ 0 dB | 0.543 | 0.533 (ff_cold) | met |
-| gain_steps_mismatch | ≥ 0 dB |  | 0.526 (tt sample 3) | met |
-| nf_rise_6_units | ≤ 6.5 dB | 2.41 | 2.79 (ss_hot) | met |
-| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.41 | 2.79 (ss_hot) | met (stretch) |
+| gain_range_mismatch | ≥ 18 dB |  | 23.56 (tt sample 18) | met |
+| gain_steps | ≥ 0 dB | 0.5432 | 0.5335 (ff_cold) | met |
+| gain_steps_mismatch | ≥ 0 dB |  | 0.5261 (tt sample 3) | met |
+| nf_rise_6_units | ≤ 6.5 dB | 2.411 | 2.786 (ss_hot) | met |
+| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.411 | 2.786 (ss_hot) | met (stretch) |
 | s11_every_code | ≤ -7 dB | -15.65 | -14.38 (ff_hot) | met |
-| rollett_k | ≥ 1 | 9.67 | 8.80 (ff_cold) | met |
+| rollett_k | ≥ 1 | 9.667 | 8.801 (ff_cold) | met |
 | function_tt | ≥ 10 dB | 17.17 | 17.17 (tt) | met |
-| function | ≥ 10 dB | 17.17 | 16.40 (ss_hot) | met |
-| wake_up | ≤ 1 us | 0.675 | 0.676 (ss_cold) | met |
-| power | ≤ 12 mW |  | 10.85 (tt code=9) | met |
-| standby_current_stretch | ≤ 1 uA |  | 0.165 (ff_hot) | met (stretch) |
-| model_agreement | ≤ 0.7 dB | 0.00411 | 0.0061 (ff_hot) | met |
+| function | ≥ 10 dB | 17.17 | 16.4 (ss_hot) | met |
+| wake_up | ≤ 1 us | 0.6754 | 0.6757 (ss_cold) | met |
+| power | ≤ 12 mW |  | 9.862 (tt code=9) | met |
+| standby_current_stretch | ≤ 1 uA |  | 0.1644 (ff_hot) | met (stretch) |
+| model_agreement | ≤ 0.7 dB | 0.004018 | 0.005953 (ff_hot) | met |
 | logic_bench | ≤ 0 | 0 | 0 (tt) | met |
 | logic_reset | ≤ 0 | 0 | 0 (tt) | met |
 | flow_setup | ≥ 0 ns | 22.45 | 22.45 (tt) | met |
-| flow_hold | ≥ 0 ns | 0.155 | 0.155 (tt) | met |
+| flow_hold | ≥ 0 ns | 0.1552 | 0.1552 (tt) | met |
 | flow_routing | ≤ 0 | 0 | 0 (tt) | met |
 | s21_margin | ≥ 16.5 dB | 17.04 | 16.16 (ss_hot) | missed, pending |
 | s11_margin | ≤ -15 dB | -15.65 | -14.38 (ff_hot) | missed, pending |
-| s22_band | ≤ -10 dB | -17.02 | -10.10 (ss_hot) | met |
-| output_passive | ≥ 0.001 mS | 0.00498 | 0.00405 (ss_hot) | met |
-| stability_20g | ≥ 1 | 8.66 | 5.52 (ff_cold) | met |
-| stability_20g_mu | ≥ 1 | 1.02 | 1.01 (ff_cold) | met |
-| nf_margin | ≤ 2.7 dB | 2.19 | 2.72 (ss_hot) | missed, pending |
-| gain_law | ≤ 0.5 dB | 0.198 | 0.277 (ff_cold) | met |
-| ready_gain | ≤ 0.2 dB | 0.013 | 0.128 (ss_cold) | met |
-| ready_cgs0 | ≤ 20 mV | 0.165 | 0.283 (ff_cold) | met |
-| wake_margin | ≤ 0.7 us | 0.675 | 0.676 (ss_cold) | met |
-| code_step | ≤ 10 % | 27.50 | 35.00 (ff_hot) | missed, pending |
-| model_code0 | ≤ 0.5 dB | 0.067 | 0.118 (ff_cold) | met |
+| s22_band | ≤ -10 dB | -17.02 | -10.1 (ss_hot) | met |
+| output_passive | ≥ 0.001 mS | 0.004971 | 0.004044 (ss_hot) | met |
+| stability_20g | ≥ 1 | 8.655 | 5.519 (ff_cold) | met |
+| stability_20g_mu | ≥ 1 | 1.015 | 1.012 (ff_cold) | met |
+| nf_margin | ≤ 2.7 dB | 2.187 | 2.716 (ss_hot) | missed, pending |
+| gain_law | ≤ 0.5 dB | 0.1978 | 0.2779 (ff_cold) | met |
+| ready_gain | ≤ 0.2 dB | 0.01296 | 0.1279 (ss_cold) | met |
+| ready_cgs0 | ≤ 20 mV | 0.1387 | 0.2765 (ff_cold) | met |
+| wake_margin | ≤ 0.7 us | 0.6754 | 0.6757 (ss_cold) | met |
+| code_step | ≤ 10 % | 30.32 | 39.39 (ff_hot) | missed, pending |
+| power_margin | ≤ 10 mW |  | 9.862 (tt code=9) | met |
+| iref_headroom | ≤ 0.15 V | 0.05746 | 0.06905 (ss_cold) | met |
+| iref_compliance | ≥ 0.8, ≤ 1 V | 0.881 | 0.8284 (ff_hot) | met |
+| model_code0 | ≤ 0.5 dB | 0.06723 | 0.118 (ff_cold) | met |
 <!-- end of results -->
 
 The drawn core has its own configuration, signoff/scull_core.toml, whose
