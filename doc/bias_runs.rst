@@ -51,44 +51,48 @@ commands in each section repeat every run.
 3. IREF pin and reference
 =========================
 
-The bias bench (``signoff sim signoff/scull.toml bias --corner CORNER
---samples 0``) steps BIAS_EN from low to high at 100 ns through the
+The bias bench steps BIAS_EN from low to high at 100 ns through the
 analog-level fixture at code 0, and takes each final value as the mean from
-1.6 to 1.95 us after the edge. The table lists the pin voltage, the mirror
-node (v(xdut.xinput.xbias.mg)), the drop across the switch, the reference current
-into the pin and the units' current over 48 times that current.
+1.6 to 1.95 us after the edge. Its figures below come from the spec run of
+this design (``signoff run signoff/scull.toml --only spec -j 2``, extracted
+core), in which rows iref_headroom and iref_compliance run the bench at
+every corner. The table lists the pin voltage, the mirror node
+(v(xdut.xinput.xbias.mg)), the drop across the switch, the reference
+current into the pin and the units' current over 48 times that current.
 
 ========  ==========  ========  ========  ========  ========
 Corner    Pin (V)     Mirror    Drop (V)  IREF      Ratio
                       node (V)            (uA)
 ========  ==========  ========  ========  ========  ========
-tt        0.881       0.823     0.057     99.98     0.944
-ss_cold   0.955       0.886     0.069     99.96     0.947
-ss_hot    0.886       0.823     0.063     99.97     0.958
-ff_cold   0.878       0.827     0.051     99.99     0.926
-ff_hot    0.828       0.776     0.052     100.00    0.940
+tt        0.881       0.823     0.057     99.98     0.966
+ss_cold   0.955       0.886     0.069     99.96     0.972
+ss_hot    0.886       0.823     0.063     99.97     0.978
+ff_cold   0.878       0.827     0.051     99.99     0.951
+ff_hot    0.828       0.776     0.052     100.00    0.960
 ========  ==========  ========  ========  ========  ========
 
-The drop stays under 70 mV at every corner, against 0.15 V allowed. The
-pin sits from 0.83 V (ff_hot) to 0.96 V (ss_cold) while the bias is on, so
-a system reference must deliver 100 uA at up to 1.0 V. The units carry 4 to
-7.5% less than 48·IREF at code 0. The source coil's model puts its series
-resistance of about 1.07 Ohm in the DC path too, so the units' common source
-sits 4.9 mV above VSS while the reference device's source does not. In a
-scratch copy of this bench at tt with the coil shorted by a 0 V source, the
-ratio was 1.013.
+The drop stays under 70 mV at every corner, against the 0.15 V of row
+iref_headroom. The pin sits from 0.83 V (ff_hot) to 0.96 V (ss_cold) while
+the bias is on, inside the 0.8 to 1.0 V of row iref_compliance, so a system
+reference must deliver 100 uA at up to 1.0 V. The units carry 2.2 to 4.9%
+less than 48·IREF at code 0, mostly because the source coil's model puts
+its series resistance in the DC path (the design failures, note 1.10).
 
-The standby bench (``signoff sim signoff/scull.toml standby --corner
-ff_hot --samples 0``) pulls the open pin to the reference's supply. The
-table lists its currents at ff_hot.
+The same run gives VCAS and VCASW against VCAS_REF. VCAS lies within
+0.54 mV of VCAS_REF and VCASW within 1.02 mV at every corner, from 1.10 V
+(ff_hot) to 1.16 V (ss_hot).
+
+The standby bench pulls the open pin to the reference's supply. Its row
+binds at ff_hot only, and the table lists its currents there from the same
+spec run.
 
 ==========================  ==========
 Current                     ff_hot
 ==========================  ==========
-VDDA (uA)                   0.0044
-VDDD (uA)                   0.0055
+VDDA (uA)                   0.0067
+VDDD (uA)                   0.0067
 IREF pin (uA)               0.151
-Sum, idd_ua (uA)            0.161
+Sum, idd_ua (uA)            0.164
 ==========================  ==========
 
 The IREF pin current is the switch's leakage with the whole supply across
@@ -101,19 +105,24 @@ drop of 73 mV at ss_cold, which set the length.
 
 The same bias bench gives the time from the BIAS_EN edge until a node stays
 within 0.3% of its final value. The units' gate (VB, behind the RC filter
-and Rfeed) is the slow node, and the mirror node is listed beside it.
+and Rfeed) is the slow node, and VCAS and the mirror node are listed beside
+it, from the same spec run.
 
-========  ============  ==============
-Corner    VB (ns)       Mirror node
-                        (ns)
-========  ============  ==============
-tt        322           235
-ss_cold   379           270
-ss_hot    401           290
-========  ============  ==============
+========  ============  ==========  ==============
+Corner    VB (ns)       VCAS (ns)   Mirror node
+                                    (ns)
+========  ============  ==========  ==============
+tt        325           316         239
+ss_cold   381           383         273
+ss_hot    405           407         293
+ff_cold   257           243         192
+ff_hot    271           262         205
+========  ============  ==========  ==============
 
 ss_hot is the slowest, as the high resistor and capacitor corner makes the
-filter's pole the longest there.
+filter's pole the longest there. VCAS follows the mirror, whose final level
+it copies, and settles with VB, well inside the 16 dump cycles (500 ns)
+that follow BIAS_EN.
 
 5. Wake-up after standby
 ========================
@@ -189,3 +198,69 @@ Share of every poly resistor           3.2%        3.5%
 
 The gate feed costs about 0.05 to 0.07 dB of noise figure, and the other
 poly resistors almost nothing, because their nodes are decoupled.
+
+8. Supply power
+===============
+
+The supply bench wakes the whole macro to one code and takes the power
+from 0.75 to 0.95 us after EN, as the sum of the VDDA, VDDD and IREF pin
+currents times the supply voltage. Its reference current is set by the
+deck's parameter iref_ua (100 uA unless a run sets it), and the supply by
+the corner's vdd. The nominal runs are the 16 of rows power and
+power_margin in the spec run of section 3. The others were run with
+``signoff sim signoff/scull.toml supply --corner tt --at code=N`` and
+``--at iref_ua=120`` or ``--at vdd=1.98`` (extracted core). The table lists
+the power in mW.
+
+===============================  ========  ========  ========  ==========
+Condition at tt                  Code 0    Code 9    Code 15   Row
+===============================  ========  ========  ========  ==========
+IREF 100 uA, 1.80 V              9.854     9.862     9.860     ≤ 10
+IREF 120 uA, 1.80 V              11.687    11.699    11.696
+IREF 100 uA, 1.98 V              11.016    11.026    11.023
+===============================  ========  ========  ========  ==========
+
+Over the 16 codes at nominal conditions the power runs from 9.854 mW (code
+0) to 9.862 mW (codes 9 and 10), 0.14 mW inside row power_margin. The
+power follows IREF, because every branch of the bias and the units copies
+it, and at 120 uA it rises by 19%. At 1.98 V the same currents draw 10%
+more, and the units and the cascode branches add about 2% through their
+output conductance. Rows power and power_margin bind at the nominal
+conditions only, and both extra cases stay under the 12 mW of row power.
+
+
+9. VCASW sizing
+===============
+
+VCASW charges the switched gate lines at a code step, through the pass
+pfets of the steering drivers. Those pfets sit near threshold at ss_cold,
+so a VCASW that sags under the line current slows the step. The codestep
+bench (``signoff sim signoff/scull.toml codestep --corner CORNER``,
+extracted core, VCAS at 2x) was run with the VCASW copy at 10 to 28 replica
+stacks, each stack with its share of the pfet mirror. The VCASW current at
+tt is scaled from the 0.61 mA of 20 stacks. The table lists the longest
+time, over the four steps, for the tank current to stay within 2% of final.
+The same settling bounds a gain update, which must complete within 200 ns
+of a GAIN pin edge. About 100 to 140 ns of that is left for the lines once
+the sequencer's synchronizer has run.
+
+========  ============  ========  ========  ========  ========
+Stacks    VCASW at tt   ss_cold   ss_hot    ff_hot    tt
+          (mA)          (ns)      (ns)      (ns)      (ns)
+========  ============  ========  ========  ========  ========
+10        0.31          130.3               83.7
+14        0.43          110.7     121.5     78.4
+20        0.61          100.4     114.4     74.7      85.7
+24        0.73          96.4
+28        0.85          93.7      110.2     72.5
+========  ============  ========  ========  ========  ========
+
+Blank cells were not run. At 20 stacks ff_cold gave 60.6 ns. At ss_cold
+the slowest step depends on VCASW, from 130 ns at 10 stacks to 94 ns at 28,
+while at ss_hot the step from 15 to 0 changes by only 11 ns over the same
+range, because there the falling signal line waits on its weak guard nfet.
+Three times the VCASW decap (12 pF) moved the ss_cold figure by under 1 ns,
+because the sag is set by the stacks' conductance and not by the first
+charge. VCASW keeps 20 stacks, where the slowest step at ss_cold and ss_hot
+stays inside the time left for the lines, and each further 4 stacks would
+cost about 0.22 mW at tt against a power margin of about 0.14 mW.

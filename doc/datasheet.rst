@@ -254,11 +254,18 @@ on VDUMP and the TANK series resistor, with the 20x VCAS branch that is now
 
 A code step makes the steering drivers draw a spike of VDDA current within
 2.3 ns of the STEER edge, because each dump pass pfet has its gate on STEER
-and its n-well on VDDA. The spike reaches 35.0% of the final current at
-ff_hot (codestep bench, extracted core), against the 10% design margin of
-row code_step, while from 5 ns after the edge the excursion stays under 8%
-at every corner. A driver that meets 10% on the schematic core is not yet
-drawn (the margin attempts, section 2).
+and its n-well on VDDA. The spike reaches 39.4% of the final current at
+ff_hot and 30.3% at tt, against the 10% design margin of row code_step,
+while from 5 ns after the edge the excursion stays under 6.5% at every
+corner (codestep bench, extracted core, the spec run of the bias records,
+section 3). A driver that meets 10% on the schematic core is not yet drawn
+(the margin attempts, section 2).
+
+The switched lines charge from VCASW, whose 20 stacks are sized so that the
+tank current, and with it the gain, settles within 2% of final in 61 ns
+(ff_cold) to 114 ns (ss_hot) after the slowest of the four steps of the
+codestep bench (85.7 ns at tt, 100.4 ns at ss_cold). The bias records,
+section 9, give the sizing runs.
 
 3.3 Power-down
 --------------
@@ -412,7 +419,7 @@ signoff/pending.
 4.10 Linearity
 --------------
 
-The third-order intercept was taken at every gain code at tt with two
+The third-order intercept is taken at every gain code at tt with two
 equal tones at 2.44 and 2.46 GHz, each of -30 dBm available power, fed
 through the 50 Ohm source, and RFOUT loaded by 50 Ohm. The 20 MHz spacing
 keeps the window to 100 ns (20 to 120 ns, whole periods of both tones and

@@ -408,7 +408,7 @@ signoff/pending is run in CI and printed there as unmet.
        code step, and VCAS, which holds static gates only, was cut to about
        50 uA.
      - Now: rows power and power_margin (supply bench), rows ready_gain and
-       code_step, and the VCASW sizing in the bias records, section 8.
+       code_step, and the VCASW sizing in the bias records, section 9.
    * - 26
      - With Rd removed the active cascodes' conductance would push code 0
        above the law.
@@ -470,8 +470,8 @@ signoff/pending is run in CI and printed there as unmet.
      - medium
      - The VCAS branch cut to a 2x copy of about 50 uA, with VCASW kept at
        20 stacks for the code step. Power at most 10 mW at tt.
-     - Now: row power_margin (supply bench, 16 codes at tt), and the supply
-       and codestep records in the bias records, sections 7 and 8.
+     - Now: row power_margin (supply bench, 16 codes at tt). Record: supply
+       power and VCASW sizing in the bias records, sections 8 and 9.
    * - 34
      - The records behind the pending margins were one set of nearby match
        points with the first snubber, one sentence did not hold, the

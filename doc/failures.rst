@@ -484,8 +484,9 @@ named or in scratch copies of them.
 
 10.3 The code-step excursion rose in percent with the VCAS cut
    The drivers' spike at a code step is the same in current, but the final
-   VDDA current is about 0.55 mA lower, so the excursion at tt read 30.3%
-   against 27.5% (codestep bench, extracted core, drivers not yet redrawn).
+   VDDA current is about 0.55 mA lower, so the excursion read 30.3%
+   against 27.5% at tt and 39.4% against 35.0% at ff_hot (codestep bench,
+   extracted core, drivers not yet redrawn).
    A driver that meets 10% at the old current has about 10% less margin.
 
 11. Earlier designs

@@ -213,9 +213,10 @@ from the GDS with layout/picture.py.
 
 doc/datasheet.rst is the datasheet: design, ports, operation, electrical
 characteristics at every corner, the real-number model, the sequencer and
-the layout. Its tables of sections 4.2 to 4.9 and 5.4 are written by
-doc/tables.py from the runs of `make datasheet`, and its curves by
-`make plots`. `make touchstone` writes a Touchstone file of every code at
+the layout. `make datasheet` runs doc/tables.py on the report and the runs
+of the last `signoff run signoff/scull.toml` (build/signoff/scull/), which
+writes the tables of sections 4.2 to 4.9 and 5.4 and the results of section
+3 above in one call. Its curves come from `make plots`. `make touchstone` writes a Touchstone file of every code at
 each corner into build/touchstone/.
 
 These runs are kept out of CI and recorded in doc/:
