@@ -635,8 +635,8 @@ settings and the paths are in the sequencer flow record.
 The enfall bench wakes the whole macro at code 15 and drops EN 7.25 ns
 after a CLK edge. The falls of READY and of BIAS_EN, at half the supply
 after the EN pin, are listed below (``signoff sim signoff/scull.toml enfall
---corner CORNER``, extracted core, the synthesised netlist of the earlier
-sequencer).
+--corner CORNER``, extracted core, the synthesised netlist of the sequencer
+with its settle count, one run at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -649,23 +649,23 @@ sequencer).
      - ff_cold
      - ff_hot
    * - READY falls after EN (ns)
-     - 0.227
-     - 0.392
-     - 0.370
-     - 0.158
-     - 0.165
+     - 0.186
+     - 0.323
+     - 0.297
+     - 0.134
+     - 0.130
    * - BIAS_EN falls after EN (ns)
-     - 0.360
-     - 0.566
-     - 0.553
-     - 0.247
-     - 0.271
+     - 0.366
+     - 0.576
+     - 0.563
+     - 0.253
+     - 0.272
    * - BIAS_EN after READY (ps)
-     - 133
-     - 174
-     - 182
-     - 89
-     - 106
+     - 181
+     - 253
+     - 266
+     - 119
+     - 141
 
 7. Layout
 =========

@@ -189,8 +189,8 @@ it stands beside it.
        run with EN falling records the fall order.
      - Now: flow bench (rows flow_setup, flow_hold, flow_routing), with the
        cells it changes in the sequencer flow record. Record: the enfall
-       bench at the five corners on the extracted core (datasheet, section
-       6.4).
+       bench at the five corners on the extracted core, where READY falls
+       119 to 266 ps ahead of BIAS_EN (datasheet, section 6.4).
    * - 14
      - The logic bench's model parameters. A command with no_corners cannot
        read the model bench's results, since benches share none. A count
@@ -296,8 +296,10 @@ schematic unless the run is said to use the extracted core.
    * - R6
      - The runs that the first cut left for later.
      - Run and recorded.
-     - Bias bench (settling), and the bias records, sections 5 to 7 (wake-up
-       after standby, VDDA sweep, noise share of the poly resistors).
+     - Now: bias bench (settling) at every corner. Record of an earlier
+       design: the bias records, sections 5 to 7 (wake-up after standby,
+       VDDA sweep, noise share of the poly resistors), run on the schematic
+       core before the guard nfets, the damped tank and VCASW.
    * - R7
      - The drawn core was unstable. Its extraction put 5.1 fF between each
        cascode's drain and source strips, and with the unit drain's
