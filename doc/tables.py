@@ -117,6 +117,22 @@ def read_report_file(path):
     return verdict, rows
 
 
+def project_rows(path=CONFIG_FILE):
+    """Each design margin of the configuration and its label, in the file's order."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    rows = {}
+    for row in config.get("spec", []):
+        if "about" not in row:
+            raise TableError(f"{path}: row {row.get('name')} has no about")
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        rows[row["name"]] = row["about"] + unit
+    return rows
+
+
 def read_bounds(*paths):
     """The corners in order, and each row's bound and unit, from the limits file and the configuration."""
     corners, bounds = [], {}
@@ -168,7 +184,9 @@ def table(title, header, body):
 
 
 def number(value, digits):
-    return "n/a" if value is None else f"{value:.{digits}f}"
+    if value is None:
+        return "n/a"
+    return significant(value) if digits is None else f"{value:.{digits}f}"
 
 
 def significant(value):
@@ -285,26 +303,6 @@ ROWS = {
 }
 
 
-MARGINS = {
-    "s21_margin":       ("S21, code 15, least in band (dB)", 2),
-    "s11_margin":       ("S11, every code, most in band (dB)", 1),
-    "s22_band":         ("S22, every code, most in band (dB)", 1),
-    "output_passive":   ("Conductance at TANK, 0.1 to 20 GHz, least (mS)", 5),
-    "stability_20g":    ("Rollett K, 1 to 20 GHz, least", 2),
-    "stability_20g_mu": ("Edwards-Sinsky mu, 1 to 20 GHz, least", 3),
-    "nf_margin":        ("NF, code 15, most in band (dB)", 3),
-    "gain_law":         ("Largest error against the gain law (dB)", 3),
-    "ready_gain":       ("Gain short of final at READY, code 15 (dB)", 3),
-    "ready_cgs0":       ("CGS0 dip at the code edge (mV)", 3),
-    "wake_margin":      ("Wake-up (us)", 3),
-    "code_step":        ("VDDA excursion at a code step (%)", 1),
-    "power_margin":     ("Supply power, worst code (mW)", 2),
-    "iref_headroom":    ("IREF pin above the mirror node (V)", 3),
-    "iref_compliance":  ("IREF pin voltage (V)", 3),
-    "model_code0":      ("Model against transistors, code 0 (dB)", 3),
-}
-
-
 def tone_gap(spec):
     """Tone gain of the macro bench under the steps bench's S21 at 2.44 GHz, code 15."""
     cells = []
@@ -332,8 +330,8 @@ def characteristics(spec, rows, name, config=CONFIG_FILE):
     out += ["The project's own design margins of section 4.1 are listed below in the same way, from the "
             "same run.", "",
             table("", ["Figure", "Target"] + CORNERS,
-                  spec_table(rows, {row: (label, margins[row][0], digits)
-                                    for row, (label, digits) in MARGINS.items()}))]
+                  spec_table(rows, {row: (label, margins[row][0], None)
+                                    for row, label in project_rows(config).items()}))]
 
     out += section(
         "4.3 S21 at 2.44 GHz",

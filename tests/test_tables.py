@@ -71,7 +71,15 @@ def test_bounds_come_from_the_limits_file(tmp_path):
 def test_the_project_limits_bound_every_datasheet_row():
     assert set(tables.ROWS) <= set(tables.BOUNDS)
     _, bounds = tables.read_bounds(tables.LIMITS_FILE, tables.CONFIG_FILE)
-    assert set(tables.MARGINS) == set(bounds) - set(tables.BOUNDS)
+    assert set(tables.project_rows()) == set(bounds) - set(tables.BOUNDS)
+    assert tables.project_rows()["power_margin"] == "Supply power after wake-up, at each gain code (mW)"
+
+
+def test_a_margin_row_without_words_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "gain"\nfigure = "steps.range_db"\nmin = 10\n')
+    with pytest.raises(tables.TableError):
+        tables.project_rows(str(path))
     assert tables.BOUNDS["gain_steps"] == "≥ 0"
 
 
