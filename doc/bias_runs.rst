@@ -240,9 +240,10 @@ extracted core, VCAS at 2x) was run with the VCASW copy at 10 to 28 replica
 stacks, each stack with its share of the pfet mirror. The VCASW current at
 tt is scaled from the 0.61 mA of 20 stacks. The table lists the longest
 time, over the four steps, for the tank current to stay within 2% of final.
-The same settling bounds a gain update, which must complete within 200 ns
-of a GAIN pin edge. About 100 to 140 ns of that is left for the lines once
-the sequencer's synchronizer has run.
+The same settling bounds a gain update while READY is high, which this
+sequencer does not yet make and which must complete within 200 ns of a GAIN
+pin edge. About 100 to 140 ns of that is left for the lines once the
+sequencer's synchronizer has run.
 
 ========  ============  ========  ========  ========  ========
 Stacks    VCASW at tt   ss_cold   ss_hot    ff_hot    tt

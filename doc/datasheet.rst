@@ -231,9 +231,9 @@ READY therefore follows EN by 21 to 22 periods (656 to 688 ns at 32 MHz).
 When READY rises the gain is within 0.2 dB of its final value. Row
 ready_gain judges this at code 15 at every corner (macro bench). The supply
 bench prints the same figure, gain_short_at_ready_db, for every code at tt,
-and no row judges it there. Wake-up, the
-time from the EN edge until READY is high and the VDDA current stays within
-2% of its final value, is given for every corner in section 4.6 (macro bench).
+and no row judges it there. Wake-up, the time from the EN edge until READY
+is high and the VDDA current stays within 2% of its final value, is given
+for every corner in section 4.6 (macro bench).
 
 3.2 Gain code
 -------------
@@ -257,9 +257,9 @@ A code step makes the steering drivers draw a spike of VDDA current within
 and its n-well on VDDA. The spike reaches 39.4% of the final current at
 ff_hot and 30.3% at tt, against the 10% design margin of row code_step,
 while from 5 ns after the edge the excursion stays under 6.5% at every
-corner (codestep bench, extracted core, the spec run of the bias records,
-section 3). A driver that meets 10% on the schematic core is not yet drawn
-(the margin attempts, section 2).
+corner (codestep bench, extracted core, in the spec run named in the bias
+records, section 3). A driver that meets 10% on the schematic core is not
+yet drawn (the margin attempts, section 2).
 
 The switched lines charge from VCASW, whose 20 stacks are sized so that the
 tank current, and with it the gain, settles within 2% of final in 61 ns
