@@ -224,8 +224,10 @@ These runs are kept out of CI and recorded in doc/:
 - doc/crossings.rst: each block's bench and the model bench at the
   crossings of the specification's ranges (`make crossings`), and 200
   mismatch samples of the steps bench at tt (`make mismatch`).
-- doc/bias_runs.rst: the IREF pin, bias settling, a wake-up after standby,
-  the mirror ratio over VDDA and the poly resistors' noise share.
+- doc/bias_runs.rst: the IREF pin, bias settling, the supply power with
+  IREF at 120 uA and at 1.98 V, the VCASW sizing, and records of an earlier
+  design (a wake-up after standby, the mirror ratio over VDDA and the poly
+  resistors' noise share).
 - doc/sequencer_flow.rst: the sequencer's place and route and the order in
   which READY and BIAS_EN fall.
 - The two-tone IIP3 at every code (`make iip3`) is in section 4.10 of the
