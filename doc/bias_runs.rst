@@ -256,12 +256,15 @@ Stacks    VCASW at tt   ss_cold   ss_hot    ff_hot    tt
 28        0.85          93.7      110.2     72.5
 ========  ============  ========  ========  ========  ========
 
-Blank cells were not run. At 20 stacks ff_cold gave 60.6 ns. At ss_cold
-the slowest step depends on VCASW, from 130 ns at 10 stacks to 94 ns at 28,
+Blank cells were not run. At 20 stacks ff_cold gave 60.6 ns. At ss_cold the
+slowest step depends on VCASW, from 130 ns at 10 stacks to 94 ns at 28,
 while at ss_hot the step from 15 to 0 changes by only 11 ns over the same
 range, because there the falling signal line waits on its weak guard nfet.
 Three times the VCASW decap (12 pF) moved the ss_cold figure by under 1 ns,
 because the sag is set by the stacks' conductance and not by the first
-charge. VCASW keeps 20 stacks, where the slowest step at ss_cold and ss_hot
-stays inside the time left for the lines, and each further 4 stacks would
-cost about 0.22 mW at tt against a power margin of about 0.14 mW.
+charge. VCASW keeps 20 stacks. The slowest step then settles in 100 ns at
+ss_cold and 114 ns at ss_hot, inside the 140 ns but not the 100 ns end of
+the time left for the lines, and at ss_hot the remainder is set by the
+guard nfet of the core rather than by VCASW. Each further 4 stacks would
+cost about 0.22 mW at tt, against the 0.14 mW by which the power meets row
+power_margin.
