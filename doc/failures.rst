@@ -22,11 +22,11 @@ named or in scratch copies of them.
    A follower on nfet_01v8 holding about 1.05 V needs its gate near 1.9 V,
    because body effect raises its Vgs to 0.8 to 0.9 V, and that is above the
    1.62 V supply. VCAS came instead from a 20-fold copy of the VCAS_REF
-   stack fed by a pfet mirror of about 0.5 mA, now a 2-fold copy (note
-   10.1). It tracks VCAS_REF within 2 to 8 mV
-   over the five corners, and dips 110 to 165 mV for about 70 ns when four
-   signal lines connect, while VCAS_REF and the mirror gate move by less than
-   1 mV.
+   stack fed by a pfet mirror of about 0.5 mA. It tracked VCAS_REF within 2
+   to 8 mV over the five corners, and dipped 110 to 165 mV for about 70 ns
+   when four signal lines connected, while VCAS_REF and the mirror gate
+   moved by less than 1 mV. The switched lines now charge from VCASW, and
+   VCAS is a 2-fold copy (note 10.1).
 
 1.2 Multi-finger nfets of 0.42 um fingers leave the model bins
    An nfet of w = 6.72 um in 16 fingers stopped with "u0 is not positive",
