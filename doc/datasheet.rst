@@ -248,13 +248,14 @@ codes 0 to 7 0.55 dB above the law at ff_cold. The 4 pF decap brought the
 largest error there to 0.28 dB (steps bench, extracted core, the design
 failures, note 2.9).
 
-A code step makes the steering drivers draw a spike of VDDA current within
-2.3 ns of the STEER edge, because each dump pass pfet has its gate on STEER
-and its n-well on VDDA. The spike reaches 35.0% of the final current at
-ff_hot (codestep bench, extracted core), against the 10% design margin of
-row code_step, while from 5 ns after the edge the excursion stays under 8%
-at every corner. A driver that meets 10% on the schematic core is not yet
-drawn (the margin attempts, section 2).
+A code step swings both 128 um pass gates of a slice, whose n-wells sit on
+VDDA, and each couples a spike of VDDA current into the supply. Two slow
+inverters in a chain (1/1 um pfet, 0.5/1 um nfet) drive the signal pass gate
+from STEER and the dump pass gate from the signal one, so the two gates
+swing together in opposite directions and their spikes cancel. The largest
+excursion from final is 7.31% at ff_cold and 4.80 to 5.71% at the other
+corners (codestep bench, extracted core), against the 10% design margin of
+row code_step.
 
 3.3 Power-down
 --------------
@@ -404,7 +405,7 @@ each is that of the extracted core at the corner that binds.
    * - code_step
      - VDDA current excursion at a code step
      - ≤ 10%
-     - pending, 35.0% at ff_hot
+     - met
    * - model_code0
      - model's S21 error at code 0
      - ≤ 0.5 dB

@@ -463,3 +463,18 @@ named or in scratch copies of them.
 9.3 A swept level must appear in braces
    signoff sim refused an --at parameter that the deck used only inside a
    longer expression. The IIP3 deck sets .param pin_level = {pin_dbm}.
+
+10. Core redrawn with local gate decaps
+=======================================
+
+10.1 The drawn slow inverters missed the code step at ff_cold
+   The slow inverter pair of 0.5 um length, drawn in every driver slice,
+   held the VDDA excursion at a code step to 8.22% at ff_hot but gave
+   11.62% at ff_cold (codestep bench, extracted core), where the fast
+   corner's short edges outran the cancellation of the two pass gates.
+   Inverters of 1 um length halve both slews and give 7.31% at ff_cold.
+
+10.2 The longer inverter's tap ring broke psdm.1
+   The slow nfet of 1 um length widened its tap ring, and its p+ implant
+   came 0.375 um from those of the dump_n and signal_n nfets beside it. Both
+   neighbours moved out by 0.1 um.

@@ -126,7 +126,27 @@ inverter is 1/0.5 and 0.5/0.5 um. The pair adds a second slow inverter from
 steer_b that drives the dump pass gate, so both pass gates swing together
 in opposite directions and their couplings into the n-well cancel.
 
-The third attempt meets the target on the schematic core, but it adds two
-devices to each driver slice and has not been drawn, so the drawn core
-keeps the first drivers and the row stays open with the extracted figure
-(35.0% at ff_hot).
+The pair was then drawn, and the drawn core was run at every corner. With
+the 0.5 um long inverters the excursion was 11.62% at ff_cold. Inverters of
+1 um length (1/1 um pfet, 0.5/1 um nfet) halve the slew of both pass gates,
+and they are the drawn drivers.
+
+The runs of the drawn pair are given below (codestep bench, extracted core).
+The late excursion counts from 5 ns after the edge.
+
+=========  ==============  =============  ==============  ===============
+Corner     Length (um)     Excursion (%)  Late (%)        Tank settle (ns)
+=========  ==============  =============  ==============  ===============
+ff_hot     0.5             8.22           5.27            80.2
+tt         0.5             7.03           4.59            92.7
+ss_cold    0.5             5.90           5.71            110.6
+ss_hot     0.5             4.33           4.22            124.7
+ff_cold    0.5             11.62          5.79            65.2
+tt         1.0             4.84           4.58            99.2
+ss_cold    1.0             5.71           5.71            119.8
+ss_hot     1.0             4.80           4.80            134.5
+ff_cold    1.0             7.31           5.77            69.6
+ff_hot     1.0             5.12           3.99            85.6
+=========  ==============  =============  ==============  ===============
+
+The slower gates delay the tank's settling by up to 10 ns (ss_hot).

@@ -36,6 +36,7 @@ set y_resistor      4.735   ;# ring bottom on the VSS strap of the nfets
 set y_dump_pass     15.0
 set y_signal_pass   20.6
 set pass_x          18.7    ;# pass pfets, from the slice origin
+set dump_inverter_x 26.0    ;# second slow inverter, from the slice origin
 set y_vcas          22.7    ;# VCAS on metal4 above the drivers
 
 set unit_w          2       ;# finger widths, 12 fingers a unit
@@ -45,6 +46,9 @@ set unit_pitch      0.48    ;# strip pitch of the generated devices
 set cascode_pitch   0.54
 set cascode_vias    {viasrc +50 viadrn -50 diffcov 50}   ;# see the note below
 set pass_w          2       ;# 64 fingers
+set inverter_pw     1       ;# slow inverters of both pass gates, pfet
+set inverter_nw     0.5     ;# and nfet
+set inverter_l      1.0
 set series_w        0.6     ;# series guard nfets of both pull-downs
 set series_l        0.5
 set resistor_l      3.75
@@ -218,15 +222,50 @@ proc unit_column {column slice unit} {
 }
 
 # ----------------------------------------------------------------------------
+# Slow inverter of the pass gates
+# ----------------------------------------------------------------------------
+# nfet ring on the VSS strap, pfet ring up to the VDDA line at y 12. The gate
+# joiner runs up the centre line and the output rises on metal2 at x + 0.9.
+# One-finger devices of length l have their strips at x -+ (l/2 + 0.145).
+
+proc slow_inverter {name slice x} {
+    global y_nfet y_pfet inverter_pw inverter_nw inverter_l
+    set strip [expr {$inverter_l/2.0 + 0.145}]
+    set y_n [expr {$y_nfet - 1.785 + $inverter_nw/2.0 + 0.63}]
+    device x${name}_n$slice $x $y_n nfet_01v8 w $inverter_nw l $inverter_l nf 1 botc 0 viagb 100
+    device x${name}_p$slice $x $y_pfet pfet_01v8 w $inverter_pw l $inverter_l nf 1 topc 0 viagt 100
+    set n_drain [expr {$y_n - 0.155}]
+    set p_drain [expr {$y_pfet + 0.18}]
+    set p_ring [expr {$y_pfet + $inverter_pw/2.0 + 0.655}]
+
+    # gate joiner, pad to pad
+    rect metal1 [expr {$x-0.145}] [expr {$y_n+$inverter_nw/2.0+0.12}] [expr {$x+0.145}] [expr {$y_pfet-$inverter_pw/2.0-0.14}]
+
+    # sources to the rings
+    rect metal1 [expr {$x-$strip-0.115}] [expr {$y_n-$inverter_nw/2.0-0.7}] [expr {$x-$strip+0.115}] [expr {$n_drain}]
+    rect metal1 [expr {$x-$strip-0.115}] $p_drain [expr {$x-$strip+0.115}] $p_ring
+    rect metal1 [expr {$x-0.15}] $p_ring [expr {$x+0.15}] 12.15
+
+    # drains to the output riser
+    set riser [expr {$x + 0.9}]
+    foreach y [list $n_drain $p_drain] {
+        via1 [expr {$x+$strip}] $y
+        rect metal2 [expr {$x+$strip-0.16}] [expr {$y-0.13}] [expr {$riser+0.15}] [expr {$y+0.13}]
+    }
+    rect metal2 [expr {$riser-0.15}] [expr {$n_drain-0.13}] [expr {$riser+0.15}] [expr {$p_drain+0.13}]
+}
+
+# ----------------------------------------------------------------------------
 # Steering driver of one slice
 # ----------------------------------------------------------------------------
 # Local x from the slice origin. Left margin: the signal pass gate joiner
-# (steer_b), the dump pass gate joiner (STEER) and VCAS on metal2. Right
+# (steer_b), the dump pass gate joiner (dump_gate) and VCAS on metal2. Right
 # margin: dump_drive and signal_drive down on metal4, VDDA up on metal1.
 
 proc driver_slice {slice} {
     global driver_x slice_width y_nfet y_pfet y_resistor y_dump_pass y_signal_pass
     global pass_x pass_w resistor_l signal4_l y_vcas cgs_tracks cgd_tracks series_w series_l
+    global dump_inverter_x
     set x0 [expr {$driver_x + ($slice-1)*$slice_width}]
     set px [expr {$x0 + $pass_x}]
     set signal_joiner [expr {$x0 + 0.45}]
@@ -236,12 +275,13 @@ proc driver_slice {slice} {
     set signal_drive_x [expr {$x0 + 36.3}]
     set vdda_x [expr {$x0 + 37.15}]
     set dump_m_x [expr {$x0 + 3.2}]
-    set dump_n_x [expr {$x0 + 6.3}]
+    set dump_n_x [expr {$x0 + 6.2}]
     set inverter_x [expr {$x0 + 9.1}]
-    set signal_n_x [expr {$x0 + 11.9}]
+    set signal_n_x [expr {$x0 + 12.0}]
     set signal_r_x [expr {$x0 + 14.7}]
     set dump_r_x [expr {$x0 + 17.0}]
     set signal_m_x [expr {$x0 + 20.5}]
+    set dump_inverter [expr {$x0 + $dump_inverter_x}]
     set cgs [lindex $cgs_tracks $slice]
     set cgd [lindex $cgd_tracks [expr {$slice-1}]]
     set y_low_end [expr {$y_resistor - 2.3}]
@@ -280,9 +320,9 @@ proc driver_slice {slice} {
     device xdump_m$slice $dump_m_x $y_series nfet_01v8 w $series_w l $series_l nf 1 botc 0 viagb 100
     device xsignal_m$slice $signal_m_x $y_series nfet_01v8 w $series_w l $series_l nf 1 botc 0 viagb 100
     device xdump_n$slice $dump_n_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
-    device xsteer_n$slice $inverter_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
     device xsignal_n$slice $signal_n_x $y_nfet nfet_01v8 w 2 l 0.15 nf 1 botc 0 viagb 100
-    device xsteer_p$slice $inverter_x $y_pfet pfet_01v8 w 4 l 0.15 nf 1 topc 0 viagt 100
+    slow_inverter steer $slice $inverter_x
+    slow_inverter dump_inv $slice $dump_inverter
     # A shorter resistor keeps its ring on the VSS strap and its lower end in
     # place, so only its upper end comes down.
     set signal_l [expr {$slice == 4 ? $signal4_l : $resistor_l}]
@@ -291,30 +331,31 @@ proc driver_slice {slice} {
     device xline_signal$slice $signal_r_x $y_signal_r res_high_po_0p35 l $signal_l viagb 100
     device xline_dump$slice $dump_r_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
 
-    # sources to the rings: VSS below, VDDA above
-    rect metal1 [expr {$inverter_x-0.335}] [expr {$y_nfet-1.7}] [expr {$inverter_x-0.105}] [expr {$y_nfet-0.9}]
+    # series nfet sources to the VSS ring
     foreach x [list $dump_m_x $signal_m_x] {
         rect metal1 [expr {$x-$series_strip-0.115}] [expr {$y_series-$series_w/2.0-0.7}] \
                     [expr {$x-$series_strip+0.115}] [expr {$y_series-$series_w/2.0-0.1}]
     }
-    rect metal1 [expr {$inverter_x-0.335}] [expr {$y_pfet+1.9}] [expr {$inverter_x-0.105}] [expr {$y_pfet+2.75}]
 
-    # STEER: dump pass gate, dump_n gate, inverter gates
+    # dump_gate: second inverter out on metal3, dump pass gate, dump_n gate
     set y_steer 4.4
+    set y_dump_gate 6.25
     via1 $dump_joiner $y_steer
-    rect metal2 [expr {$dump_joiner-0.16}] [expr {$y_steer-0.15}] [expr {$inverter_x+0.16}] [expr {$y_steer+0.15}]
+    rect metal2 [expr {$dump_joiner-0.16}] [expr {$y_steer-0.15}] [expr {$dump_n_x+0.16}] [expr {$y_steer+0.15}]
     rect metal1 [expr {$dump_n_x-0.145}] [expr {$y_nfet+1.16}] [expr {$dump_n_x+0.145}] [expr {$y_steer+0.16}]
     via1 $dump_n_x $y_steer
-    rect metal1 [expr {$inverter_x-0.145}] [expr {$y_nfet+1.16}] [expr {$inverter_x+0.145}] [expr {$y_pfet-2.205}]
-    via1 $inverter_x $y_steer
+    stack $dump_joiner $y_dump_gate 3
+    via2 [expr {$dump_inverter+0.9}] $y_dump_gate
+    rect metal3 [expr {$dump_joiner-0.25}] [expr {$y_dump_gate-0.15}] [expr {$dump_inverter+1.15}] [expr {$y_dump_gate+0.15}]
 
-    # steer_b: inverter drains, signal pass gate, signal_n gate
+    # steer_b: first inverter out, signal pass gate, signal_n gate, second
+    # inverter in on metal3
     set bx [expr {$inverter_x + 0.9}]
-    via1 [expr {$inverter_x+0.22}] [expr {$y_nfet-0.5}]
-    via1 [expr {$inverter_x+0.22}] [expr {$y_pfet+1.5}]
-    rect metal2 [expr {$inverter_x+0.06}] [expr {$y_nfet-0.63}] [expr {$bx+0.15}] [expr {$y_nfet-0.37}]
-    rect metal2 [expr {$inverter_x+0.06}] [expr {$y_pfet+1.37}] [expr {$bx+0.15}] [expr {$y_pfet+1.63}]
-    rect metal2 [expr {$bx-0.15}] [expr {$y_nfet-0.63}] [expr {$bx+0.15}] 11.15
+    set y_steer_b 5.5
+    rect metal2 [expr {$bx-0.15}] $y_pfet [expr {$bx+0.15}] 11.15
+    via2 $bx $y_steer_b
+    stack $dump_inverter $y_steer_b 3
+    rect metal3 [expr {$bx-0.25}] [expr {$y_steer_b-0.15}] [expr {$dump_inverter+0.25}] [expr {$y_steer_b+0.15}]
     via1 $signal_joiner 11.0
     rect metal2 [expr {$signal_joiner-0.16}] 10.85 [expr {$bx+0.15}] 11.15
     rect metal2 [expr {$bx-0.15}] 3.85 [expr {$signal_n_x+0.16}] 4.15
@@ -367,11 +408,10 @@ proc driver_slice {slice} {
     rect metal4 [expr {$dump_n_x+0.22-0.15}] [expr {$y_dd-0.15}] [expr {$dump_drive_x+0.15}] [expr {$y_dd+0.15}]
     rect metal4 [expr {$dump_drive_x-0.15}] [expr {$y_dd-0.15}] [expr {$dump_drive_x+0.15}] [expr {$y_dump_pass-0.5}]
 
-    # VDDA: inverter ring up to the riser of the pass rings
-    rect metal1 [expr {$inverter_x-0.1}] [expr {$y_pfet+2.715}] [expr {$inverter_x+0.2}] 12.15
-    rect metal1 [expr {$inverter_x-0.1}] 11.85 [expr {$vdda_x+0.15}] 12.15
+    # VDDA: inverter rings up to the riser of the pass rings
+    rect metal1 [expr {$inverter_x-0.15}] 11.85 [expr {$vdda_x+0.15}] 12.15
 
-    pin STEER$slice metal1 [expr {$dump_joiner-0.15}] 5.8 [expr {$dump_joiner+0.15}] 6.2
+    pin STEER$slice metal1 [expr {$inverter_x-0.145}] 3.0 [expr {$inverter_x+0.145}] 3.4
 }
 
 # ----------------------------------------------------------------------------

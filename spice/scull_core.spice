@@ -118,10 +118,14 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * sits on VDDA, 0.6 V above its source at ss_cold, which raises |Vtp| to
 * about 1.06 V with VCAS at 1.0 V, so the pass pfet is just below threshold
 * there. It is 128 um wide to keep it near 2 kOhm at ss_cold and so to settle
-* a line in 80 ns. The dump pfet gate hangs on STEERk directly.
+* a line in 80 ns.
 
-* local inverter, 4/2 um for the 128 um pass gate
-* pull-down nfet, 2 um, well under the line resistor at ss_cold
+* Both pass gates are driven by slow inverters (1/1 um pfet, 0.5/1 um nfet)
+* in a chain, STEER to steer_b to dump_gate, so the two 128 um gates swing
+* together in opposite directions and their couplings into the n-wells on
+* VDDA cancel. With the dump gate on STEER and a 4/0.15 um inverter the VDDA
+* current spiked by 35% at ff_hot, and with 0.5 um long inverters by 11.6%
+* at ff_cold (extracted core).
 
 * The pass pfets take their source from VCASW, a copy of VCAS kept for the
 * switched lines, so the charge that a code change draws never pulls the
@@ -139,43 +143,51 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * 126 ns to settle within 2% at ss_hot against 82 ns now.
 
 * slice 1
-Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p1 dump_gate1     steer_b1  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n1 dump_gate1     steer_b1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p1   signal_drive1  steer_b1  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n1   signal_drive1  steer_b1  signal_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m1   signal_mid1    CGD1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p1     dump_drive1    STEER1    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n1     dump_drive1    STEER1    dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p1     dump_drive1    dump_gate1 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n1     dump_drive1    dump_gate1 dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m1     dump_mid1      CGS1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 2
-Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p2 dump_gate2     steer_b2  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n2 dump_gate2     steer_b2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p2   signal_drive2  steer_b2  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n2   signal_drive2  steer_b2  signal_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m2   signal_mid2    CGD2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p2     dump_drive2    STEER2    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n2     dump_drive2    STEER2    dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p2     dump_drive2    dump_gate2 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n2     dump_drive2    dump_gate2 dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m2     dump_mid2      CGS2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 3
-Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p3 dump_gate3     steer_b3  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n3 dump_gate3     steer_b3  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p3   signal_drive3  steer_b3  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n3   signal_drive3  steer_b3  signal_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m3   signal_mid3    CGD3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p3     dump_drive3    STEER3    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n3     dump_drive3    STEER3    dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p3     dump_drive3    dump_gate3 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n3     dump_drive3    dump_gate3 dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m3     dump_mid3      CGS3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 4
-Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p4 dump_gate4     steer_b4  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n4 dump_gate4     steer_b4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p4   signal_drive4  steer_b4  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n4   signal_drive4  steer_b4  signal_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m4   signal_mid4    CGD4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p4     dump_drive4    STEER4    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n4     dump_drive4    STEER4    dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p4     dump_drive4    dump_gate4 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n4     dump_drive4    dump_gate4 dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m4     dump_mid4      CGS4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 .ends scull_core
