@@ -478,3 +478,18 @@ named or in scratch copies of them.
    The slow nfet of 1 um length widened its tap ring, and its p+ implant
    came 0.375 um from those of the dump_n and signal_n nfets beside it. Both
    neighbours moved out by 0.1 um.
+
+10.3 The local decaps' ring contacts broke mcon.2
+   Each local gate decap sits with its tap ring on the ring line of the row
+   below, and the contacts of both rings lay less than 0.19 um apart (1,240
+   errors). The decap's ring is drawn without contacts, and its strips reach
+   the row's VSS line on metal1.
+
+10.4 Most of the drain-to-TANK coupling lies within the fingers
+   A flat extraction of one signal cascode with its two bars alone gave
+   1.29 fF from drain to source, against 0.40 fF when the device stayed a
+   subcell, so the hierarchical test cells understated it. Quarter
+   contacts, bars 0.7 um off the centre and TANK's buses kept below them
+   brought the extracted core from 2.43 to 1.65 fF a unit. Bars outside the
+   device, contact and metal coverage from 20 to 100% gave 1.05 to 1.9 fF
+   in the test cell, so about 1.1 fF belongs to the generated fingers.

@@ -18,7 +18,9 @@ set y_input         4.55    ;# input row centre
 set y_signal        13.1    ;# signal cascode row centre
 set y_dump          20.8    ;# dump cascode row centre
 set bus_half        2.0     ;# SRC, TANK and VDDA over their rows
-set bus_overlap     0.15    ;# metal3 of SRC and TANK past the row centre
+set bus_overlap     0.15    ;# metal3 of SRC past the row centre
+set tank_bar        0.7     ;# signal cascode bars, from the row centre
+set tank_top        0.45    ;# TANK metal4 edge, below the row centre
 set rfg_bottom      0.0     ;# RFG on metal2 and metal3 below the units
 set rfg_top         2.0
 set cgs_tracks      {7.2 8.0 8.8 9.6 10.4}     ;# CGS0 to CGS4, metal3
@@ -44,7 +46,10 @@ set unit_l          0.15
 set cascode_l       0.25
 set unit_pitch      0.48    ;# strip pitch of the generated devices
 set cascode_pitch   0.54
-set cascode_vias    {viasrc +50 viadrn -50 diffcov 50}   ;# see the note below
+set cascode_vias    {viasrc +50 viadrn -50 diffcov 25}   ;# see the note below
+set decap_l         6       ;# local gate decaps, nfets in inversion
+set signal_decap_w  2.5     ;# between the input and signal rows
+set dump_decap_w    1.8     ;# between the signal and dump rows
 set pass_w          2       ;# 64 fingers
 set inverter_pw     1       ;# slow inverters of both pass gates, pfet
 set inverter_nw     0.5     ;# and nfet
@@ -62,9 +67,11 @@ set series_rl       2.1
 # to source coupling reached 5.1 fF a cascode, and with the unit drain's
 # capacitance it made the signal cascodes a negative conductance at TANK
 # (Rollett K of -6.5 at 10 GHz). Half strips give 3.3 fF, and contacts on
-# half of each finger about 2.7 fF. Most of what is left lies between the
-# contacted strips of every finger, so the core's TANK leaves through a
-# series resistor, which the cascodes' output capacitance turns into loss
+# half of each finger about 2.7 fF. Contacts on a quarter of each finger,
+# the signal cascode's bars 0.7 um off its centre and TANK's metal3 and
+# metal4 kept below them bring it to 1.65 fF. About 1.1 fF of that lies
+# within the generated fingers themselves, so the core's TANK leaves through
+# a series resistor, which the cascodes' output capacitance turns into loss
 # above the band.
 
 # Slices of each row position, common centroid 1:1:2:4:8. Slice 4 takes every
@@ -141,15 +148,15 @@ proc unit_device {inst x y l pitch {coverage {}}} {
     rect metal1 [expr {$jx-0.15}] [expr {$y-1.39}] [expr {$jx+0.15}] [expr {$y+1.39}]
 }
 
-# source bar at y + 0.5, drain bar at y - 0.5, vias on every strip
-proc unit_bars {x y pitch source_end drain_end} {
+# source bar at y + offset, drain bar at y - offset, vias on every strip
+proc unit_bars {x y pitch source_end drain_end {offset 0.5}} {
     for {set k 0} {$k <= 12} {incr k} {
-        via1 [expr {$x + ($k-6)*$pitch}] [expr {$y + ($k%2 ? -0.5 : 0.5)}]
+        via1 [expr {$x + ($k-6)*$pitch}] [expr {$y + ($k%2 ? -$offset : $offset)}]
     }
     set edge [expr {6*$pitch + 0.16}]
-    rect metal2 [expr {$x-$edge}] [expr {$y+0.35}] [expr {$x+$source_end}] [expr {$y+0.65}]
+    rect metal2 [expr {$x-$edge}] [expr {$y+$offset-0.15}] [expr {$x+$source_end}] [expr {$y+$offset+0.15}]
     set edge [expr {5*$pitch + 0.16}]
-    rect metal2 [expr {$x-$edge}] [expr {$y-0.65}] [expr {$x+$drain_end}] [expr {$y-0.35}]
+    rect metal2 [expr {$x-$edge}] [expr {$y-$offset-0.15}] [expr {$x+$drain_end}] [expr {$y-$offset+0.15}]
 }
 
 # metal3 bus over a bar, through a row of via2 cuts
@@ -165,13 +172,35 @@ proc dummy_slab {x y pitch} {
 }
 
 # ----------------------------------------------------------------------------
+# Local gate decap
+# ----------------------------------------------------------------------------
+# One-finger nfet, gate on the cascode's own track, both strips and the tap
+# ring on the VSS ring line of the row below. Its ring has no contacts, to
+# avoid mcon spacing errors against the row ring's own. The gate contact
+# runs along the top, w/2 + 0.12 above the centre.
+
+proc gate_decap {inst x y_ring w track} {
+    global decap_l
+    set y [expr {$y_ring + $w/2.0 + 0.63}]
+    device $inst $x $y nfet_01v8 w $w l $decap_l nf 1 botc 0
+    set strip [expr {$decap_l/2.0 + 0.145}]
+    foreach side {-1 1} {
+        set sx [expr {$x + $side*$strip}]
+        rect metal1 [expr {$sx-0.115}] $y_ring [expr {$sx+0.115}] [expr {$y-0.155}]
+    }
+    set pad [expr {$y + $w/2.0 + 0.12}]
+    rect metal1 [expr {$x-0.15}] [expr {min($pad,$track)-0.16}] [expr {$x+0.15}] [expr {max($pad,$track)+0.16}]
+    stack $x $track 3
+}
+
+# ----------------------------------------------------------------------------
 # Unit column: input unit, signal cascode and dump cascode
 # ----------------------------------------------------------------------------
 
 proc unit_column {column slice unit} {
     global column_pitch y_input y_signal y_dump unit_l cascode_l joiner_x link_x
     global unit_pitch cascode_pitch cascode_vias
-    global cgs_tracks cgd_tracks
+    global cgs_tracks cgd_tracks signal_decap_w dump_decap_w tank_bar
     set x [expr {$column * $column_pitch}]
     set jx [expr {$x + $joiner_x}]
     set lx [expr {$x + $link_x}]
@@ -197,11 +226,12 @@ proc unit_column {column slice unit} {
     via1 $jx 1.0
 
     # signal cascode: drain to TANK above, source to the link
-    unit_bars $x $y_signal $p_cas [expr {$link_x + 0.25}] [expr {5*$p_cas + 0.16}]
-    bar_to_bus $x [expr {$y_signal - 0.5}] $p_cas
+    unit_bars $x $y_signal $p_cas [expr {$link_x + 0.25}] [expr {5*$p_cas + 0.16}] $tank_bar
+    bar_to_bus $x [expr {$y_signal - $tank_bar}] $p_cas
     set track [lindex $cgs_tracks $slice]
     rect metal1 [expr {$jx-0.15}] [expr {$track-0.16}] [expr {$jx+0.15}] [expr {$y_signal-1.39}]
     stack $jx $track 3
+    gate_decap xdecap_signal$column $x [expr {$y_input+1.785}] $signal_decap_w $track
 
     # dump cascode: drain to VDDA above, source to the link
     unit_bars $x $y_dump $p_cas [expr {$link_x + 0.25}] [expr {5*$p_cas + 0.16}]
@@ -213,6 +243,7 @@ proc unit_column {column slice unit} {
         set track [lindex $cgd_tracks [expr {$slice-1}]]
         rect metal1 [expr {$jx-0.15}] [expr {$track-0.16}] [expr {$jx+0.15}] [expr {$y_dump-1.39}]
         stack $jx $track 3
+        gate_decap xdecap_dump$column $x [expr {$y_signal+1.785}] $dump_decap_w $track
     }
 
     # drain link
@@ -432,15 +463,15 @@ rect metal2 $left_edge $rfg_bottom [expr {$row_end-$column_pitch-4.0}] $rfg_top
 rect metal3 $left_edge $rfg_bottom [expr {$row_end-$column_pitch-4.0}] $rfg_top
 rect via2 [expr {$left_edge+0.3}] [expr {$rfg_bottom+0.3}] [expr {$row_end-$column_pitch-4.3}] [expr {$rfg_top-0.3}]
 # SRC and TANK keep their metal3 off the drain bars, to avoid adding drain
-# coupling to them (feedthrough of the off units into TANK), and carry the
-# full width on metal4 instead.
+# coupling to them (feedthrough of the off units into TANK). SRC carries the
+# full width on metal4. TANK's metal4 stops below the unit drain bar.
 set bus_end [expr {$row_end-$column_pitch+3.8}]
 rect metal3 $left_edge [expr {$y_input-$bus_overlap}] $bus_end [expr {$y_input+$bus_half}]
-rect metal3 $left_edge [expr {$y_signal-$bus_half}] $bus_end [expr {$y_signal-0.29}]
-foreach y [list $y_input $y_signal] side {1 -1} {
-    rect metal4 $left_edge [expr {$y-$bus_half}] $bus_end [expr {$y+$bus_half}]
-    set y_via [expr {$y + $side*1.2}]
-    rect via3 [expr {$left_edge+0.3}] [expr {$y_via-0.16}] [expr {$bus_end-0.3}] [expr {$y_via+0.16}]
+rect metal3 $left_edge [expr {$y_signal-$bus_half}] $bus_end [expr {$y_signal-$tank_bar+0.205}]
+rect metal4 $left_edge [expr {$y_input-$bus_half}] $bus_end [expr {$y_input+$bus_half}]
+rect metal4 $left_edge [expr {$y_signal-$bus_half}] $bus_end [expr {$y_signal-$tank_top}]
+foreach y [list [expr {$y_input+1.2}] [expr {$y_signal-1.2}]] {
+    rect via3 [expr {$left_edge+0.3}] [expr {$y-0.16}] [expr {$bus_end-0.3}] [expr {$y+0.16}]
 }
 rect metal3 $left_edge [expr {$y_dump-$bus_half}] $bus_end [expr {$y_dump+$bus_half}]
 

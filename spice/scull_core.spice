@@ -84,6 +84,47 @@ Xdump14  VDUMP CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad
 Xdump15  VDUMP CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * ----------------------------------------------------------------------------
+* Local gate decaps
+* ----------------------------------------------------------------------------
+* One nfet in inversion beside every cascode, gate on its line, so that the
+* cascode's RF ground no longer rests on the run to the decap outside the
+* core. About 110 fF (signal, 2.5/6 um) and 80 fF (dump, 1.8/6 um) with the
+* line at VCAS. A line at 0 V leaves its nfet depleted, but its cascodes are
+* then off.
+Xdecap_signal0   VSS  CGS0  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal1   VSS  CGS1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal2   VSS  CGS2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal3   VSS  CGS2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal4   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal5   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal6   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal7   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal8   VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal9   VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal10  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal11  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal12  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal13  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal14  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal15  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+Xdecap_dump1     VSS  CGD1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump2     VSS  CGD2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump3     VSS  CGD2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump4     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump5     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump6     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump7     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump8     VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump9     VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump10    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump11    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump12    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump13    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump14    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump15    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* ----------------------------------------------------------------------------
 * TANK series resistor
 * ----------------------------------------------------------------------------
 * The contacted strips of every cascode finger couple its drain to the unit

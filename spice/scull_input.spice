@@ -49,12 +49,15 @@ Cw_cgd4   CGD4    VSS  8f
 * ----------------------------------------------------------------------------
 * Gate line runs
 * ----------------------------------------------------------------------------
-* The cascode gates reach their decaps along 0.4 um metal3 tracks across the
-* unit row (about 170 um) and 50 um of 1 um metal3 outside the core. At
-* 0.047 Ohm/sq and about 1 nH/mm, with a third of the distributed track,
-* each run is about 10 Ohm and 0.15 nH in series with its decap. The
-* capacitance-only extraction holds neither, so the cascodes' RF ground is
-* seen through them here.
+* Every cascode gate has its own decap in the core, an nfet of about 110 fF
+* (signal) or 80 fF (dump) about 8 um of metal1 and metal3 away. That piece,
+* about 0.01 nH and 0.2 Ohm, is left out, because at 20 GHz it is 1.3 Ohm
+* against at least 70 Ohm of the decap. The rest of each line reaches the
+* decap outside the core along a 0.4 um metal3 track across the unit row
+* (about 170 um) and 50 um of 1 um metal3. At 0.047 Ohm/sq and about
+* 1 nH/mm, with a third of the distributed track, that run is about 10 Ohm
+* and 0.15 nH. The capacitance-only extraction holds neither, so the run is
+* drawn here, in series with the outside decap only.
 
 .subckt scull_gate_run A B
 Rrun  A    mid  10
