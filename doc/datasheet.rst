@@ -46,9 +46,13 @@ The cascode gates of each slice are driven through a gate resistor and a
 MIM decap, so each gate line is an RF ground. Every line has 4.7 kOhm and
 2 pF, except slice 4's signal line, which carries eight cascode gates and
 has 4 pF behind 2.35 kOhm (res_high_po, l 1.58 um), so that its settling
-stays short. In the level above, each line reaches its decap through a run
-estimated at 10 Ohm and 0.15 nH, because the capacitance-only extraction
-of the core holds neither.
+stays short. Every cascode gate also has a local decap in the core, an nfet
+in inversion beside it (2.5/6 um under a signal cascode, about 110 fF, and
+1.8/6 um under a dump cascode, about 80 fF), so the cascodes' RF ground
+does not rest on the run to the outside decap. In the level above, each
+line reaches its outside decap through a run estimated at 10 Ohm and
+0.15 nH, because the capacitance-only extraction of the core holds
+neither.
 
 The steering is make-before-break in both directions. Each pull-down of a
 gate line has a series guard nfet of 0.6/0.5 um whose gate is the partner
@@ -63,16 +67,19 @@ does not pull the static gate of slice 0. Supply power is 10.85 mW at tt
 in every code (supply bench, extracted core, CI run), against 9.55 mW for
 the earlier design.
 
-The core's TANK leaves through Rs, an 11.5 Ohm n-diffusion resistor
-(sky130_fd_pr__res_generic_nd, 22/2.1 um). The kit's cascode couples its
-drain to its source by about 0.15 fF a finger through its contacted strips,
-and with the unit drain's capacitance the active signal cascodes are a
-negative conductance above about 5 GHz. Rs turns the cascodes' output
-capacitance into loss above the band, and the signal cascodes' contacts
-cover half of each finger (diffcov 50) to reduce the coupling. The
-conductance that the core presents at TANK is positive from 0.1 to 20 GHz
-at every code and corner (sparam bench, g_tank_min_ms, extracted core, the
-design failures, note 5.10).
+The core's TANK leaves through Rs, two 11.4 Ohm n-diffusion resistors
+(sky130_fd_pr__res_generic_nd, 22/2.1 um) in parallel, 5.7 Ohm in all. The
+kit's cascode couples its drain to its source by about 1.65 fF a unit in
+the extraction, most of it within the generated fingers, and with the unit
+drain's capacitance the active signal cascodes are a negative conductance
+above about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and ff_cold with Rs
+shorted). Rs turns the cascodes' output capacitance into loss above the
+band. The cascodes' contacts cover a quarter of each finger (diffcov 25),
+and the signal cascodes' bars lie 0.7 um off the centre with TANK's buses
+below them, to reduce the coupling. The conductance that the core presents
+at TANK is positive from 0.1 to 20 GHz at every code and corner, and from
+5 to 20 GHz it is at least 0.45 mS (sparam bench, extracted core, the margin
+attempts, section 3).
 
 The input is matched by Lg of 7.5 nH and Ls of 0.45 nH, solved on the
 extracted core (the margin attempts, section 1.1). A snubber of 25 Ohm (four
@@ -83,8 +90,8 @@ crossing (sparam bench, extracted core, the design failures, note 5.11).
 With every coil's self-resonance 30% lower, K falls below 1 near 20 GHz at
 four of the eight crossings (the crossings record, section 5).
 
-The output tank is Ld of 5 nH with a 0.03 pF trim capacitor Ct and a
-1.1 kOhm damping resistor Rd, and a 0.58 pF series capacitor Cm (16.9 um
+The output tank is Ld of 5 nH with a 2.6 fF trim capacitor Ct and a
+0.94 kOhm damping resistor Rd, and a 0.57 pF series capacitor Cm (16.8 um
 square) matches it to 50 Ohm. Rd is kept because a lossless L-match around
 a coil of Q 10 cannot hold S22 at -10 dB or less over the MIM corners (the
 margin attempts, section 1.2).
@@ -111,8 +118,10 @@ sequencer netlist, which make writes from the RTL. They are listed below.
    * - scull_core
      - 16 input units, 16 signal and 16 dump cascodes (24/0.25 um),
        make-before-break steering drivers of slices 1 to 4 with a guard
-       nfet on every pull-down, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm
-       on slice 4's signal line) and the 11.5 Ohm TANK resistor Rs
+       nfet on every pull-down, a slow inverter pair on both pass gates of
+       each slice, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's
+       signal line), a local nfet decap under every cascode and the 5.7 Ohm
+       TANK resistor Rs
      - drawn, extracted
    * - scull_decap
      - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
@@ -126,8 +135,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
        filter and Rfeed
      - schematic
    * - scull_tank
-     - Ld of 5 nH, a 0.03 pF trim Ct, the 1.1 kOhm damping resistor Rd and
-       Cm of 0.58 pF
+     - Ld of 5 nH, a 2.6 fF trim Ct, the 0.94 kOhm damping resistor Rd and
+       Cm of 0.57 pF
      - schematic
    * - scull_coil
      - lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding
@@ -141,8 +150,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
      - generated, placed and routed
    * - scull_input
      - level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the
-       wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH on
-       every gate line
+       wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH from
+       every gate line to its outside decap
      -
    * - scull_analog
      - level above: scull_input, the tank and the wire load to RFOUT
@@ -817,16 +826,18 @@ generators. The 16 units sit in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, common-centroid for each slice, with a
 dummy unit at each end. Both cascodes of each unit sit above it, and the
 four driver slices with their gate resistors and guard nfets sit to the
-right. The cascodes' metal1 strips cover only the half of each finger
-where their own bar crosses, and the signal cascodes' contacts cover half
-of each finger (diffcov 50), to keep the drain-source coupling low. TANK
-leaves the core through Rs, and VDUMP and VCASW are ports of the core. The
+right. Each cascode has its local gate decap in the gap below it. The
+cascodes' metal1 strips cover only the half of each finger where their own
+bar crosses, and their contacts cover a quarter of each finger (diffcov
+25), to keep the drain-source coupling low. TANK leaves the core through
+Rs, and VDUMP and VCASW are ports of the core. The
 extraction's fingers are folded back into one instance a device
 (layout/fold.py) for the benches of the macro, and the core's sign-off is
 ``signoff run signoff/scull_core.toml``.
 
-The core covers 7,856 um² (the earlier design's 7,562 um² before Rs and
-the guards). Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
+The core covers 7,971 um² (7,856 um² before the second resistor of Rs, and
+the earlier design's 7,562 um² before Rs and the guards). Its sign-off in
+the CI run ended in SIGNOFF PASS with zero DRC
 errors in the KLayout deck and in Magic's full rules, an LVS match, a
 capacitance-only extraction (1,667 fF of wiring), and the slice weights
 within 0.031% at every corner. The picture below shows the core.

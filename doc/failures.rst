@@ -493,3 +493,17 @@ named or in scratch copies of them.
    brought the extracted core from 2.43 to 1.65 fF a unit. Bars outside the
    device, contact and metal coverage from 20 to 100% gave 1.05 to 1.9 fF
    in the test cell, so about 1.1 fF belongs to the generated fingers.
+
+10.5 The second TANK resistor detuned the output match
+   Rs was halved by a second n-diffusion resistor in parallel, whose
+   junction adds capacitance at TANK, and the lower loss at TANK raised the
+   tank's loaded Q. S22 reached -8.17 dB at ss_hot with the tank as it
+   stood. Ct fell to a 2.6 fF trim, Rd to 0.94 kOhm and Cm to 16.8 um, and
+   S22 is -10.24 dB or less at every corner (the margin attempts, section
+   3.3).
+
+10.6 The gate-decap fault no longer broke a step
+   With CGS4's outside decap moved to CGS3, the local decaps still hold
+   slice 4's cascode gates at RF, and every step still rose (0.25 dB at
+   tt). The gain law is off by 0.92 dB at tt instead, so the fault is aimed
+   at the row gain_law.

@@ -12,7 +12,8 @@ in signoff/pending with their best figures. Each attempt below was one
 with the change applied, on the extracted core with its fingers folded and
 every other block its schematic. The scratch copies are not kept. Section 1
 covers the runs that chose the input match and the tank, section 2 the
-code step.
+code step, and section 3 the TANK series resistor and the tank of the
+redrawn core.
 
 1. S21, S11 and noise figure
 ============================
@@ -150,3 +151,109 @@ ff_hot     1.0             5.12           3.99            85.6
 =========  ==============  =============  ==============  ===============
 
 The slower gates delay the tank's settling by up to 10 ns (ss_hot).
+
+3. TANK conductance and the tank of the redrawn core
+====================================================
+
+3.1 Local gate decaps and the drain coupling
+--------------------------------------------
+
+With Rs shorted, the conductance of the core at TANK (tank and match
+removed) fell to -2.24 mS at 15.4 GHz at code 15 and ff_cold. The runs
+below edited the folded extraction of the core directly: ideal capacitors
+to VSS on the gate lines, and the 16 drain-to-TANK couplings of 2.43 fF
+scaled. The figure is the least conductance from 5 to 20 GHz over every
+code (sparam bench, ff_cold, Rs shorted).
+
+The runs are given below.
+
+=================================  ==================  ===============
+Gate lines                         Drain couplings     Least G (mS)
+=================================  ==================  ===============
+as extracted                       2.43 fF             -2.2396
+1 pF each                          2.43 fF             -0.7995
+1 pF each                          none                0.0738
+3 pF each                          none                0.0508
+0.4 pF each                        none                0.0857
+1 pF each                          0.73 fF             0.0039
+0.1 pF a cascode gate              0.97 fF             -0.1661
+0.1 pF a cascode gate              0.49 fF             0.0615
+=================================  ==================  ===============
+
+Both causes must go, and a local decap of about 0.1 pF a cascode is
+enough once the coupling is under about 0.5 fF. With the local nfet decaps
+drawn and the couplings removed from the netlist the least conductance was
+0.0909 mS, and with the drawn couplings (1.65 fF a unit) -0.4708 mS.
+
+3.2 Series resistor
+-------------------
+
+The drawn coupling of 1.65 fF a unit leaves the core negative without Rs,
+so Rs was scanned on the core with its local decaps (sparam bench,
+ff_cold). Lengths under 2.1 um are below the kit generator's least length
+and were run on the netlist only, to choose the value.
+
+The scan is given below.
+
+=========  ====================  ===================================
+Rs (Ohm)   Least G 5-20 GHz      G at 2.44 GHz, code 15 (mS)
+=========  ====================  ===================================
+0          -0.4708 (9.46 GHz)    0.2529
+3.3        0.0598 (7.73 GHz)     0.2970
+4.4        0.1969 (7.30 GHz)     0.3123
+5.75       0.3421 (6.51 GHz)     0.3319
+8.2        0.5247 (5.02 GHz)     0.3684
+11.5       0.7189 (5.02 GHz)     0.4195
+=========  ====================  ===================================
+
+The least conductance lies at code 15 in every run. Two resistors of
+22/2.1 um in parallel (5.7 Ohm) are drawn. With them the least conductance
+from 5 to 20 GHz over every code is 0.5502 mS at tt, 0.6001 mS at ss_cold,
+0.7227 mS at ss_hot, 0.4476 mS at ff_cold and 0.4919 mS at ff_hot, and
+0.5031 mS at the crossing ff_cold_high_rc (sparam bench, extracted core,
+final tank).
+
+3.3 Tank
+--------
+
+The second resistor adds its junction capacitance at TANK, and with less
+loss at TANK the tank's loaded Q rose, so S22 reached -8.17 dB at ss_hot.
+Ct, Rd and Cm were scanned with the bench's figures s21_min_db (code 15)
+and s22_max_db (every code). Ct and Cm are given by their side in um and Rd
+by its length in um (res_high_po of 1.41 um width, 1.087 kOhm at 3.6 um and
+0.940 kOhm at 2.95 um at tt).
+
+The scan is given below (sparam bench, extracted core).
+
+=======  =======  =======  =======  ==========  ==========
+Ct       Rd l     Cm       Corner   S21 (dB)    S22 (dB)
+=======  =======  =======  =======  ==========  ==========
+3.72     3.6      16.9     tt       17.092      -13.613
+3.72     3.6      16.9     ss_cold  17.393      -8.378
+3.72     3.6      16.9     ss_hot   16.114      -8.1733
+3.72     3.6      16.9     ff_cold  17.751      -12.663
+3.72     3.6      16.9     ff_hot   16.68       -12.931
+5.3      3.6      16.9     ss_hot   15.875      -6.9799
+5.3      3.6      16.9     ff_cold  17.754      -15.825
+2.0      3.6      16.9     ss_hot   16.257      -9.1271
+2.0      3.6      16.9     ff_cold  17.657      -11.033
+3.72     3.6      16.5     ss_hot   16.233      -8.955
+3.72     3.6      16.5     ff_cold  17.626      -10.71
+2.0      3.27     16.9     ss_hot   16.181      -9.3594
+2.0      3.27     16.9     ff_cold  17.535      -11.067
+1.0      3.6      16.9     ss_hot   16.298      -9.4539
+1.0      3.6      16.9     ff_cold  17.619      -10.594
+1.0      2.95     16.7     ss_hot   16.189      -10.524
+1.0      2.95     16.7     ff_cold  17.285      -9.8583
+1.0      2.95     16.8     tt       16.969      -18.487
+1.0      2.95     16.8     ss_cold  17.427      -10.526
+1.0      2.95     16.8     ss_hot   16.162      -10.243
+1.0      2.95     16.8     ff_cold  17.326      -10.251
+1.0      2.95     16.8     ff_hot   16.261      -10.434
+=======  =======  =======  =======  ==========  ==========
+
+The last point is adopted. No Cm held S22 at -10 dB at both ss_hot and
+ff_cold with Rd at 1.09 kOhm, and lowering Rd to 0.94 kOhm cost 0.14 dB of
+S21 at ss_hot against the same Ct (16.298 against 16.162 dB with Cm
+re-solved) and 0.42 dB at ff_hot against the first point. S21 at code 15
+stays under the 16.5 dB margin at ss_hot and ff_hot.

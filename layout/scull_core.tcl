@@ -30,7 +30,7 @@ set joiner_x        -4.35   ;# gate joiner of every unit device, from its centre
 set link_x          4.55    ;# drain link of every unit column, from its centre
 set left_edge       -5.5
 
-set driver_x        174.0   ;# first driver slice
+set driver_x        178.9   ;# first driver slice
 set slice_width     38.0
 set y_nfet          2.0     ;# small nfets of the drivers
 set y_pfet          7.5     ;# inverter pfet
@@ -58,7 +58,8 @@ set series_w        0.6     ;# series guard nfets of both pull-downs
 set series_l        0.5
 set resistor_l      3.75
 set signal4_l       1.58    ;# slice 4's signal line, beside its 4 pF decap
-set series_x        170.6   ;# TANK series resistor, turned on its side
+set series_x        170.6   ;# TANK series resistors, turned on their sides
+set series_pitch    4.9
 set series_rw       22
 set series_rl       2.1
 
@@ -492,21 +493,31 @@ rect metal1 [expr {$vss_right-0.15}] [expr {$y_nfet-1.9}] $track_end [expr {$y_n
 # ----------------------------------------------------------------------------
 # TANK series resistor
 # ----------------------------------------------------------------------------
-# n-diffusion, turned so that its terminals run up the gap between the row and
-# the drivers. The row's TANK bus reaches the left terminal on metal4. The
-# right terminal is the TANK port, and the tap ring sits on the VSS strap.
+# Two n-diffusion resistors in parallel, turned so that their terminals run
+# up the gap between the row and the drivers, the second one mirrored so
+# that both TANK terminals face each other and join on metal2. The row's
+# TANK bus reaches both outer terminals on metal4, and the tap rings sit on
+# the VSS strap.
 
 set y_series_r [expr {$series_rw/2.0 + 0.75}]
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_generic_nd tmp w $series_rw l $series_rl viagb 100
 set series_cell [instance list celldef tmp]
 delete
+set series_second [expr {$series_x + $series_pitch}]
 getcell $series_cell 90 child 0 0 parent $series_x $y_series_r
-identify xtank_series
+identify xtank_series1
+getcell $series_cell 270 child 0 0 parent $series_second $y_series_r
+identify xtank_series2
 set series_inner [expr {$series_x - 1.32}]
 set series_outer [expr {$series_x + 1.32}]
-rect metal4 $bus_end [expr {$y_signal-$bus_half}] [expr {$series_inner+0.25}] [expr {$y_signal+$bus_half}]
+set series_far [expr {$series_second + 1.32}]
+rect metal4 $bus_end [expr {$y_signal-$bus_half}] [expr {$series_far+0.25}] [expr {$y_signal+$bus_half}]
 stack $series_inner $y_signal 4
+stack $series_far $y_signal 4
+via1 $series_outer $y_signal
+via1 [expr {$series_second - 1.32}] $y_signal
+rect metal2 [expr {$series_outer-0.16}] [expr {$y_signal-0.13}] [expr {$series_second-1.32+0.16}] [expr {$y_signal+0.13}]
 
 # ----------------------------------------------------------------------------
 # Drivers and the CGS0 resistor

@@ -128,12 +128,15 @@ Xdecap_dump15    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad
 * TANK series resistor
 * ----------------------------------------------------------------------------
 * The contacted strips of every cascode finger couple its drain to the unit
-* drain by about 2 fF, which makes the active signal cascodes a negative
-* conductance at TANK from about 5 GHz (-2 mS at 14 GHz at code 15, extracted
-* core). About 11.5 Ohm in series with the cascodes' 0.3 pF output turns it
-* into loss there, while the unit currents pass unchanged in band.
+* drain by about 1.65 fF, which makes the active signal cascodes a negative
+* conductance at TANK from about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and
+* ff_cold with the local gate decaps, extracted core). About 5.7 Ohm in
+* series with the cascodes' 0.3 pF output turns it into loss there, while the
+* unit currents pass unchanged in band. Two of the kit's shortest resistors
+* in parallel, 11.5 Ohm each.
 
-Xtank_series  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
+Xtank_series1  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
+Xtank_series2  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
 
 * ----------------------------------------------------------------------------
 * Gate line resistors

@@ -49,14 +49,14 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 
 | Cell | Contents |
 |---|---|
-| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), and the 11.5 Ohm TANK series resistor Rs; drawn |
+| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4 with a slow inverter pair on both pass gates, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), a local nfet decap under every cascode, and the 5.7 Ohm TANK series resistor Rs; drawn |
 | scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 25 Ohm and 0.4 pF snubber on SRC |
 | scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
-| scull_tank | Ld of 5 nH, a 0.03 pF trim Ct, a 1.1 kOhm damping resistor Rd and the series match Cm of 0.58 pF |
+| scull_tank | Ld of 5 nH, a 2.6 fF trim Ct, a 0.94 kOhm damping resistor Rd and the series match Cm of 0.57 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
 | scull_seq | sequencer gate netlist, 49 sky130_fd_sc_hd cells, generated |
-| scull_input | level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate-line run |
+| scull_input | level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate line's run to its outside decap |
 | scull_analog | level above: scull_input, the tank and the wire load to RFOUT |
 | scull | the macro: scull_analog, scull_seq and scull_seqdecap |
 
@@ -67,8 +67,8 @@ a line falls only once its partner has risen, and no unit is left without a
 current path while the code changes. The switched lines charge from VCASW,
 so a code change never pulls VCAS, which holds slice 0's gate.
 
-The kit's cascode couples its drain to its source by about 0.15 fF a finger
-through its contacted strips, and with the unit drain's capacitance the
+The kit's cascode couples its drain to its source by about 1.65 fF a unit
+in the extraction, most of it within its fingers, and with the unit drain's capacitance the
 active signal cascodes are a negative conductance at their drains above
 about 5 GHz. The core's TANK therefore leaves through Rs, which turns the
 cascodes' 0.3 pF output capacitance into loss above the band. The
@@ -206,7 +206,7 @@ CORNER=ss_cold`. The sign-off of the macro is `make signoff`, and CI runs
 
 layout/scull_core.tcl draws the 16 units in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, with a dummy unit at each end, both
-cascodes above each unit, Rs on its side between the row and the drivers,
+cascodes above each unit with a local gate decap below each, the two resistors of Rs on their sides between the row and the drivers,
 and the four driver slices with their gate resistors to the right. `make layout` runs it in Magic, `make fold` extracts
 the core with `signoff extract` and folds each device's fingers back into
 one instance (layout/fold.py), and `make picture` draws doc/scull_core.png
