@@ -262,9 +262,10 @@ VDDA, and each couples a spike of VDDA current into the supply. Two slow
 inverters in a chain (1/1 um pfet, 0.5/1 um nfet) drive the signal pass gate
 from STEER and the dump pass gate from the signal one, so the two gates
 swing together in opposite directions and their spikes cancel. The largest
-excursion from final is 7.31% at ff_cold and 4.80 to 5.71% at the other
-corners (codestep bench, extracted core), against the 10% design margin of
-row code_step.
+excursion from final is 7.28% at ff_cold and 4.12 to 5.10% at the other
+corners (codestep bench, extracted core with its local gate decaps),
+against the 10% design margin of row code_step. The tank current settles
+within 2% of final in 82 to 154 ns after the step (ss_hot slowest).
 
 3.3 Power-down
 --------------

@@ -150,7 +150,12 @@ ff_cold    1.0             7.31           5.77            69.6
 ff_hot     1.0             5.12           3.99            85.6
 =========  ==============  =============  ==============  ===============
 
-The slower gates delay the tank's settling by up to 10 ns (ss_hot).
+The slower gates delay the tank's settling by up to 10 ns (ss_hot). The
+local gate decaps drawn afterwards (section 3.1) add to each line's
+capacitance, and with them and the final tank the excursion is 4.82% at
+tt, 4.99% at ss_cold, 4.12% at ss_hot, 7.28% at ff_cold and 5.10% at
+ff_hot, with the tank settling in 115.6, 136.6, 154.3, 82.2 and 101.5 ns
+(codestep bench, extracted core).
 
 3. TANK conductance and the tank of the redrawn core
 ====================================================
