@@ -43,13 +43,17 @@ where it would reach TANK in antiphase to the signal current. A small share
 of it still reaches VDDA through the feed.
 
 The cascode gates of each slice are driven through a gate resistor and a
-MIM decap, so each gate line is an RF ground. Every line has 4.7 kOhm and
-2 pF, except slice 4's signal line, which carries eight cascode gates and
-has 4 pF behind 2.35 kOhm (res_high_po, l 1.58 um), so that its settling
-stays short. Every cascode gate also has a local decap in the core, an nfet
+MIM decap, so each gate line is an RF ground. Every line has a 2 pF decap
+outside the core, except slice 4's signal line, which carries eight cascode
+gates and has 4 pF. Every cascode gate also has a local decap in the core, an nfet
 in inversion beside it (2.5/6 um under a signal cascode, about 110 fF, and
 1.8/6 um under a dump cascode, about 80 fF), so the cascodes' RF ground
-does not rest on the run to the outside decap. In the level above, each
+does not rest on the run to the outside decap. The gate resistors
+(res_high_po, 0.86 to 3.52 um long, about 1.6 to 4.5 kOhm at tt) are sized
+so that each line, with its local decaps and, on a switched line, the pass
+pfet's 2 kOhm at ss_cold, keeps the time constant it had with 4.7 kOhm
+(2.35 kOhm on slice 4's signal line) before the local decaps were drawn.
+In the level above, each
 line reaches its outside decap through a run estimated at 10 Ohm and
 0.15 nH, because the capacitance-only extraction of the core holds
 neither.
@@ -119,9 +123,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
      - 16 input units, 16 signal and 16 dump cascodes (24/0.25 um),
        make-before-break steering drivers of slices 1 to 4 with a guard
        nfet on every pull-down, a slow inverter pair on both pass gates of
-       each slice, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's
-       signal line), a local nfet decap under every cascode and the 5.7 Ohm
-       TANK resistor Rs
+       each slice, 9 gate-line resistors of about 1.6 to 4.5 kOhm, a local
+       nfet decap under every cascode and the 5.7 Ohm TANK resistor Rs
      - drawn, extracted
    * - scull_decap
      - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
@@ -262,10 +265,10 @@ VDDA, and each couples a spike of VDDA current into the supply. Two slow
 inverters in a chain (1/1 um pfet, 0.5/1 um nfet) drive the signal pass gate
 from STEER and the dump pass gate from the signal one, so the two gates
 swing together in opposite directions and their spikes cancel. The largest
-excursion from final is 7.28% at ff_cold and 4.12 to 5.10% at the other
+excursion from final is 7.26% at ff_cold and 4.81 to 5.25% at the other
 corners (codestep bench, extracted core with its local gate decaps),
 against the 10% design margin of row code_step. The tank current settles
-within 2% of final in 82 to 154 ns after the step (ss_hot slowest).
+within 2% of final in 76 to 144 ns after the step (ss_hot slowest).
 
 3.3 Power-down
 --------------

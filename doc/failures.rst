@@ -505,5 +505,12 @@ named or in scratch copies of them.
 10.6 The gate-decap fault no longer broke a step
    With CGS4's outside decap moved to CGS3, the local decaps still hold
    slice 4's cascode gates at RF, and every step still rose (0.25 dB at
-   tt). The gain law is off by 0.92 dB at tt instead, so the fault is aimed
+   tt). The gain law is off by 0.91 dB at tt instead, so the fault is aimed
    at the row gain_law.
+
+10.7 The local decaps slowed the gate lines
+   The local decaps add up to 32% to a line's capacitance (0.64 pF on
+   CGD4), and the tank current fell 0.46 dB short of final when READY rose
+   at ss_cold (macro bench, extracted core), against 0.2 dB. Each gate
+   resistor is shortened so that, with the pass pfet's 2 kOhm at ss_cold,
+   its line keeps its former time constant.

@@ -155,7 +155,10 @@ local gate decaps drawn afterwards (section 3.1) add to each line's
 capacitance, and with them and the final tank the excursion is 4.82% at
 tt, 4.99% at ss_cold, 4.12% at ss_hot, 7.28% at ff_cold and 5.10% at
 ff_hot, with the tank settling in 115.6, 136.6, 154.3, 82.2 and 101.5 ns
-(codestep bench, extracted core).
+(codestep bench, extracted core). With the gate resistors then shortened
+to keep each line's time constant, the excursion is 4.81% at tt, 5.11% at
+ss_cold, 5.25% at ss_hot, 7.26% at ff_cold and 5.09% at ff_hot, with the
+tank settling in 107.4, 127.8, 144.4, 75.7 and 94.4 ns.
 
 3. TANK conductance and the tank of the redrawn core
 ====================================================

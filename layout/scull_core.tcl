@@ -56,8 +56,9 @@ set inverter_nw     0.5     ;# and nfet
 set inverter_l      1.0
 set series_w        0.6     ;# series guard nfets of both pull-downs
 set series_l        0.5
-set resistor_l      3.75
-set signal4_l       1.58    ;# slice 4's signal line, beside its 4 pF decap
+set resistor_l      3.75    ;# longest line resistor, its lower end sets the rest
+set signal_l_list   {3.52 3.43 3.14 2.63 0.86}   ;# signal lines, slices 0 to 4
+set dump_l_list     {0 3.51 3.29 2.90 2.25}      ;# dump lines, slices 1 to 4
 set series_x        170.6   ;# TANK series resistors, turned on their sides
 set series_pitch    4.9
 set series_rw       22
@@ -296,7 +297,7 @@ proc slow_inverter {name slice x} {
 
 proc driver_slice {slice} {
     global driver_x slice_width y_nfet y_pfet y_resistor y_dump_pass y_signal_pass
-    global pass_x pass_w resistor_l signal4_l y_vcas cgs_tracks cgd_tracks series_w series_l
+    global pass_x pass_w resistor_l signal_l_list dump_l_list y_vcas cgs_tracks cgd_tracks series_w series_l
     global dump_inverter_x
     set x0 [expr {$driver_x + ($slice-1)*$slice_width}]
     set px [expr {$x0 + $pass_x}]
@@ -357,11 +358,14 @@ proc driver_slice {slice} {
     slow_inverter dump_inv $slice $dump_inverter
     # A shorter resistor keeps its ring on the VSS strap and its lower end in
     # place, so only its upper end comes down.
-    set signal_l [expr {$slice == 4 ? $signal4_l : $resistor_l}]
+    set signal_l [lindex $signal_l_list $slice]
     set y_signal_r [expr {$y_resistor - ($resistor_l - $signal_l)/2.0}]
     set y_signal_top [expr {$y_signal_r + ($signal_l - 0.16)/2.0 + 2.005}]
     device xline_signal$slice $signal_r_x $y_signal_r res_high_po_0p35 l $signal_l viagb 100
-    device xline_dump$slice $dump_r_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
+    set dump_l [lindex $dump_l_list $slice]
+    set y_dump_r [expr {$y_resistor - ($resistor_l - $dump_l)/2.0}]
+    set y_dump_top [expr {$y_dump_r + ($dump_l - 0.16)/2.0 + 2.005}]
+    device xline_dump$slice $dump_r_x $y_dump_r res_high_po_0p35 l $dump_l viagb 100
 
     # series nfet sources to the VSS ring
     foreach x [list $dump_m_x $signal_m_x] {
@@ -418,7 +422,7 @@ proc driver_slice {slice} {
     stack $signal_r_x $cgs 3
 
     # CGD: dump line resistor up on metal4
-    rect metal1 [expr {$dump_r_x-0.125}] [expr {$y_resistor+3.8}] [expr {$dump_r_x+0.125}] 11.5
+    rect metal1 [expr {$dump_r_x-0.125}] $y_dump_top [expr {$dump_r_x+0.125}] 11.5
     stack $dump_r_x 11.3 4
     rect metal4 [expr {$dump_r_x-0.15}] 11.3 [expr {$dump_r_x+0.15}] $cgd
     via3 $dump_r_x $cgd
@@ -531,7 +535,8 @@ rect metal1 [expr {$driver_x-0.8}] [expr {$vdda_ring-0.115}] [expr {$driver_x+4*
 
 # CGS0 from VCAS through its own resistor
 set r0_x [expr {$driver_x + 4*$slice_width + 1.5}]
-device xline_signal0 $r0_x $y_resistor res_high_po_0p35 l $resistor_l viagb 100
+set signal0_l [lindex $signal_l_list 0]
+device xline_signal0 $r0_x [expr {$y_resistor - ($resistor_l - $signal0_l)/2.0}] res_high_po_0p35 l $signal0_l viagb 100
 stack $r0_x [expr {$y_resistor - 2.3}] 4
 rect metal4 [expr {$r0_x-0.15}] [expr {$y_resistor - 2.3}] [expr {$r0_x+0.15}] $y_vcas
 set vcasw_end [expr {$driver_x + 3*$slice_width + 2.1}]

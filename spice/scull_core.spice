@@ -143,17 +143,22 @@ Xtank_series2  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
 * ----------------------------------------------------------------------------
 * About 4.7 kOhm at tt. The lines settle to 2% in about 40 ns at tt with the
 * 2 pF decap of scull_decap on the port side, and 10 kOhm would take 85 ns.
-* Slice 4's signal line has a 4 pF decap and about 2.35 kOhm.
+* Slice 4's signal line has a 4 pF decap and about 2.35 kOhm. Each resistor
+* is then shortened so that, with the pass pfet's 2 kOhm at ss_cold on the
+* switched lines, the line keeps its time constant with its local gate
+* decaps (about 110 fF a signal cascode and 80 fF a dump cascode). With the
+* resistors kept, the tank current fell 0.46 dB short when READY rose at
+* ss_cold.
 
-Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal2  signal_drive2   CGS2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal3  signal_drive3   CGS3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal4  signal_drive4   CGS4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=1.58
-Xline_dump1    dump_drive1     CGD1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump2    dump_drive2     CGD2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump3    dump_drive3     CGD3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.52
+Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.43
+Xline_signal2  signal_drive2   CGS2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.14
+Xline_signal3  signal_drive3   CGS3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.63
+Xline_signal4  signal_drive4   CGS4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=0.86
+Xline_dump1    dump_drive1     CGD1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.51
+Xline_dump2    dump_drive2     CGD2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.29
+Xline_dump3    dump_drive3     CGD3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.90
+Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.25
 
 * ----------------------------------------------------------------------------
 * Steering drivers

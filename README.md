@@ -49,7 +49,7 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 
 | Cell | Contents |
 |---|---|
-| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4 with a slow inverter pair on both pass gates, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm on slice 4's signal line), a local nfet decap under every cascode, and the 5.7 Ohm TANK series resistor Rs; drawn |
+| scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4 with a slow inverter pair on both pass gates, 9 gate-line resistors of about 1.6 to 4.5 kOhm, a local nfet decap under every cascode, and the 5.7 Ohm TANK series resistor Rs; drawn |
 | scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 25 Ohm and 0.4 pF snubber on SRC |
 | scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
 | scull_tank | Ld of 5 nH, a 2.6 fF trim Ct, a 0.94 kOhm damping resistor Rd and the series match Cm of 0.57 pF |
