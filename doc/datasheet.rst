@@ -43,12 +43,20 @@ where it would reach TANK in antiphase to the signal current. A small share
 of it still reaches VDDA through the feed.
 
 The cascode gates of each slice are driven through a gate resistor and a
-MIM decap, so each gate line is an RF ground. Every line has 4.7 kOhm and
-2 pF, except slice 4's signal line, which carries eight cascode gates and
-has 4 pF behind 2.35 kOhm (res_high_po, l 1.58 um), so that its settling
-stays short. In the level above, each line reaches its decap through a run
-estimated at 10 Ohm and 0.15 nH, because the capacitance-only extraction
-of the core holds neither.
+MIM decap, so each gate line is an RF ground. Every line has a 2 pF decap
+outside the core, except slice 4's signal line, which carries eight cascode
+gates and has 4 pF. Every cascode gate also has a local decap in the core, an nfet
+in inversion beside it (2.5/6 um under a signal cascode, about 110 fF, and
+1.8/6 um under a dump cascode, about 80 fF), so the cascodes' RF ground
+does not rest on the run to the outside decap. The gate resistors
+(res_high_po, 0.86 to 3.52 um long, about 1.6 to 4.5 kOhm at tt) are sized
+so that each line, with its local decaps and, on a switched line, the pass
+pfet's 2 kOhm at ss_cold, keeps the time constant it had with 4.7 kOhm
+(2.35 kOhm on slice 4's signal line) before the local decaps were drawn.
+In the level above, each
+line reaches its outside decap through a run estimated at 10 Ohm and
+0.15 nH, because the capacitance-only extraction of the core holds
+neither.
 
 The steering is make-before-break in both directions. Each pull-down of a
 gate line has a series guard nfet of 0.6/0.5 um whose gate is the partner
@@ -63,16 +71,19 @@ sized for the code step (section 3.2). VCAS, a 2x copy of about 50 uA with
 change therefore does not pull the static gate of slice 0. Supply power at
 tt is given for every code in section 4.7.
 
-The core's TANK leaves through Rs, an 11.5 Ohm n-diffusion resistor
-(sky130_fd_pr__res_generic_nd, 22/2.1 um). The kit's cascode couples its
-drain to its source by about 0.15 fF a finger through its contacted strips,
-and with the unit drain's capacitance the active signal cascodes are a
-negative conductance above about 5 GHz. Rs turns the cascodes' output
-capacitance into loss above the band, and the signal cascodes' contacts
-cover half of each finger (diffcov 50) to reduce the coupling. The
-conductance that the core presents at TANK is positive from 0.1 to 20 GHz
-at every code and corner (sparam bench, g_tank_min_ms, extracted core, the
-design failures, note 5.10).
+The core's TANK leaves through Rs, two 11.4 Ohm n-diffusion resistors
+(sky130_fd_pr__res_generic_nd, 22/2.1 um) in parallel, 5.7 Ohm in all. The
+kit's cascode couples its drain to its source by about 1.65 fF a unit in
+the extraction, most of it within the generated fingers, and with the unit
+drain's capacitance the active signal cascodes are a negative conductance
+above about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and ff_cold with Rs
+shorted). Rs turns the cascodes' output capacitance into loss above the
+band. The cascodes' contacts cover a quarter of each finger (diffcov 25),
+and the signal cascodes' bars lie 0.7 um off the centre with TANK's buses
+below them, to reduce the coupling. The conductance that the core presents
+at TANK is positive from 0.1 to 20 GHz at every code and corner, and from
+5 to 20 GHz it is at least 0.45 mS (sparam bench, extracted core, the margin
+attempts, section 3).
 
 The input is matched by Lg of 7.5 nH and Ls of 0.45 nH, solved on the
 extracted core (the margin attempts, section 1.1). A snubber of 25 Ohm (four
@@ -83,8 +94,8 @@ crossing (sparam bench, extracted core, the design failures, note 5.11).
 With every coil's self-resonance 30% lower, K falls below 1 near 20 GHz at
 four of the eight crossings (the crossings record, section 5).
 
-The output tank is Ld of 5 nH with a 0.03 pF trim capacitor Ct and a
-1.1 kOhm damping resistor Rd, and a 0.58 pF series capacitor Cm (16.9 um
+The output tank is Ld of 5 nH with a 2.6 fF trim capacitor Ct and a
+0.94 kOhm damping resistor Rd, and a 0.57 pF series capacitor Cm (16.8 um
 square) matches it to 50 Ohm. Rd is kept because a lossless L-match around
 a coil of Q 10 cannot hold S22 at -10 dB or less over the MIM corners (the
 margin attempts, section 1.2).
@@ -111,8 +122,9 @@ sequencer netlist, which make writes from the RTL. They are listed below.
    * - scull_core
      - 16 input units, 16 signal and 16 dump cascodes (24/0.25 um),
        make-before-break steering drivers of slices 1 to 4 with a guard
-       nfet on every pull-down, 9 gate-line resistors of 4.7 kOhm (2.35 kOhm
-       on slice 4's signal line) and the 11.5 Ohm TANK resistor Rs
+       nfet on every pull-down, a slow inverter pair on both pass gates of
+       each slice, 9 gate-line resistors of about 1.6 to 4.5 kOhm, a local
+       nfet decap under every cascode and the 5.7 Ohm TANK resistor Rs
      - drawn, extracted
    * - scull_decap
      - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
@@ -126,8 +138,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
        filter and Rfeed
      - schematic
    * - scull_tank
-     - Ld of 5 nH, a 0.03 pF trim Ct, the 1.1 kOhm damping resistor Rd and
-       Cm of 0.58 pF
+     - Ld of 5 nH, a 2.6 fF trim Ct, the 0.94 kOhm damping resistor Rd and
+       Cm of 0.57 pF
      - schematic
    * - scull_coil
      - lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding
@@ -141,8 +153,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
      - generated, placed and routed
    * - scull_input
      - level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the
-       wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH on
-       every gate line
+       wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH from
+       every gate line to its outside decap
      -
    * - scull_analog
      - level above: scull_input, the tank and the wire load to RFOUT
@@ -252,20 +264,18 @@ the extracted core with the 25 Ohm and 0.4 pF SRC snubber, the dump drains
 on VDUMP and the TANK series resistor, with the 20x VCAS branch that is now
 2x. The VCAS level is the same, and the run has not been repeated.
 
-A code step makes the steering drivers draw a spike of VDDA current within
-2.3 ns of the STEER edge, because each dump pass pfet has its gate on STEER
-and its n-well on VDDA. The spike reaches 39.4% of the final current at
-ff_hot and 30.3% at tt, against the 10% design margin of row code_step,
-while from 5 ns after the edge the excursion stays under 6.5% at every
-corner (codestep bench, extracted core, in the spec run named in the bias
-records, section 3). A driver that meets 10% on the schematic core is not
-yet drawn (the margin attempts, section 2).
+A code step swings both 128 um pass gates of a slice, whose n-wells sit on
+VDDA, and each couples a spike of VDDA current into the supply. Two slow
+inverters in a chain (1/1 um pfet, 0.5/1 um nfet) drive the signal pass gate
+from STEER and the dump pass gate from the signal one, so the two gates
+swing together in opposite directions and their spikes cancel. The largest
+excursion from final is 7.26% at ff_cold and 4.81 to 5.25% at the other
+corners (codestep bench, extracted core with its local gate decaps),
+against the 10% design margin of row code_step. The tank current settles
+within 2% of final in 76 to 144 ns after the step (ss_hot slowest).
 
-The switched lines charge from VCASW, whose 20 stacks are sized so that the
-tank current, and with it the gain, settles within 2% of final in 61 ns
-(ff_cold) to 114 ns (ss_hot) after the slowest of the four steps of the
-codestep bench (85.7 ns at tt, 100.4 ns at ss_cold). The bias records,
-section 9, give the sizing runs.
+The switched lines charge from VCASW, whose 20 stacks set how fast the
+lines settle. The bias records, section 9, give the sizing runs.
 
 3.3 Power-down
 --------------
@@ -675,15 +685,16 @@ generators. The 16 units sit in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, common-centroid for each slice, with a
 dummy unit at each end. Both cascodes of each unit sit above it, and the
 four driver slices with their gate resistors and guard nfets sit to the
-right. The cascodes' metal1 strips cover only the half of each finger
-where their own bar crosses, and the signal cascodes' contacts cover half
-of each finger (diffcov 50), to keep the drain-source coupling low. TANK
-leaves the core through Rs, and VDUMP and VCASW are ports of the core. The
+right. Each cascode has its local gate decap in the gap below it. The
+cascodes' metal1 strips cover only the half of each finger where their own
+bar crosses, and their contacts cover a quarter of each finger (diffcov
+25), to keep the drain-source coupling low. TANK leaves the core through
+Rs, and VDUMP and VCASW are ports of the core. The
 extraction's fingers are folded back into one instance a device
 (layout/fold.py) for the benches of the macro, and the core's sign-off is
 ``signoff run signoff/scull_core.toml``.
 
-The core covers 7,856 um². Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
+The core covers 7,971 um². Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
 errors in the KLayout deck and in Magic's full rules, an LVS match, a
 capacitance-only extraction (1,667 fF of wiring), and the slice weights
 within 0.031% at every corner. The picture below shows the core.

@@ -483,7 +483,7 @@ signoff/pending is run in CI and printed there as unmet.
      - The records are run again on the final design, the README's results
        table and the datasheet's tables are written by doc/tables.py from
        the CI run's report.json in one call, and the history of earlier
-       designs stands in the design failures, section 12.
+       designs stands in the design failures, section 13.
      - Now: tests/test_tables.py on the report reader. Record: the records
        themselves, each naming its run, and the marks "record of an earlier
        design" in this table.

@@ -526,36 +526,87 @@ named or in scratch copies of them.
    extracted core, drivers not yet redrawn).
    A driver that meets 10% at the old current has about 10% less margin.
 
-12. Earlier designs
+12. Core redrawn with local gate decaps
+=======================================
+
+12.1 The drawn slow inverters missed the code step at ff_cold
+   The slow inverter pair of 0.5 um length, drawn in every driver slice,
+   held the VDDA excursion at a code step to 8.22% at ff_hot but gave
+   11.62% at ff_cold (codestep bench, extracted core), where the fast
+   corner's short edges outran the cancellation of the two pass gates.
+   Inverters of 1 um length halve both slews and give 7.31% at ff_cold.
+
+12.2 The longer inverter's tap ring broke psdm.1
+   The slow nfet of 1 um length widened its tap ring, and its p+ implant
+   came 0.375 um from those of the dump_n and signal_n nfets beside it. Both
+   neighbours moved out by 0.1 um.
+
+12.3 The local decaps' ring contacts broke mcon.2
+   Each local gate decap sits with its tap ring on the ring line of the row
+   below, and the contacts of both rings lay less than 0.19 um apart (1,240
+   errors). The decap's ring is drawn without contacts, and its strips reach
+   the row's VSS line on metal1.
+
+12.4 Most of the drain-to-TANK coupling lies within the fingers
+   A flat extraction of one signal cascode with its two bars alone gave
+   1.29 fF from drain to source, against 0.40 fF when the device stayed a
+   subcell, so the hierarchical test cells understated it. Quarter
+   contacts, bars 0.7 um off the centre and TANK's buses kept below them
+   brought the extracted core from 2.43 to 1.65 fF a unit. Bars outside the
+   device, contact and metal coverage from 20 to 100% gave 1.05 to 1.9 fF
+   in the test cell, so about 1.1 fF belongs to the generated fingers.
+
+12.5 The second TANK resistor detuned the output match
+   Rs was halved by a second n-diffusion resistor in parallel, whose
+   junction adds capacitance at TANK, and the lower loss at TANK raised the
+   tank's loaded Q. S22 reached -8.17 dB at ss_hot with the tank as it
+   stood. Ct fell to a 2.6 fF trim, Rd to 0.94 kOhm and Cm to 16.8 um, and
+   S22 is -10.24 dB or less at every corner (the margin attempts, section
+   3.3).
+
+12.6 The gate-decap fault no longer broke a step
+   With CGS4's outside decap moved to CGS3, the local decaps still hold
+   slice 4's cascode gates at RF, and every step still rose (0.25 dB at
+   tt). The gain law is off by 0.91 dB at tt instead, so the fault is aimed
+   at the row gain_law.
+
+12.7 The local decaps slowed the gate lines
+   The local decaps add up to 32% to a line's capacitance (0.64 pF on
+   CGD4), and the tank current fell 0.46 dB short of final when READY rose
+   at ss_cold (macro bench, extracted core), against 0.2 dB. Each gate
+   resistor is shortened so that, with the pass pfet's 2 kOhm at ss_cold,
+   its line keeps its former time constant.
+
+13. Earlier designs
 ===================
 
 The figures below belong to designs that the macro has since left. They
 are kept here, each with the run that made it, because the datasheet, the
 README and the review table describe the design as it stands.
 
-12.1 Power before the VCAS cut
+13.1 Power before the VCAS cut
    The design before VCASW drew 9.55 mW at tt, and with VCASW beside a VCAS
    branch of 0.6 mA it drew 10.85 mW at code 9 (supply bench, extracted
    core, CI run of that design), 85% of the rise being VCASW's standing
    current. At the same design the supply bench gave 12.82 mW with IREF at
    120 uA and 12.22 mW at 1.98 V (tt).
 
-12.2 Bias start-up of the model bench
+13.2 Bias start-up of the model bench
    In the design whose dump drains returned on VDDA, the model bench's
    startup_settle_ns put the supply current within 2% 0.27 to 0.41 us after
    BIAS_EN, inside the 16 dump cycles.
 
-12.3 Power-down current
+13.3 Power-down current
    The design of the first bias records drew 0.161 uA at ff_hot with EN
    low and CLK stopped (standby bench, the bias records, section 3).
 
-12.4 Tone gain at 8 points a period
+13.4 Tone gain at 8 points a period
    The macro bench's first tone had 8 points a period and read 0.33 to
    0.47 dB under the .sp S21 at 2.44 GHz, from Gear's damping of the tank
    (note 3.11 and the known traps of ngspice). The 64-point tone reads
    within about 0.06 dB.
 
-12.5 Linearity of the design before the revision
+13.5 Linearity of the design before the revision
    The two-tone IIP3 (``make iip3``) ran on the extracted core of the design
    with Lg 8.5 nH, Ls 0.7 nH, Rd 0.81 kOhm and the dump drains on VDDA, at
    tt with two tones of -30 dBm at 2.44 and 2.46 GHz. The intercept fell
@@ -564,18 +615,18 @@ README and the review table describe the design as it stands.
    the products rising 3.017 and 3.015 dB per dB. The run has not been
    repeated on the revised design.
 
-12.6 Model errors with the dump drains on VDDA
+13.6 Model errors with the dump drains on VDDA
    The model held code 15 within 0.02 dB of the transistors at the five
    corners and the eight crossings, while its S21 at code 0 lay 2.1 to
    2.5 dB above theirs and its noise figure at code 5 0.13 to 0.19 dB under
    (model bench, extracted core, the crossings record).
 
-12.7 Sequencer without the settle count
+13.7 Sequencer without the settle count
    The flow bench's cell list, its slack (setup 22.493 ns slow, hold 0.156
    ns fast) and the EN fall order (READY 89 to 182 ps ahead of BIAS_EN,
    enfall bench at the five corners) were taken on the sequencer that
    raised READY with the gain code.
 
-12.8 Core area before Rs and the guards
+13.8 Core area before Rs and the guards
    The drawn core covered 7,562 um² before the TANK series resistor and the
    guard nfets, against 7,856 um² now.

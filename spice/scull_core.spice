@@ -84,32 +84,81 @@ Xdump14  VDUMP CGD4  drain14  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad
 Xdump15  VDUMP CGD4  drain15  VSS  sky130_fd_pr__nfet_01v8  w=24 l=0.25 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * ----------------------------------------------------------------------------
+* Local gate decaps
+* ----------------------------------------------------------------------------
+* One nfet in inversion beside every cascode, gate on its line, so that the
+* cascode's RF ground no longer rests on the run to the decap outside the
+* core. About 110 fF (signal, 2.5/6 um) and 80 fF (dump, 1.8/6 um) with the
+* line at VCAS. A line at 0 V leaves its nfet depleted, but its cascodes are
+* then off.
+Xdecap_signal0   VSS  CGS0  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal1   VSS  CGS1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal2   VSS  CGS2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal3   VSS  CGS2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal4   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal5   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal6   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal7   VSS  CGS3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal8   VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal9   VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal10  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal11  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal12  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal13  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal14  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xdecap_signal15  VSS  CGS4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2.5 l=6 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+Xdecap_dump1     VSS  CGD1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump2     VSS  CGD2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump3     VSS  CGD2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump4     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump5     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump6     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump7     VSS  CGD3  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump8     VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump9     VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump10    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump11    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump12    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump13    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump14    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xdecap_dump15    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* ----------------------------------------------------------------------------
 * TANK series resistor
 * ----------------------------------------------------------------------------
 * The contacted strips of every cascode finger couple its drain to the unit
-* drain by about 2 fF, which makes the active signal cascodes a negative
-* conductance at TANK from about 5 GHz (-2 mS at 14 GHz at code 15, extracted
-* core). About 11.5 Ohm in series with the cascodes' 0.3 pF output turns it
-* into loss there, while the unit currents pass unchanged in band.
+* drain by about 1.65 fF, which makes the active signal cascodes a negative
+* conductance at TANK from about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and
+* ff_cold with the local gate decaps, extracted core). About 5.7 Ohm in
+* series with the cascodes' 0.3 pF output turns it into loss there, while the
+* unit currents pass unchanged in band. Two of the kit's shortest resistors
+* in parallel, 11.5 Ohm each.
 
-Xtank_series  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
+Xtank_series1  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
+Xtank_series2  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
 
 * ----------------------------------------------------------------------------
 * Gate line resistors
 * ----------------------------------------------------------------------------
 * About 4.7 kOhm at tt. The lines settle to 2% in about 40 ns at tt with the
 * 2 pF decap of scull_decap on the port side, and 10 kOhm would take 85 ns.
-* Slice 4's signal line has a 4 pF decap and about 2.35 kOhm.
+* Slice 4's signal line has a 4 pF decap and about 2.35 kOhm. Each resistor
+* is then shortened so that, with the pass pfet's 2 kOhm at ss_cold on the
+* switched lines, the line keeps its time constant with its local gate
+* decaps (about 110 fF a signal cascode and 80 fF a dump cascode). With the
+* resistors kept, the tank current fell 0.46 dB short when READY rose at
+* ss_cold.
 
-Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal2  signal_drive2   CGS2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal3  signal_drive3   CGS3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_signal4  signal_drive4   CGS4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=1.58
-Xline_dump1    dump_drive1     CGD1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump2    dump_drive2     CGD2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump3    dump_drive3     CGD3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
-Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.75
+Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.52
+Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.43
+Xline_signal2  signal_drive2   CGS2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.14
+Xline_signal3  signal_drive3   CGS3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.63
+Xline_signal4  signal_drive4   CGS4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=0.86
+Xline_dump1    dump_drive1     CGD1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.51
+Xline_dump2    dump_drive2     CGD2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.29
+Xline_dump3    dump_drive3     CGD3  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.90
+Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.25
 
 * ----------------------------------------------------------------------------
 * Steering drivers
@@ -118,10 +167,14 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * sits on VDDA, 0.6 V above its source at ss_cold, which raises |Vtp| to
 * about 1.06 V with VCAS at 1.0 V, so the pass pfet is just below threshold
 * there. It is 128 um wide to keep it near 2 kOhm at ss_cold and so to settle
-* a line in 80 ns. The dump pfet gate hangs on STEERk directly.
+* a line in 80 ns.
 
-* local inverter, 4/2 um for the 128 um pass gate
-* pull-down nfet, 2 um, well under the line resistor at ss_cold
+* Both pass gates are driven by slow inverters (1/1 um pfet, 0.5/1 um nfet)
+* in a chain, STEER to steer_b to dump_gate, so the two 128 um gates swing
+* together in opposite directions and their couplings into the n-wells on
+* VDDA cancel. With the dump gate on STEER and a 4/0.15 um inverter the VDDA
+* current spiked by 35% at ff_hot, and with 0.5 um long inverters by 11.6%
+* at ff_cold (extracted core).
 
 * The pass pfets take their source from VCASW, a copy of VCAS kept for the
 * switched lines, so the charge that a code change draws never pulls the
@@ -139,43 +192,51 @@ Xline_dump4    dump_drive4     CGD4  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.
 * 126 ns to settle within 2% at ss_hot against 82 ns now.
 
 * slice 1
-Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p1    steer_b1       STEER1    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n1    steer_b1       STEER1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p1 dump_gate1     steer_b1  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n1 dump_gate1     steer_b1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p1   signal_drive1  steer_b1  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n1   signal_drive1  steer_b1  signal_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m1   signal_mid1    CGD1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p1     dump_drive1    STEER1    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n1     dump_drive1    STEER1    dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p1     dump_drive1    dump_gate1 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n1     dump_drive1    dump_gate1 dump_mid1  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m1     dump_mid1      CGS1      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 2
-Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p2    steer_b2       STEER2    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n2    steer_b2       STEER2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p2 dump_gate2     steer_b2  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n2 dump_gate2     steer_b2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p2   signal_drive2  steer_b2  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n2   signal_drive2  steer_b2  signal_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m2   signal_mid2    CGD2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p2     dump_drive2    STEER2    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n2     dump_drive2    STEER2    dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p2     dump_drive2    dump_gate2 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n2     dump_drive2    dump_gate2 dump_mid2  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m2     dump_mid2      CGS2      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 3
-Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p3    steer_b3       STEER3    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n3    steer_b3       STEER3    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p3 dump_gate3     steer_b3  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n3 dump_gate3     steer_b3  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p3   signal_drive3  steer_b3  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n3   signal_drive3  steer_b3  signal_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m3   signal_mid3    CGD3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p3     dump_drive3    STEER3    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n3     dump_drive3    STEER3    dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p3     dump_drive3    dump_gate3 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n3     dump_drive3    dump_gate3 dump_mid3  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m3     dump_mid3      CGS3      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 * slice 4
-Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xsteer_p4    steer_b4       STEER4    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsteer_n4    steer_b4       STEER4    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
+Xdump_inv_p4 dump_gate4     steer_b4  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=1.0  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xdump_inv_n4 dump_gate4     steer_b4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=1.0  nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58
 Xsignal_p4   signal_drive4  steer_b4  VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 Xsignal_n4   signal_drive4  steer_b4  signal_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xsignal_m4   signal_mid4    CGD4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
-Xdump_p4     dump_drive4    STEER4    VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
-Xdump_n4     dump_drive4    STEER4    dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdump_p4     dump_drive4    dump_gate4 VCASW VDDA  sky130_fd_pr__pfet_01v8  w=128  l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+Xdump_n4     dump_drive4    dump_gate4 dump_mid4  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xdump_m4     dump_mid4      CGS4      VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.6  l=0.5  nf=1  ad=0.174 as=0.174 pd=1.78   ps=1.78
 
 .ends scull_core
