@@ -101,7 +101,7 @@ crossings: all
 # the sparam bench at each crossing with every coil's self-resonance 30% lower
 crossings_srf: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/crossings.py --benches sparam \
-		--at coil_srf_scale=0.7 --jobs 4 --out build/crossings_srf
+		--at coil_srf_scale=0.7 --jobs 2 --out build/crossings_srf
 
 # gain law with the bench's supply feed at 0.5, 1 and 2 nH, tt and ss_hot
 feed: all

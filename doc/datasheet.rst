@@ -51,8 +51,8 @@ in inversion beside it (2.5/6 um under a signal cascode, about 110 fF, and
 does not rest on the run to the outside decap. The gate resistors
 (res_high_po, 0.86 to 3.52 um long, about 1.6 to 4.5 kOhm at tt) are sized
 so that each line, with its local decaps and, on a switched line, the pass
-pfet's 2 kOhm at ss_cold, keeps the time constant it had with 4.7 kOhm
-(2.35 kOhm on slice 4's signal line) before the local decaps were drawn.
+pfet's 2 kOhm at ss_cold, settles as fast as a 4.7 kOhm line with its
+outside decap alone (2.35 kOhm on slice 4's signal line).
 In the level above, each
 line reaches its outside decap through a run estimated at 10 Ohm and
 0.15 nH, because the capacitance-only extraction of the core holds
@@ -71,7 +71,7 @@ sized for the code step (section 3.2). VCAS, a 2x copy of about 50 uA with
 change therefore does not pull the static gate of slice 0. Supply power at
 tt is given for every code in section 4.7.
 
-The core's TANK leaves through Rs, two 11.4 Ohm n-diffusion resistors
+The core's TANK leaves through Rs, two 11.5 Ohm n-diffusion resistors
 (sky130_fd_pr__res_generic_nd, 22/2.1 um) in parallel, 5.7 Ohm in all. The
 kit's cascode couples its drain to its source by about 1.65 fF a unit in
 the extraction, most of it within the generated fingers, and with the unit
@@ -85,14 +85,16 @@ at TANK is positive from 0.1 to 20 GHz at every code and corner, and from
 5 to 20 GHz it is at least 0.45 mS (sparam bench, extracted core, the margin
 attempts, section 3).
 
-The input is matched by Lg of 7.5 nH and Ls of 0.45 nH, solved on the
-extracted core (the margin attempts, section 1.1). A snubber of 25 Ohm (four
-res_high_po of 5.73/0.5 um in parallel) and 0.4 pF on SRC damps the source
-above about 17 GHz, where the winding capacitance of Ls makes the
-degeneration capacitive, and holds K above 1 to 20 GHz at every corner and
-crossing (sparam bench, extracted core, the design failures, note 5.11).
-With every coil's self-resonance 30% lower, K falls below 1 near 20 GHz at
-four of the eight crossings (the crossings record, section 5).
+The input is matched by Lg of 7.65 nH and Ls of 0.5 nH, solved on the
+extracted core by ``make match_solve`` (the margin attempts, section 1.4).
+Above about 11 GHz Ls resonates with the capacitance at SRC, so the source
+degeneration turns capacitive and the gate shows a negative resistance,
+which reaches RFIN through the winding capacitance of Lg. A snubber of
+50 Ohm (two res_high_po of 5.73/0.5 um in parallel) and 0.07 pF from RFIN
+to VSS loads the port there. It takes about 0.06 mS at 2.44 GHz and holds
+K and mu above 1 from 1 to 20 GHz at every code, at both assumed coil
+self-resonances, at every corner (rows stability_20g, stability_20g_mu and
+stability_hf_mu) and at every crossing (the crossings record).
 
 The output tank is Ld of 5 nH with a 2.6 fF trim capacitor Ct and a
 0.94 kOhm damping resistor Rd, and a 0.57 pF series capacitor Cm (16.8 um
@@ -129,8 +131,8 @@ sequencer netlist, which make writes from the RTL. They are listed below.
    * - scull_decap
      - 9 gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of
        5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on
-       VDUMP fed from VDDA through about 33 Ohm, and the 25 Ohm and 0.4 pF
-       snubber on SRC
+       VDUMP fed from VDDA through about 33 Ohm, and the 50 Ohm and
+       0.07 pF snubber at RFIN
      - schematic
    * - scull_bias
      - low-voltage cascode mirror (1:48), VCAS_REF, VCAS and its copy VCASW
@@ -152,7 +154,7 @@ sequencer netlist, which make writes from the RTL. They are listed below.
      - sequencer gate netlist, 49 sky130_fd_sc_hd cells
      - generated, placed and routed
    * - scull_input
-     - level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the
+     - level above: core, decap, bias, Lg of 7.65 nH, Ls of 0.5 nH, the
        wire loads up to TANK and a run estimate of 10 Ohm and 0.15 nH from
        every gate line to its outside decap
      -

@@ -440,10 +440,14 @@ signoff/pending is run in CI and printed there as unmet.
        gate lines find their RF ground only beyond a run estimated at
        0.15 nH.
      - high
-     - Redraw the cascodes and their strips, place local decaps for the
-       gate lines in the core, and remove Rs.
+     - Local nfet decaps under every cascode, and the cascode strips
+       redrawn, which cut the drain-to-TANK coupling from 2.43 to 1.65 fF
+       a unit. That left -0.47 mS at 9.5 GHz with Rs shorted (ff_cold,
+       code 15), so Rs stays, halved to 5.7 Ohm. Removing it needs the
+       coupling under about 0.5 fF a unit, which lies mostly within the
+       generated fingers (the margin attempts, section 3).
      - Now: rows output_margin and stability_hf_mu on the redrawn core, and
-       row s21_margin (pending).
+       row s21_margin (pending). Open: Rs is not removed.
    * - 30
      - output_passive, stability_20g_mu and s22_max_mag_20g take their
        worst at the ends of their windows, so the window and not the
@@ -456,8 +460,10 @@ signoff/pending is run in CI and printed there as unmet.
      - With every coil's self-resonance 30% lower the input port is active
        near 17 to 19 GHz.
      - high
-     - A damped SRC, and the stability rows run at both self-resonances.
-     - Now: row stability_hf_mu at both self-resonances. Record: the
+     - A snubber of 50 Ohm and 0.07 pF at RFIN in place of the SRC
+       snubber, and the stability rows run at both self-resonances.
+     - Now: rows stability_20g, stability_20g_mu and stability_hf_mu at
+       both self-resonances. Record: the
        crossings record with the lower self-resonance (make crossings_srf).
    * - 32
      - code_step reads 35% at ff_hot, because the slow inverter pair that

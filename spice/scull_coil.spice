@@ -12,8 +12,8 @@
 * lumped spiral models, simulated with one end and the substrate grounded:
 * 9.9 nH at 3.53 GHz (ind_05_220), 5.8 nH at 6.51 GHz (ind_05_125) and
 * 1.5 nH at 16.5 GHz (ind_03_90). Their fit, 24 GHz at 1 nH falling as
-* l^-0.8, gives 6.6 GHz for Ld (5 nH), 4.8 GHz for Lg (7.5 nH) and 45 GHz
-* for Ls (0.45 nH).
+* l^-0.8, gives 6.6 GHz for Ld (5 nH), 4.7 GHz for Lg (7.65 nH) and 42 GHz
+* for Ls (0.5 nH).
 
 * A record run lowers every self-resonance by setting coil_srf_scale (0.7 for
 * 30% lower), which a later .param line or `--at coil_srf_scale=0.7` does.

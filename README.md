@@ -49,13 +49,13 @@ layout/scull_core.tcl from the PDK's device generators, and make writes its
 | Cell | Contents |
 |---|---|
 | scull_core | 16 input units (24/0.15 um each), 16 signal and 16 dump cascodes (24/0.25 um), make-before-break steering drivers of slices 1 to 4 with a slow inverter pair on both pass gates, 9 gate-line resistors of about 1.6 to 4.5 kOhm, a local nfet decap under every cascode, and the 5.7 Ohm TANK series resistor Rs; drawn |
-| scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 25 Ohm and 0.4 pF snubber on SRC |
+| scull_decap | gate-line decaps of 2 pF (4 pF on slice 4's signal line), Cin of 5 pF, 50 pF of VDDA decoupling and a 62 pF damped section, 25 pF on VDUMP fed from VDDA through 33 Ohm, and a 50 Ohm and 0.07 pF snubber at RFIN |
 | scull_bias | low-voltage cascode mirror (1:48), VCAS_REF, VCAS (a 2x replica copy of about 50 uA) for the static gates and VCASW (a 20x copy of about 0.6 mA) for the switched lines, lvt IREF switch and power-down clamps, RC filter and Rfeed |
 | scull_tank | Ld of 5 nH, a 2.6 fF trim Ct, a 0.94 kOhm damping resistor Rd and the series match Cm of 0.57 pF |
 | scull_coil | lumped coil, L in series with ωL/10 at 2.44 GHz, with a winding capacitance for an assumed self-resonance of 24 GHz·(L/1 nH)^-0.8 |
 | scull_seqdecap | damped VDDD decoupling of the sequencer |
 | scull_seq | sequencer gate netlist, 49 sky130_fd_sc_hd cells, generated |
-| scull_input | level above: core, decap, bias, Lg of 7.5 nH, Ls of 0.45 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate line's run to its outside decap |
+| scull_input | level above: core, decap, bias, Lg of 7.65 nH, Ls of 0.5 nH, the wire loads between blocks and an estimate of 10 Ohm and 0.15 nH for each gate line's run to its outside decap |
 | scull_analog | level above: scull_input, the tank and the wire load to RFOUT |
 | scull | the macro: scull_analog, scull_seq and scull_seqdecap |
 
