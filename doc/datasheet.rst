@@ -259,12 +259,10 @@ enable. Every code must lie within 0.5 dB of the ideal law
 law_error_max_db), which binds at the five corners without mismatch.
 Slice 4's eight cascodes feed their gate-drain current into one line, which
 therefore has a 4 pF decap. Under mismatch the law is looser. In 200
-mismatch samples of the steps bench at tt, 13 put a code more than 0.5 dB
-off the law, the worst 0.67 dB at code 0, whose one unit carries its own
-mismatch (the crossings and mismatch records, section 6). That run used
-the extracted core with the 25 Ohm and 0.4 pF SRC snubber, the dump drains
-on VDUMP and the TANK series resistor, with the 20x VCAS branch that is now
-2x. The VCAS level is the same, and the run has not been repeated.
+mismatch samples of the steps bench at tt, 31 put a code more than 0.5 dB
+off the law (30 of them at code 0), the worst 0.83 dB at code 0, whose one
+unit carries its own mismatch with a sigma of 0.26 dB (the crossings and
+mismatch records, section 6, run on this design).
 
 A code step swings both 128 um pass gates of a slice, whose n-wells sit on
 VDDA, and each couples a spike of VDDA current into the supply. Two slow

@@ -577,6 +577,18 @@ named or in scratch copies of them.
    resistor is shortened so that, with the pass pfet's 2 kOhm at ss_cold,
    its line keeps its former time constant.
 
+12.8 The gain law widened under mismatch
+   In 200 mismatch samples of the steps bench at tt on the merged design
+   (redrawn core, RFIN snubber, 2x VCAS branch), 31 samples put a code more
+   than 0.5 dB off the law, the worst 0.83 dB at code 0, against 13 and
+   0.67 dB on the design before. The nominal code-0 error rose from 0.20 to
+   0.24 dB and its sigma from 0.18 to 0.26 dB. VCAS, which alone holds
+   slice 0's cascode gate, is now a copy of two small stacks instead of
+   twenty, so its own offset sets slice 0's drain voltage against the other
+   units' more than before. That cause is likely but was not isolated by a
+   run. No row binds the law under mismatch, and the record stands in the
+   crossings and mismatch records, section 6.
+
 13. Earlier designs
 ===================
 

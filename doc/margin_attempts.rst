@@ -340,3 +340,36 @@ ff_cold with Rd at 1.09 kOhm, and lowering Rd to 0.94 kOhm cost 0.14 dB of
 S21 at ss_hot against the same Ct (16.298 against 16.162 dB with Cm
 re-solved) and 0.42 dB at ff_hot against the first point. S21 at code 15
 stays under the 16.5 dB margin at ss_hot and ff_hot.
+
+The tank scan above ran with the earlier input (the SRC snubber, Lg 7.5 nH
+and Ls 0.45 nH). The adopted input of section 1.4 lowers S21 at code 15 by
+about 0.16 dB at ss_hot against it.
+
+3.4 Three attempts at s21_margin
+--------------------------------
+
+The attempts at S21 at code 15 of at least 16.5 dB are given below, each on
+the extracted core with its fingers folded, the adopted input and every
+other block its schematic (sparam bench). The second is the best tank of
+section 3.3 that holds S22 at ss_hot, and the third removes Rs, which is
+the structural change.
+
+======  ==============================  ==========  ==========  ==============  ==================
+Number  Change                          S21 ss_hot  S21 ff_hot  S22 worst (dB)  Least G, 5-20 GHz
+                                        (dB)        (dB)                        (mS)
+======  ==============================  ==========  ==========  ==============  ==================
+1       adopted (CI run)                16.00       16.07       -10.24 ss_hot   0.466 ff_cold
+2       Rd 1.09 kOhm, Ct 1.0 um,        16.30       not run     -9.45 ss_hot    not run
+        Cm 16.9 um (section 3.3)
+3       Rs removed, tank as adopted     16.54       not run     -7.03 ff_cold   -0.508 ff_cold,
+                                                                                -0.327 ss_hot
+======  ==============================  ==========  ==========  ==============  ==================
+
+The second attempt ran with the earlier input. The third meets the margin
+at ss_hot (16.79 dB at ff_cold), but the core's conductance at TANK is
+negative from about 8.4 to 10 GHz at code 15, which fails output_margin,
+and the tank detuned by Rs's missing junctions misses S22 at ff_cold. Rs
+can go only once the drawn drain coupling is under about 0.5 fF a unit
+(section 3.1), and with it gone the tank would be solved again for S22.
+The third run edited a scratch copy of the core's schematic and of its
+folded extraction, with TANK and the cascode drain bus as one net.
