@@ -319,9 +319,29 @@ Code  Units  S21 at 2.44 GHz (dB)  Ideal (dB)  Error (dB)  Error, 200 samples (d
 ====  =====  ====================  ==========  ==========  =======================
 
 Every code lies within 0.25 dB of the law at tt. The dump current returns on
-VDUMP, which is decoupled at the core, so it stays out of Ld, and the feed
-record (``make feed``) gives the gain law with the bench's supply feed at
-0.5, 1 and 2 nH.
+VDUMP, which is decoupled at the core, so it stays out of Ld. The feed
+record below gives the gain law with the bench's supply feed at 0.5, 1 and
+2 nH, from one run of ``make feed`` (benches/feed_record.py, the feed bench
+through ``signoff sim --at lfeed_nh``) on the design as committed with this
+document, with the extracted core folded and every other block its
+schematic. Errors are against 20·log10((code + 1)/16) as the in-band mean
+of S21(code) - S21(15), the impedances are at code 0, and the VDUMP rise is
+its largest impedance over its impedance at 10 MHz.
+
+======  =========  ============  ============  ============  ===========  ============  ========  ============  =============
+Corner  Feed (nH)  Code 0 error  Code 0 move   Largest move  Law error    |Z(VDUMP)|    VDUMP     |Z(VDDA)|     VDDA peak
+                   (dB)          (dB)          (dB)          max (dB)     (Ohm)         rise      (Ohm)         (Ohm at MHz)
+======  =========  ============  ============  ============  ===========  ============  ========  ============  =============
+ss_hot  0.5        +0.201        -0.007        0.007         0.201        2.30          1.000     1.26          5.16 at 832
+ss_hot  1          +0.207        +0.000        0.000         0.207        2.30          1.000     1.17          6.49 at 525
+ss_hot  2          +0.210        +0.003        0.003         0.210        2.30          1.000     1.13          9.21 at 331
+tt      0.5        +0.229        -0.012        0.012         0.238        2.57          1.000     1.36          4.95 at 832
+tt      1          +0.240        +0.000        0.000         0.242        2.57          1.000     1.26          6.68 at 525
+tt      2          +0.245        +0.005        0.005         0.245        2.57          1.000     1.21          10.16 at 347
+======  =========  ============  ============  ============  ===========  ============  ========  ============  =============
+
+Code 0 moves by at most 0.012 dB from the 1 nH feed, against the record's
+check of 0.2 dB.
 
 8. Model at the crossings
 =========================

@@ -45,9 +45,30 @@ Lg (nH)  Ls (nH)  S11 (dB)  S21 (dB)   NF (dB)
 
 S11 of -15 dB needs Ls of about 0.45 nH or more, and every step of Ls costs
 noise figure and gain. A gate-source capacitor was also swept at ss_hot
-(0, 0.15 and 0.3 pF with the match re-solved, ``benches/noise_sweep.py``),
-and it raised NF at code 15 by 0.27 and 0.73 dB on the schematic core, so it
-was not adopted.
+(0, 0.15 and 0.3 pF), each with the match searched again for S11, and it
+raised NF at code 15, so it was not adopted. The sweep was run again on the
+design as committed with this document, by ``python3 benches/noise_sweep.py
+--schematic`` (make noise_sweep without the extraction), on the schematic
+of scull_core with every other block its schematic, because the folded
+extraction numbers its devices and the script groups the noise
+contributions by device name. The shares are of the excess noise power at
+2.44 GHz.
+
+The sweep is given below.
+
+========  =======  =======  ========  ==========  =========  ========  ===========  =============
+Cgs (pF)  Lg (nH)  Ls (nH)  S11 (dB)  NF 15 (dB)  NF 5 (dB)  Lg share  Input share  Cascode share
+========  =======  =======  ========  ==========  =========  ========  ===========  =============
+0         6.40     0.34     -21.2     3.059       5.188      0.55      0.23         0.16
+0.15      5.60     0.62     -23.1     3.270       6.576      0.40      0.32         0.21
+0.3       5.50     1.10     -14.9     4.207       8.793      0.27      0.39         0.25
+========  =======  =======  ========  ==========  =========  ========  ===========  =============
+
+The capacitor lowers the share of Lg's loss, but the input devices' and
+cascodes' noise, referred through the lower transconductance of the stage,
+grows faster, and NF at code 15 rises by 0.21 and 1.15 dB. The schematic
+core lacks the extracted RFG bus, so its match and NF differ from those of
+the extracted core in section 1.4.
 
 1.2 Tank and match
 ------------------

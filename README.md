@@ -169,7 +169,7 @@ can step across a CLK edge and flip a flop.
 
 | Bench | Circuit | Analysis | Figures |
 |---|---|---|---|
-| sparam | scull_analog, 16 codes, and a copy of scull_input probed at TANK | .sp 2.4 to 2.4835 GHz (10 points), 0.1 to 10 GHz and 0.1 to 20 GHz; .ac at TANK | s21_min_db, s11_max_db, s22_max_db, k_min (to 10 GHz), k_min_20g, mu_min_20g, s22_max_mag_20g (to 20 GHz), g_tank_min_ms, code_share_pct |
+| sparam | scull_analog, 16 codes, and a copy of scull_input probed at TANK | .sp 2.4 to 2.4835 GHz (10 points), 0.1 to 10 GHz and 0.1 to 20 GHz; .ac at TANK | s21_min_db, s11_max_db, s22_max_db, k_min (to 10 GHz), k_min_20g, mu_min_20g, s22_max_mag_20g (to 20 GHz), mu_min_hf (3 to 20 GHz), g_tank_min_ms, g_tank_min_hf_ms (5 to 20 GHz), code_share_pct |
 | steps | scull_analog, 16 codes | .sp in band | range_db, step_min_db, law_error_max_db, S21 at 2.44 GHz and the error of every code |
 | noise | scull_analog, codes 15 and 5 | .noise in band, source at 290 K, noiseless load | nf_max_db, nf_rise_db |
 | macro | scull, code 15 | transient: wake-up, then a 64-point 2.44 GHz tone | wake_us, gain_db, gain_short_at_ready_db, cgs0_dip_mv, ready_rises, code_dip_share |
@@ -201,8 +201,9 @@ CORNER=ss_cold`. The sign-off of the macro is `make signoff`, and CI runs
 
 layout/scull_core.tcl draws the 16 units in one row in the slice order
 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4, with a dummy unit at each end, both
-cascodes above each unit with a local gate decap below each, the two resistors of Rs on their sides between the row and the drivers,
-and the four driver slices with their gate resistors to the right. `make layout` runs it in Magic, `make fold` extracts
+cascodes above each unit with a local gate decap below each, the two
+resistors of Rs on their sides between the row and the drivers, and the
+four driver slices with their gate resistors to the right. `make layout` runs it in Magic, `make fold` extracts
 the core with `signoff extract` and folds each device's fingers back into
 one instance (layout/fold.py), and `make picture` draws doc/scull_core.png
 from the GDS with layout/picture.py.
@@ -235,8 +236,9 @@ These runs are kept out of CI and recorded in doc/:
 - doc/design_review.rst: the review's findings, each with its fix and the
   run that covers it.
 - doc/margin_attempts.rst: the attempts at the design margins still on
-  signoff/pending. `make feed` records the gain law with a 0.5, 1 and 2 nH
-  supply feed, `make noise_sweep` the gate-source capacitor sweep, and
+  signoff/pending. `make match_solve` solves Lg and Ls on the core as
+  built, `make feed` records the gain law with a 0.5, 1 and 2 nH supply
+  feed, `make noise_sweep` the gate-source capacitor sweep, and
   `make crossings_srf` the sparam bench at the crossings with every coil's
   self-resonance 30% lower.
 - doc/failures.rst: the failures met on the way, with cause and fix, and
