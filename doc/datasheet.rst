@@ -269,10 +269,10 @@ VDDA, and each couples a spike of VDDA current into the supply. Two slow
 inverters in a chain (1/1 um pfet, 0.5/1 um nfet) drive the signal pass gate
 from STEER and the dump pass gate from the signal one, so the two gates
 swing together in opposite directions and their spikes cancel. The largest
-excursion from final is 7.26% at ff_cold and 4.81 to 5.25% at the other
-corners (codestep bench, extracted core with its local gate decaps),
-against the 10% design margin of row code_step. The tank current settles
-within 2% of final in 76 to 144 ns after the step (ss_hot slowest).
+excursion from final is 8.22% at ff_cold and 5.32 to 5.74% at the other
+corners (codestep bench, extracted core, CI run), against the 10% design
+margin of row code_step. The tank current settles within 2% of final in
+75 ns (ff_cold) to 144 ns (ss_hot, step 15 to 0) after the slowest step.
 
 The switched lines charge from VCASW, whose 20 stacks set how fast the
 lines settle. The bias records, section 9, give the sizing runs.

@@ -7,7 +7,8 @@ SCULL attempts at the open margins
 ==================================
 
 The design margins of signoff/scull.toml that are still missed are listed
-in signoff/pending with their best figures. Each attempt below was one
+in signoff/pending with their best figures, and sections 2 and 3 also keep
+the runs that drew the code step and Rs. Each attempt below was one
 ``signoff sim`` run of the bench named, on a scratch copy of the project
 with the change applied, on the extracted core with its fingers folded and
 every other block its schematic. The scratch copies are not kept. Section 1
@@ -254,7 +255,10 @@ ff_hot, with the tank settling in 115.6, 136.6, 154.3, 82.2 and 101.5 ns
 (codestep bench, extracted core). With the gate resistors then shortened
 to keep each line's time constant, the excursion is 4.81% at tt, 5.11% at
 ss_cold, 5.25% at ss_hot, 7.26% at ff_cold and 5.09% at ff_hot, with the
-tank settling in 107.4, 127.8, 144.4, 75.7 and 94.4 ns.
+tank settling in 107.4, 127.8, 144.4, 75.7 and 94.4 ns. These runs had the
+20x VCAS branch. With the 2x branch the final VDDA current is about
+0.55 mA lower, and the CI run gives 5.32% at tt, 5.51% at ss_cold, 5.67% at
+ss_hot, 8.22% at ff_cold and 5.74% at ff_hot, so row code_step is met.
 
 3. TANK conductance and the tank of the redrawn core
 ====================================================

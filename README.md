@@ -109,54 +109,60 @@ on signoff/pending with its best figure, and doc/margin_attempts.rst
 records the attempts at it.
 
 <!-- results: written by doc/tables.py from the CI run's report, do not edit -->
-Verdict of the run: SIGNOFF PARTIAL.
+Verdict of the run: SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| s21_max_code | ≥ 10 dB | 17.04 | 16.16 (ss_hot) | met |
-| nf_max_code | ≤ 4.5 dB | 2.187 | 2.716 (ss_hot) | met |
-| gain_range | ≥ 18 dB | 23.87 | 23.77 (ff_cold) | met |
-| gain_range_mismatch | ≥ 18 dB |  | 23.56 (tt sample 18) | met |
-| gain_steps | ≥ 0 dB | 0.5432 | 0.5335 (ff_cold) | met |
-| gain_steps_mismatch | ≥ 0 dB |  | 0.5261 (tt sample 3) | met |
-| nf_rise_6_units | ≤ 6.5 dB | 2.411 | 2.786 (ss_hot) | met |
-| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.411 | 2.786 (ss_hot) | met (stretch) |
-| s11_every_code | ≤ -7 dB | -15.65 | -14.38 (ff_hot) | met |
-| rollett_k | ≥ 1 | 9.667 | 8.801 (ff_cold) | met |
-| function_tt | ≥ 10 dB | 17.17 | 17.17 (tt) | met |
-| function | ≥ 10 dB | 17.17 | 16.4 (ss_hot) | met |
+| s21_max_code | ≥ 10 dB | 16.79 | 16 (ss_hot) | met |
+| nf_max_code | ≤ 4.5 dB | 2.23 | 2.769 (ss_hot) | met |
+| gain_range | ≥ 18 dB | 23.81 | 23.76 (ff_cold) | met |
+| gain_range_mismatch | ≥ 18 dB |  | 23.52 (tt sample 7) | met |
+| gain_steps | ≥ 0 dB | 0.5362 | 0.5295 (ff_cold) | met |
+| gain_steps_mismatch | ≥ 0 dB |  | 0.5136 (tt sample 7) | met |
+| nf_rise_6_units | ≤ 6.5 dB | 2.458 | 2.82 (ss_hot) | met |
+| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.458 | 2.82 (ss_hot) | met (stretch) |
+| s11_every_code | ≤ -7 dB | -16.47 | -15.41 (ff_hot) | met |
+| rollett_k | ≥ 1 | 11.95 | 10.96 (ff_cold) | met |
+| function_tt | ≥ 10 dB | 16.89 | 16.89 (tt) | met |
+| function | ≥ 10 dB | 16.89 | 16.11 (ff_hot) | met |
 | wake_up | ≤ 1 us | 0.6754 | 0.6757 (ss_cold) | met |
-| power | ≤ 12 mW |  | 9.862 (tt code=9) | met |
-| standby_current_stretch | ≤ 1 uA |  | 0.1644 (ff_hot) | met (stretch) |
-| model_agreement | ≤ 0.7 dB | 0.004018 | 0.005953 (ff_hot) | met |
+| power | ≤ 12 mW |  | 9.823 (tt code=11) | met |
+| standby_current_stretch | ≤ 1 uA |  | 0.1641 (ff_hot) | met (stretch) |
+| model_agreement | ≤ 0.7 dB | 0.004761 | 0.006542 (ff_hot) | met |
 | logic_bench | ≤ 0 | 0 | 0 (tt) | met |
 | logic_reset | ≤ 0 | 0 | 0 (tt) | met |
 | flow_setup | ≥ 0 ns | 22.45 | 22.45 (tt) | met |
 | flow_hold | ≥ 0 ns | 0.1552 | 0.1552 (tt) | met |
 | flow_routing | ≤ 0 | 0 | 0 (tt) | met |
-| s21_margin | ≥ 16.5 dB | 17.04 | 16.16 (ss_hot) | missed, pending |
-| s11_margin | ≤ -15 dB | -15.65 | -14.38 (ff_hot) | missed, pending |
-| s22_band | ≤ -10 dB | -17.02 | -10.1 (ss_hot) | met |
-| output_passive | ≥ 0.001 mS | 0.004971 | 0.004044 (ss_hot) | met |
-| stability_20g | ≥ 1 | 8.655 | 5.519 (ff_cold) | met |
-| stability_20g_mu | ≥ 1 | 1.015 | 1.012 (ff_cold) | met |
-| nf_margin | ≤ 2.7 dB | 2.187 | 2.716 (ss_hot) | missed, pending |
-| gain_law | ≤ 0.5 dB | 0.1978 | 0.2779 (ff_cold) | met |
-| ready_gain | ≤ 0.2 dB | 0.01296 | 0.1279 (ss_cold) | met |
-| ready_cgs0 | ≤ 20 mV | 0.1387 | 0.2765 (ff_cold) | met |
+| s21_margin | ≥ 16.5 dB | 16.79 | 16 (ss_hot) | missed, pending |
+| s11_margin | ≤ -15 dB | -16.47 | -15.41 (ff_hot) | met |
+| s22_band | ≤ -10 dB | -18.49 | -10.24 (ss_hot) | met |
+| output_passive | ≥ 0.001 mS | 0.004685 | 0.003713 (ss_hot) | met |
+| output_margin | ≥ 0.001 mS | 0.5691 | 0.4662 (ff_cold) | met |
+| stability_20g | ≥ 1 |  | 5.842 (ff_cold coil_srf_scale=0.7) | met |
+| stability_20g_mu | ≥ 1 |  | 1.009 (ff_cold coil_srf_scale=0.7) | met |
+| stability_hf_mu | ≥ 1 |  | 1.019 (ff_cold coil_srf_scale=0.7) | met |
+| nf_margin | ≤ 2.7 dB | 2.23 | 2.769 (ss_hot) | missed, pending |
+| gain_law | ≤ 0.5 dB | 0.2422 | 0.2945 (ff_cold) | met |
+| ready_gain | ≤ 0.2 dB | 0.007881 | 0.1863 (ss_cold) | met |
+| ready_cgs0 | ≤ 20 mV | 0.2946 | 0.4344 (ff_cold) | met |
 | wake_margin | ≤ 0.7 us | 0.6754 | 0.6757 (ss_cold) | met |
-| code_step | ≤ 10 % | 30.32 | 39.39 (ff_hot) | missed, pending |
-| power_margin | ≤ 10 mW |  | 9.862 (tt code=9) | met |
+| code_step | ≤ 10 % | 5.32 | 8.223 (ff_cold) | met |
+| power_margin | ≤ 10 mW |  | 9.823 (tt code=11) | met |
 | iref_headroom | ≤ 0.15 V | 0.05746 | 0.06905 (ss_cold) | met |
 | iref_compliance | ≥ 0.8, ≤ 1 V | 0.881 | 0.8284 (ff_hot) | met |
-| model_code0 | ≤ 0.5 dB | 0.06723 | 0.118 (ff_cold) | met |
+| model_code0 | ≤ 0.5 dB | 0.0734 | 0.1277 (ff_cold) | met |
 <!-- end of results -->
 
 The drawn core has its own configuration, signoff/scull_core.toml, whose
 `signoff run` checks DRC in the KLayout deck and Magic's full rules, LVS, a
 capacitance-only extraction, and its row on the slice weights (DC current
 of slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) at every
-corner.
+corner. It ends in SIGNOFF PASS.
+
+.ci/run on a fresh clone with an empty HOME, which builds everything, runs
+both configurations and the tests, took 650 s (10.8 minutes) on 8 cores,
+and the macro's configuration took 565 s of it.
 
 ## 4. Benches
 
