@@ -398,3 +398,14 @@ can go only once the drawn drain coupling is under about 0.5 fF a unit
 (section 3.1), and with it gone the tank would be solved again for S22.
 The third run edited a scratch copy of the core's schematic and of its
 folded extraction, with TANK and the cascode drain bus as one net.
+
+A fourth run estimated a structural cure of the coupling itself. With Rs
+removed as in the third attempt, every cascode was halved to 12/0.25 um
+(6 fingers) in the schematic and in the folded extraction, and the 16
+drain-to-TANK couplings of the extraction were halved with them, since they
+scale with the cascode's width. The least conductance of the core from 5 to
+20 GHz was still -0.158 mS at ss_hot, -0.244 mS at ss_cold and -0.294 mS at
+ff_cold (code 15, 9.5 to 10.9 GHz, sparam bench), so a narrower cascode
+alone does not remove the need for Rs. The tank was not solved again for
+the smaller output capacitance, so that run's S21 and S22 are no figures
+of a design.
