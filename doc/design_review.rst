@@ -266,7 +266,7 @@ schematic unless the run is said to use the extracted core.
      - Make-before-break steering. The dump pull-down has a weak nfet in
        series whose gate is the slice's signal line, so a dump line falls
        only once its signal line has risen.
-     - Now: codestep bench at every corner (row code_step, pending), which
+     - Now: codestep bench at every corner (row code_step, met), which
        prints the tank's settling after each step, and the macro bench's
        code_dip_share. Record of an earlier design: with the first guard,
        the extracted core's VDDA current stayed at 98.3 to 99.4% of final
@@ -401,8 +401,8 @@ signoff/pending is run in CI and printed there as unmet.
      - high
      - Each signal-line pull-down has a series guard gated by its dump line.
      - Now: row code_step (codestep bench, 0 to 15, 15 to 0, 7 to 8 and 8
-       to 7), on signoff/pending for the drivers' VDDA spike
-       (the design failures, note 2.10). The tank settles in every direction.
+       to 7), met at every corner with the slow inverter pair drawn (8.22%
+       at ff_cold in the CI run). The tank settles in every direction.
    * - 25
      - An idle VCAS branch would starve a code step.
      - high
