@@ -392,8 +392,9 @@ Number  Change                          S21 ss_hot  S21 ff_hot  S22 worst (dB)  
 
 The second attempt ran with the earlier input. The third meets the margin
 at ss_hot (16.79 dB at ff_cold), but the core's conductance at TANK is
-negative from about 8.4 to 10 GHz at code 15, which fails output_margin,
-and the tank detuned by Rs's missing junctions misses S22 at ff_cold. Rs
+negative at code 15, least at 8.7 GHz (ss_hot) and 10.0 GHz (ff_cold),
+which fails output_margin, and the tank detuned by Rs's missing junctions
+misses S22 at ff_cold. Rs
 can go only once the drawn drain coupling is under about 0.5 fF a unit
 (section 3.1), and with it gone the tank would be solved again for S22.
 The third run edited a scratch copy of the core's schematic and of its
