@@ -88,11 +88,23 @@ def scratch_config(source, limits):
     return "\n".join(lines)
 
 
-def bench_config(folder, name, benches):
+def validated(folder, name, text):
+    """Write a scratch configuration and check it with signoff validate."""
+    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
+    path = os.path.join(folder, name)
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write(text)
+    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
+    if check.returncode != 0:
+        raise CrossingError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
+    return path
+
+
+def bench_config(folder, name, benches, script="a bench script"):
     """A scratch configuration of the sign-off cells with the benches given, validated."""
     with open(os.path.join(ROOT, CONFIG), "rb") as handle:
         source = tomllib.load(handle)
-    lines = [f"# Written by a bench script from {CONFIG}. Not a sign-off.", "", f'include = "{LIMITS}"', ""]
+    lines = [f"# Written by {script} from {CONFIG}. Not a sign-off.", "", f'include = "{LIMITS}"', ""]
     for key in ("library", "spice", "vars"):
         if key in source:
             lines += table_lines(f"[{key}]", source[key])
@@ -100,14 +112,7 @@ def bench_config(folder, name, benches):
         lines += table_lines("[[cell]]", cell)
     for bench in benches:
         lines += table_lines("[[bench]]", bench)
-    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
-    path = os.path.join(folder, name)
-    with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write("\n".join(lines))
-    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        raise CrossingError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
-    return path
+    return validated(folder, name, "\n".join(lines))
 
 
 def write_config(folder):
@@ -115,14 +120,7 @@ def write_config(folder):
         source = tomllib.load(handle)
     with open(os.path.join(ROOT, LIMITS), "rb") as handle:
         limits = tomllib.load(handle)
-    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
-    path = os.path.join(folder, "crossings.toml")
-    with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write(scratch_config(source, limits))
-    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        raise CrossingError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
-    return path, limits
+    return validated(folder, "crossings.toml", scratch_config(source, limits)), limits
 
 
 # ----------------------------------------------------------------------------

@@ -9,14 +9,11 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import table_lines  # noqa: E402
+from crossings import CrossingError, bench_config  # noqa: E402
 
-CONFIG = "signoff/scull.toml"
-LIMITS = "signoff/scull.limits.toml"
 OUT    = "build/iip3"
 CORNER = "tt"
 
@@ -47,25 +44,10 @@ class RecordError(Exception):
 
 def write_config(folder):
     """Cells of the sign-off configuration with the iip3 bench alone."""
-    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
-        source = tomllib.load(handle)
-    lines = [f"# Written by benches/iip3_record.py from {CONFIG}. Not a sign-off.", "",
-             f'include = "{LIMITS}"', ""]
-    for key in ("library", "spice", "vars"):
-        if key in source:
-            lines += table_lines(f"[{key}]", source[key])
-    for cell in source.get("cell", []):
-        lines += table_lines("[[cell]]", cell)
-    lines += table_lines("[[bench]]", BENCH)
-
-    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
-    path = os.path.join(folder, "iip3.toml")
-    with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write("\n".join(lines))
-    check = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        raise RecordError(f"signoff validate {path} failed:\n{check.stdout}{check.stderr}")
-    return path
+    try:
+        return bench_config(folder, "iip3.toml", [BENCH], script="benches/iip3_record.py")
+    except CrossingError as error:
+        raise RecordError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

@@ -93,7 +93,7 @@ def write_config(folder):
     relative = os.path.relpath(folder, ROOT)
     benches = [{"name": bench, "deck": os.path.join(relative, f"{bench}.sp")} for bench in ("solve_s11", "solve_nf")]
     try:
-        return bench_config(relative, "match_solve.toml", benches)
+        return bench_config(relative, "match_solve.toml", benches, script="benches/match_solve.py")
     except CrossingError as error:
         raise SolveError(str(error)) from None
 

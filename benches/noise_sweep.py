@@ -203,7 +203,7 @@ def write_config(folder):
     benches = [{"name": f"{kind}_{tag(capacitor_pf)}", "deck": os.path.join(folder, f"{kind}_{tag(capacitor_pf)}.sp")}
                for capacitor_pf, _ in CAPACITORS for kind in ("match", "noise")]
     try:
-        return bench_config(folder, "noise_sweep.toml", benches)
+        return bench_config(folder, "noise_sweep.toml", benches, script="benches/noise_sweep.py")
     except CrossingError as error:
         raise SweepError(str(error)) from None
 

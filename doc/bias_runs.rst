@@ -36,12 +36,13 @@ to 1.1 V at ss_cold, tt and ff_hot.
 =======
 
 Each figure below comes from one run of the command given in its section.
-The bias, supply and codestep benches are part of the sign-off
-configuration, and sections 3, 4, 8 and 9 come from them on the extracted
-core (the folded extraction of the drawn scull_core, every other block its
-schematic) with the 2x VCAS branch. The other decks are records, kept out
-of CI because of their run time or because they carry no row, and are run
-through their own configuration.
+The bias, standby, supply and codestep benches are part of the sign-off
+configuration. Sections 3 and 4 cite the CI run of the design as committed
+with this record, whose figures at every corner are written into sections
+4.7 to 4.9 of the datasheet, on the extracted core (the folded extraction
+of the drawn scull_core, every other block its schematic). The other decks
+are records, kept out of CI because of their run time or because they carry
+no row, and are run through their own configuration.
 
 Sections 5 to 7 are records of an earlier design. They were run on the
 schematic core before the guard nfets of the steering, the damped output
@@ -53,47 +54,24 @@ commands in each section repeat every run.
 
 The bias bench steps BIAS_EN from low to high at 100 ns through the
 analog-level fixture at code 0, and takes each final value as the mean from
-1.6 to 1.95 us after the edge. Its figures below come from the spec run of
-this design (``signoff run signoff/scull.toml --only spec -j 2``, extracted
-core), in which rows iref_headroom and iref_compliance run the bench at
-every corner. The table lists the pin voltage, the mirror node
-(v(xdut.xinput.xbias.mg)), the drop across the switch, the reference
-current into the pin and the units' current over 48 times that current.
+1.6 to 1.95 us after the edge. Rows iref_headroom and iref_compliance run it
+at every corner, and section 4.8 of the datasheet lists the pin voltage, the
+mirror node (v(xdut.xinput.xbias.mg)), the drop across the switch, the
+reference current into the pin and the units' current over 48 times that
+current from the CI run.
 
-========  ==========  ========  ========  ========  ========
-Corner    Pin (V)     Mirror    Drop (V)  IREF      Ratio
-                      node (V)            (uA)
-========  ==========  ========  ========  ========  ========
-tt        0.881       0.823     0.057     99.98     0.966
-ss_cold   0.955       0.886     0.069     99.96     0.972
-ss_hot    0.886       0.823     0.063     99.97     0.978
-ff_cold   0.878       0.827     0.051     99.99     0.951
-ff_hot    0.828       0.776     0.052     100.00    0.960
-========  ==========  ========  ========  ========  ========
-
-The drop stays under 70 mV at every corner, against the 0.15 V of row
-iref_headroom. The pin sits from 0.83 V (ff_hot) to 0.96 V (ss_cold) while
-the bias is on, inside the 0.8 to 1.0 V of row iref_compliance, so a system
-reference must deliver 100 uA at up to 1.0 V. The units carry 2.2 to 4.9%
-less than 48·IREF at code 0, mostly because the source coil's model puts
-its series resistance in the DC path (the design failures, note 1.10).
-
-The same run gives VCAS and VCASW against VCAS_REF. VCAS lies within
-0.54 mV of VCAS_REF and VCASW within 1.02 mV at every corner, from 1.10 V
-(ff_hot) to 1.16 V (ss_hot).
+In that run the drop stays under 70 mV at every corner, against the 0.15 V
+of row iref_headroom. The pin sits from 0.83 V (ff_hot) to 0.96 V (ss_cold)
+while the bias is on, inside the 0.8 to 1.0 V of row iref_compliance, so a
+system reference must deliver 100 uA at up to 1.0 V. The units carry 2.6 to
+5.4% less than 48·IREF at code 0, mostly because the source coil's model
+puts its series resistance in the DC path (the design failures, note 1.10).
+VCAS lies within 0.54 mV of VCAS_REF and VCASW within 1.02 mV at every
+corner, from 1.10 V (ff_hot) to 1.16 V (ss_hot).
 
 The standby bench pulls the open pin to the reference's supply. Its row
-binds at ff_hot only, and the table lists its currents there from the same
-spec run.
-
-==========================  ==========
-Current                     ff_hot
-==========================  ==========
-VDDA (uA)                   0.0067
-VDDD (uA)                   0.0067
-IREF pin (uA)               0.151
-Sum, idd_ua (uA)            0.164
-==========================  ==========
+binds at ff_hot only, and section 4.9 of the datasheet lists its currents
+there. Nearly all of the 0.164 uA is the IREF pin's 0.151 uA.
 
 The IREF pin current is the switch's leakage with the whole supply across
 it. In an operating point of the bias block alone at ff_hot, a 20 um lvt
@@ -104,25 +82,13 @@ drop of 73 mV at ss_cold, which set the length.
 =========================
 
 The same bias bench gives the time from the BIAS_EN edge until a node stays
-within 0.3% of its final value. The units' gate (VB, behind the RC filter
-and Rfeed) is the slow node, and VCAS and the mirror node are listed beside
-it, from the same spec run.
-
-========  ============  ==========  ==============
-Corner    VB (ns)       VCAS (ns)   Mirror node
-                                    (ns)
-========  ============  ==========  ==============
-tt        325           316         239
-ss_cold   381           383         273
-ss_hot    405           407         293
-ff_cold   257           243         192
-ff_hot    271           262         205
-========  ============  ==========  ==============
-
-ss_hot is the slowest, as the high resistor and capacitor corner makes the
-filter's pole the longest there. VCAS follows the mirror, whose final level
-it copies, and settles with VB, well inside the 16 dump cycles (500 ns)
-that follow BIAS_EN.
+within 0.3% of its final value, for the units' gate VB (behind the RC filter
+and Rfeed) and for VCAS, in section 4.8 of the datasheet. In the CI run VB
+settles in 257 ns (ff_cold) to 405 ns (ss_hot), VCAS in 245 to 410 ns and
+the mirror node in 192 to 293 ns. ss_hot is the slowest, as the high
+resistor and capacitor corner makes the filter's pole the longest there.
+VCAS follows the mirror, whose final level it copies, and settles with VB,
+well inside the 16 dump cycles (500 ns) that follow BIAS_EN.
 
 5. Wake-up after standby
 ========================
@@ -207,25 +173,25 @@ from 0.75 to 0.95 us after EN, as the sum of the VDDA, VDDD and IREF pin
 currents times the supply voltage. Its reference current is set by the
 deck's parameter iref_ua (100 uA unless a run sets it), and the supply by
 the corner's vdd. The nominal runs are the 16 of rows power and
-power_margin in the spec run of section 3. The others were run with
-``signoff sim signoff/scull.toml supply --corner tt --at code=N`` and
-``--at iref_ua=120`` or ``--at vdd=1.98`` (extracted core). The table lists
-the power in mW.
+power_margin in the CI run. The others were run on the design as committed
+with this record with ``signoff sim signoff/scull.toml supply --corner tt
+--at code=0,9,15`` and ``--at iref_ua=120`` or ``--at vdd=1.98``
+(extracted core). The table lists the power in mW.
 
 ===============================  ========  ========  ========  ==========
 Condition at tt                  Code 0    Code 9    Code 15   Row
 ===============================  ========  ========  ========  ==========
-IREF 100 uA, 1.80 V              9.854     9.862     9.860     ≤ 10
-IREF 120 uA, 1.80 V              11.687    11.699    11.696
-IREF 100 uA, 1.98 V              11.016    11.026    11.023
+IREF 100 uA, 1.80 V              9.813     9.823     9.823     ≤ 10
+IREF 120 uA, 1.80 V              11.634    11.647    11.646
+IREF 100 uA, 1.98 V              10.971    10.982    10.982
 ===============================  ========  ========  ========  ==========
 
-Over the 16 codes at nominal conditions the power runs from 9.854 mW (code
-0) to 9.862 mW (codes 9 and 10), 0.14 mW inside row power_margin. The
-power follows IREF, because every branch of the bias and the units copies
-it, and at 120 uA it rises by 19%. At 1.98 V the same currents draw 10%
-more, and the units and the cascode branches add about 2% through their
-output conductance. Rows power and power_margin bind at the nominal
+Over the 16 codes at nominal conditions the power runs from 9.813 mW (code
+0) to 9.824 mW, 0.18 mW inside row power_margin (datasheet, section 4.7).
+The power follows IREF, because every branch of the bias and the units
+copies it, and at 120 uA it rises by 19%. At 1.98 V the same currents draw
+10% more, and the units and the cascode branches add about 2% through
+their output conductance. Rows power and power_margin bind at the nominal
 conditions only, and both extra cases stay under the 12 mW of row power.
 
 
@@ -237,7 +203,9 @@ pfets of the steering drivers. Those pfets sit near threshold at ss_cold,
 so a VCASW that sags under the line current slows the step. The codestep
 bench (``signoff sim signoff/scull.toml codestep --corner CORNER``,
 extracted core, VCAS at 2x) was run with the VCASW copy at 10 to 28 replica
-stacks, each stack with its share of the pfet mirror. The VCASW current at
+stacks, each stack with its share of the pfet mirror. These runs had the
+core as it was before its redraw, with the fast inverter on each driver and
+no local gate decaps. The VCASW current at
 tt is scaled from the 0.61 mA of 20 stacks. The table lists the longest
 time, over the four steps, for the tank current to stay within 2% of final.
 The same settling bounds a gain update while READY is high, which this
@@ -262,9 +230,10 @@ while at ss_hot the step from 15 to 0 changes by only 11 ns over the same
 range, because there the falling signal line waits on its weak guard nfet.
 Three times the VCASW decap (12 pF) moved the ss_cold figure by under 1 ns,
 because the sag is set by the stacks' conductance and not by the first
-charge. VCASW keeps 20 stacks. The slowest step then settles in 100 ns at
-ss_cold and 114 ns at ss_hot, inside the 140 ns but not the 100 ns end of
-the time left for the lines, and at ss_hot the remainder is set by the
-guard nfet of the core rather than by VCASW. Each further 4 stacks would
-cost about 0.22 mW at tt, against the 0.14 mW by which the power meets row
-power_margin.
+charge. VCASW keeps 20 stacks. On the redrawn core, with the slow
+inverter pair and the local gate decaps, the CI run gives 75 ns (ff_cold)
+to 144 ns (ss_hot, step 15 to 0) for the slowest step, and 127 ns at
+ss_cold. That lies past the 140 ns end of the time left for the lines at
+ss_hot, where the falling signal line waits on its weak guard nfet rather
+than on VCASW. Each further 4 stacks would cost about 0.22 mW at tt,
+against the 0.18 mW by which the power meets row power_margin.

@@ -76,8 +76,8 @@ The core's TANK leaves through Rs, two 11.5 Ohm n-diffusion resistors
 kit's cascode couples its drain to its source by about 1.65 fF a unit in
 the extraction, most of it within the generated fingers, and with the unit
 drain's capacitance the active signal cascodes are a negative conductance
-above about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and ff_cold with Rs
-shorted). Rs turns the cascodes' output capacitance into loss above the
+above about 5 GHz (-0.51 mS at 10.0 GHz at code 15 and ff_cold with Rs
+removed, the margin attempts, section 3.4). Rs turns the cascodes' output capacitance into loss above the
 band. The cascodes' contacts cover a quarter of each finger (diffcov 25),
 and the signal cascodes' bars lie 0.7 um off the centre with TANK's buses
 below them, to reduce the coupling. The conductance that the core presents
@@ -87,8 +87,9 @@ attempts, section 3).
 
 The input is matched by Lg of 7.65 nH and Ls of 0.5 nH, solved on the
 extracted core by ``make match_solve`` (the margin attempts, section 1.4).
-Above about 11 GHz Ls resonates with the capacitance at SRC, so the source
-degeneration turns capacitive and the gate shows a negative resistance,
+Above the resonance of Ls with the capacitance at SRC (near 11 GHz, an
+estimate) the source degeneration turns capacitive and the gate shows a
+negative resistance,
 which reaches RFIN through the winding capacitance of Lg. A snubber of
 50 Ohm (two res_high_po of 5.73/0.5 um in parallel) and 0.07 pF from RFIN
 to VSS loads the port there. It takes about 0.06 mS at 2.44 GHz and holds
@@ -643,39 +644,10 @@ settings and the paths are in the sequencer flow record.
 -----------------
 
 The enfall bench wakes the whole macro at code 15 and drops EN 7.25 ns
-after a CLK edge. The falls of READY and of BIAS_EN, at half the supply
-after the EN pin, are listed below (``signoff sim signoff/scull.toml enfall
---corner CORNER``, extracted core, the synthesised netlist of the sequencer
-with its settle count, one run at each corner).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 12 12
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - READY falls after EN (ns)
-     - 0.186
-     - 0.323
-     - 0.297
-     - 0.134
-     - 0.130
-   * - BIAS_EN falls after EN (ns)
-     - 0.366
-     - 0.576
-     - 0.563
-     - 0.253
-     - 0.272
-   * - BIAS_EN after READY (ps)
-     - 181
-     - 253
-     - 266
-     - 119
-     - 141
+after a CLK edge. READY falls 130 to 324 ps after the EN pin and 112 to
+278 ps ahead of BIAS_EN at the five corners (extracted core, the
+synthesised netlist of the sequencer). The sequencer flow record, section
+6, gives the run at each corner.
 
 7. Layout
 =========
@@ -696,8 +668,8 @@ extraction's fingers are folded back into one instance a device
 
 The core covers 7,971 um². Its sign-off in the CI run ended in SIGNOFF PASS with zero DRC
 errors in the KLayout deck and in Magic's full rules, an LVS match, a
-capacitance-only extraction (1,667 fF of wiring), and the slice weights
-within 0.031% at every corner. The picture below shows the core.
+capacitance-only extraction (1,774 fF of wiring), and the slice weights
+within 0.016% at every corner. The picture below shows the core.
 
 .. image:: scull_core.png
    :alt: drawn scull_core

@@ -190,7 +190,7 @@ it stands beside it.
      - Now: flow bench (rows flow_setup, flow_hold, flow_routing), with the
        cells it changes in the sequencer flow record. Record: the enfall
        bench at the five corners on the extracted core, where READY falls
-       119 to 266 ps ahead of BIAS_EN (datasheet, section 6.4).
+       112 to 278 ps ahead of BIAS_EN (datasheet, section 6.4).
    * - 14
      - The logic bench's model parameters. A command with no_corners cannot
        read the model bench's results, since benches share none. A count
@@ -442,10 +442,11 @@ signoff/pending is run in CI and printed there as unmet.
      - high
      - Local nfet decaps under every cascode, and the cascode strips
        redrawn, which cut the drain-to-TANK coupling from 2.43 to 1.65 fF
-       a unit. That left -0.47 mS at 9.5 GHz with Rs shorted (ff_cold,
+       a unit. That left -0.51 mS at 10.0 GHz with Rs removed (ff_cold,
        code 15), so Rs stays, halved to 5.7 Ohm. Removing it needs the
-       coupling under about 0.5 fF a unit, which lies mostly within the
-       generated fingers (the margin attempts, section 3).
+       coupling under about 0.5 fF a unit, and most of what is left lies
+       within the generated fingers (the margin attempts, sections 3.1 and
+       3.4).
      - Now: rows output_margin and stability_hf_mu on the redrawn core, and
        row s21_margin (pending). Open: Rs is not removed.
    * - 30

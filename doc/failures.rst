@@ -472,8 +472,8 @@ named or in scratch copies of them.
    With every coil's self-resonance 30% lower, the magnitude of S11 stayed
    above 1 from about 12.6 to 22 GHz at every code at ss_hot_low_rc (1.0046
    at 15.9 GHz, K of -142 at 20 GHz at code 0), and mu fell to -1.04 at
-   ff_cold (sparam bench). Above about 11 GHz Ls resonates with the
-   capacitance at SRC, so the degeneration turns capacitive and the gate
+   ff_cold (sparam bench). Above about 11 GHz (an estimate) Ls resonates
+   with the capacitance at SRC, so the degeneration turns capacitive and the gate
    shows a negative resistance. The snubber's capacitor adds to that
    capacitance, so a larger one gained little (0.8 pF reached 0.993 and cost
    0.2 dB of S21). The SRC snubber was replaced by 50 Ohm and 0.07 pF from
@@ -498,8 +498,8 @@ named or in scratch copies of them.
    frequency, and rows output_margin and stability_hf_mu hold them. The
    conductance from 5 GHz still takes its least value at 5.0 GHz at code 15
    (0.68 to 1.19 mS over the five corners, 0.58 mS at ff_cold with every
-   coil's self-resonance 30% lower), because it rises with frequency over
-   that window.
+   coil's self-resonance 30% lower, with the 11.5 Ohm Rs of that design),
+   because it rises with frequency over that window.
 
 11. Bias power
 ==============
@@ -510,7 +510,7 @@ named or in scratch copies of them.
    power at tt rose from 9.55 to 10.85 mW. VCAS is now a 2x copy of the
    VCAS_REF stack (8/0.5 um pfet, two stacks, about 50 uA), which holds the
    same level, and the power at tt fell to 9.86 mW at code 9 (supply bench,
-   extracted core).
+   extracted core before its redraw).
 
 11.2 A weaker VCASW slowed the code step at ss_cold
    With the VCASW copy cut to 14 and 10 stacks, the tank took 111 and
@@ -641,4 +641,4 @@ README and the review table describe the design as it stands.
 
 13.8 Core area before Rs and the guards
    The drawn core covered 7,562 um² before the TANK series resistor and the
-   guard nfets, against 7,856 um² now.
+   guard nfets, and 7,856 um² with one resistor of Rs, against 7,971 um² now.

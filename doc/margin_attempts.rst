@@ -7,7 +7,7 @@ SCULL attempts at the open margins
 ==================================
 
 The design margins of signoff/scull.toml that are still missed are listed
-in signoff/pending with their best figures, and sections 2 and 3 also keep
+in signoff/pending with their best figures. Sections 2 and 3 also keep
 the runs that drew the code step and Rs. Each attempt below was one
 ``signoff sim`` run of the bench named, on a scratch copy of the project
 with the change applied, on the extracted core with its fingers folded and
@@ -195,8 +195,11 @@ meets s11_margin at every corner (-15.36 dB at ff_hot, code 8) and misses
 nf_margin by 0.082 dB. Without any damping the noise figure is 2.700 dB at
 the old match, and solving the match for S11 of -15 dB cost 0.026 dB with
 the old damping (attempt 2 against attempt 1), so no stable input tried
-here meets both rows. The adopted point also lowers
-S21 at ss_hot to 16.00 dB (sparam bench), against 16.16 dB before.
+here meets both rows. The adopted point also lowers S21 at ss_hot to
+16.00 dB (sparam bench), against 16.16 dB before. These runs had the core
+before its redraw. ``make match_solve`` on the redrawn core chose the same
+Lg and Ls, and the CI run gives S11 of -15.41 dB (ff_hot) and NF of
+2.769 dB (ss_hot) there.
 
 2. VDDA current at a code step
 ==============================

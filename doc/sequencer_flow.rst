@@ -166,19 +166,20 @@ net crosses half the supply, from the EN pin of the macro to the READY pin
 and to the BIAS_EN net inside it (xdut.bias_en).
 
 Each column below is one run of the enfall bench under
-``signoff sim signoff/scull.toml enfall --corner CORNER``. scull_core is its folded
-extraction from the drawn layout, the sequencer is the synthesised netlist
-of kit cells, and every other block is its schematic. Around the edges
-the simulator's time points lie 30 to 40 ps apart at tt.
+``signoff sim signoff/scull.toml enfall --corner CORNER`` on the design as
+committed with this record. scull_core is its folded extraction from the
+drawn layout, the sequencer is the synthesised netlist of kit cells, and
+every other block is its schematic. The runs shared 8 cores with other
+runs, so their analysis times are an upper bound.
 
 ========================  =====  =======  ======  =======  =======
 Figure                    tt     ss_cold  ss_hot  ff_cold  ff_hot
 ========================  =====  =======  ======  =======  =======
-ready_fall_ns             0.227  0.392    0.370   0.158    0.165
-bias_en_fall_ns           0.360  0.566    0.553   0.247    0.271
-bias_en_after_ready_ps    133    174      182     89       106
-Analysis time (s)         44     42       51      84       51
+ready_fall_ns             0.186  0.324    0.280   0.138    0.130
+bias_en_fall_ns           0.365  0.577    0.558   0.250    0.272
+bias_en_after_ready_ps    178    253      278     112      142
+Analysis time (s)         67     66       65      116      74
 ========================  =====  =======  ======  =======  =======
 
-READY falls first at every corner, by 89 ps at ff_cold to 182 ps at
+READY falls first at every corner, by 112 ps at ff_cold to 278 ps at
 ss_hot. The record has no row in the specification.

@@ -66,10 +66,11 @@ XCca   VCAS   VSS      sky130_fd_pr__cap_mim_m3_1  w=44.6  l=44.6               
 
 * switched-line copy of the VCAS buffer
 * A 20x copy, about 0.6 mA, because the pass pfets are near threshold at
-* ss_cold and lose drive with every mV that VCASW sags. After the slowest
-* code step at ss_cold the tank settled to 2% in 111 ns with 14 stacks and
-* in 100 ns with 20. Three times the decap gained under 1 ns, because the
-* sag is set by the stacks' conductance, not by the first charge.
+* ss_cold and lose drive with every mV that VCASW sags. With the drivers
+* before the slow inverter pair, 14 stacks settled the tank 11 ns later
+* than 20 after the slowest code step at ss_cold. Three times the decap
+* gained under 1 ns, because the sag is set by the stacks' conductance,
+* not by the first charge.
 XMpbw  VCASW  pg       VDDA   VDDA  sky130_fd_pr__pfet_01v8  w=80    nf=40  l=0.5   ad=11.6   as=12.18  pd=91.6   ps=96.18
 XMwt1   VCASW  VCASW    wstk1   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMwt2   VCASW  VCASW    wstk2   VSS   sky130_fd_pr__nfet_01v8  w=2     nf=1   l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -129,8 +129,8 @@ Xdecap_dump15    VSS  CGD4  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.8 l=6 nf=1 ad
 * ----------------------------------------------------------------------------
 * The contacted strips of every cascode finger couple its drain to the unit
 * drain by about 1.65 fF, which makes the active signal cascodes a negative
-* conductance at TANK from about 5 GHz (-0.47 mS at 9.5 GHz at code 15 and
-* ff_cold with the local gate decaps, extracted core). About 5.7 Ohm in
+* conductance at TANK from about 5 GHz (-0.51 mS at 10.0 GHz at code 15 and
+* ff_cold with Rs removed, extracted core). About 5.7 Ohm in
 * series with the cascodes' 0.3 pF output turns it into loss there, while the
 * unit currents pass unchanged in band. Two of the kit's shortest resistors
 * in parallel, 11.5 Ohm each.
@@ -141,14 +141,13 @@ Xtank_series2  tank_bus  TANK  VSS  sky130_fd_pr__res_generic_nd  w=22 l=2.1
 * ----------------------------------------------------------------------------
 * Gate line resistors
 * ----------------------------------------------------------------------------
-* About 4.7 kOhm at tt. The lines settle to 2% in about 40 ns at tt with the
-* 2 pF decap of scull_decap on the port side, and 10 kOhm would take 85 ns.
-* Slice 4's signal line has a 4 pF decap and about 2.35 kOhm. Each resistor
-* is then shortened so that, with the pass pfet's 2 kOhm at ss_cold on the
-* switched lines, the line keeps its time constant with its local gate
-* decaps (about 110 fF a signal cascode and 80 fF a dump cascode). With the
-* resistors kept, the tank current fell 0.46 dB short when READY rose at
-* ss_cold.
+* About 1.6 to 4.5 kOhm at tt. Each is sized so that its line, with the
+* local gate decaps (about 110 fF a signal cascode and 80 fF a dump cascode)
+* and, on a switched line, the pass pfet's 2 kOhm at ss_cold, settles as
+* fast as a 4.7 kOhm line on its 2 pF outside decap alone (about 40 ns to 2%
+* at tt). Slice 4's signal line has a 4 pF outside decap and the shortest
+* resistor. With 4.7 kOhm on every line, the local decaps left the tank
+* current 0.46 dB short when READY rose at ss_cold.
 
 Xline_signal0  VCAS            CGS0  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.52
 Xline_signal1  signal_drive1   CGS1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=3.43

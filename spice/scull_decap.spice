@@ -4,7 +4,7 @@
 
 * MIM area estimate: C = 2 fF/um2 x (w + 0.15) x (l + 0.15).
 
-.subckt scull_decap VDDA VSS RFIN VB SRC VDUMP CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
+.subckt scull_decap VDDA VSS RFIN VB VDUMP CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4
 
 * gate-line decaps, 2 pF each
 XCs0  CGS0  VSS    sky130_fd_pr__cap_mim_m3_1  w=31.5   l=31.5
@@ -29,17 +29,16 @@ XCv4  VDDA  VSS    sky130_fd_pr__cap_mim_m3_1  w=78.9   l=78.9
 * Slice 4's eight cascodes feed their gate-drain current into one line. At
 * 2 pF its reactance at 2.44 GHz let that line move with TANK and compressed
 * code 15 against codes 0 to 7 by 0.55 dB at ff_cold. 4 pF halves it, and
-* slice 4's line resistor is halved in the core to keep the settling.
+* slice 4's line resistor is the shortest in the core to keep the settling.
 
 * input snubber, 50 Ohm and 0.07 pF from RFIN
-* Ls resonates with the capacitance at SRC near 11 GHz. Above that the
-* source degeneration is capacitive and the gate shows a negative
+* Ls resonates with the capacitance at SRC near 11 GHz (an estimate). Above
+* that the source degeneration is capacitive and the gate shows a negative
 * resistance, which reached RFIN as |S11| above 1 from about 12 GHz up with
 * every coil's self-resonance 30% lower. A snubber on SRC held that only at
 * 0.8 pF, for 0.2 dB of S21. This one loads the port itself, where the
 * gate's negative resistance is seen through Lg's winding capacitance, and
-* takes about 0.06 mS at 2.44 GHz. SRC stays a port of this cell, with
-* nothing on it here, so that the input stage's instance is unchanged.
+* takes about 0.06 mS at 2.44 GHz.
 XRsn1 RFIN  snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 XRsn2 RFIN  snub  VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 XCsn  snub  VSS   sky130_fd_pr__cap_mim_m3_1  w=5.77   l=5.77

@@ -7,7 +7,7 @@
 * blocks
 Xcore   VDDA VSS RFG SRC TANK VDUMP VCAS VCASW STEER1 STEER2 STEER3 STEER4
 +       CGS0 CGS1 CGS2 CGS3 CGS4 CGD1 CGD2 CGD3 CGD4 scull_core
-Xdecap  VDDA VSS RFIN VB SRC VDUMP CGS0_DC CGS1_DC CGS2_DC CGS3_DC CGS4_DC
+Xdecap  VDDA VSS RFIN VB VDUMP CGS0_DC CGS1_DC CGS2_DC CGS3_DC CGS4_DC
 +       CGD1_DC CGD2_DC CGD3_DC CGD4_DC scull_decap
 Xbias   VDDA VSS IREF BIAS_EN VB VCAS VCASW scull_bias
 

@@ -3,19 +3,17 @@
 * ============================================================================
 
 * Ct sits across Ld, so the circulating current stays local. With the
-* extracted core (0.38 pF at TANK at code 15 and tt, the two TANK series
-* resistors' junctions included), the 20 fF run to the tank and Cm it tunes
-* the tank. Ct is kept small, because a MIM corner across the tank detunes
+* input stage's 0.38 pF at TANK (code 15 and tt, the sparam bench's probe,
+* with the extracted core, its two TANK series resistors and the 20 fF run
+* to the tank) and Cm it tunes the tank. Ct is kept small, because a MIM corner across the tank detunes
 * the match far more than through Cm, which moves only its own series
-* reactance. It was 0.10 pF against an estimated 60 fF of core wiring, a
-* 30 fF trim when the core was drawn, and it is a 2.6 fF trim since the
-* second TANK series resistor was drawn.
+* reactance. It is a 2.6 fF trim, because the second TANK series
+* resistor's junction took most of its place.
 
 * Rd holds the tank's Q near 5. With the coil's Q of 10 alone, the MIM
 * corners of +-11% detuned the match to an S22 of -4 dB. Rd costs about
-* 2 dB of S21. At 1.09 kOhm the redrawn core left S22 at -9.45 dB at ss_hot
-* and -10.59 dB at ff_cold with no Cm that met both, and 0.94 kOhm cost
-* 0.14 dB of S21 at ss_hot.
+* 2 dB of S21. At 1.09 kOhm no Cm held S22 at -10 dB at both ss_hot and
+* ff_cold on the redrawn core, and 0.94 kOhm cost 0.14 dB of S21 at ss_hot.
 
 .subckt scull_tank VDDA VSS TANK RFOUT
 

@@ -8,7 +8,7 @@
 * hangs on VDDA through its feed. Its other nets are grounded, because their
 * capacitors see no signal here.
 Xtank    vdda 0 tank rfout scull_tank
-Xdecap   vdda 0 0 0 0 vdump 0 0 0 0 0 0 0 0 0 scull_decap
+Xdecap   vdda 0 0 0 vdump 0 0 0 0 0 0 0 0 0 scull_decap
 
 * wire load and pad at RFOUT, and a noiseless 50 Ohm load
 Cw_rfout rfout   0  {cw_rfout}
