@@ -160,9 +160,10 @@ capacitance-only extraction, and its row on the slice weights (DC current
 of slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) at every
 corner. It ends in SIGNOFF PASS.
 
-.ci/run on a fresh clone with an empty HOME, which builds everything, runs
-both configurations and the tests, took 650 s (10.8 minutes) on 8 cores,
-and the macro's configuration took 565 s of it.
+.ci/run on a fresh clone, which builds everything, runs both
+configurations and the tests, took 715 s (11.9 minutes) on 8 cores, and the
+macro's configuration took 634 s of it. An earlier run of the same circuits
+with an empty HOME took 650 s.
 
 ## 4. Benches
 
