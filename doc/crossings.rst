@@ -245,15 +245,15 @@ cgs0_dip_mv                    0.1673        0.283        0.2648   0.3079    0.3
 Every figure of a row of the specification meets that row's limit at every
 crossing. The lowest S21 is 15.80 dB (ss_hot_low_rc), the highest noise
 figure 2.80 dB (ss_hot_low_rc), the highest S11 -15.17 dB (ss_hot_low_rc),
-the least K to 10 GHz 10.26 (ff_cold_high_rc) and the slowest wake-up
-0.6756 us. K and mu stay above 1 from 1 to 20 GHz at every crossing and
-every code with the fitted self-resonances and with all of them 30% lower
-(least mu from 3 to 20 GHz 1.022, tt_cold), and the core's conductance at
-TANK from 5 to 20 GHz stays at 0.44 mS or more. Every code lies within
-0.30 dB of the gain law, and the gain is at most 0.083 dB short of final
-when READY rises (ss_cold_1v98). The design margins of signoff/pending are
-missed at the crossings as at the corners, and S22 at ff_hot_1v62 with the
-lower self-resonance is -10.66 dB.
+the least K to 10 GHz 10.26 (ff_cold_high_rc) and the slowest wake-up 0.6756
+us. K and mu stay above 1 from 1 to 20 GHz at every crossing and every code
+with the fitted self-resonances and with all of them 30% lower (least mu
+from 3 to 20 GHz 1.022, tt_cold), and the core's conductance at TANK from 5
+to 20 GHz stays at 0.44 mS or more. Every code lies within 0.30 dB of the
+gain law, and the tank's DC current is at most 0.083 dB short of final when
+READY rises (ss_cold_1v98). The design margins of signoff/pending are missed
+at the crossings as at the corners, and S22 at ff_hot_1v62 with the lower
+self-resonance is -10.66 dB.
 
 6. Mismatch
 ===========

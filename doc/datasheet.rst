@@ -196,10 +196,12 @@ The macro's ports are listed below.
    * - IREF
      - input
      - 100 uA into the pin from the system reference, which must comply
-       from 0.8 to 1.0 V (section 4.8); open in power-down
+       from 0.8 to 1.0 V (section 4.8); open in power-down with the pin at
+       or below VDDA (section 3.4)
    * - CLK
      - input
-     - 32 MHz clock, running while EN is high
+     - 32 MHz clock, running while EN is high; the power-down current of
+       section 4.9 is with CLK stopped (section 3.4)
    * - EN
      - input
      - asynchronous enable and the only reset, low while the supplies rise
@@ -209,8 +211,8 @@ The macro's ports are listed below.
        until READY
    * - READY
      - output
-     - high three CLK cycles after the gain code is applied, with the gain
-       within 0.2 dB of final, never high while the bias is off
+     - high three CLK cycles after the gain code is applied, never high
+       while the bias is off
 
 3. Operation
 ============
@@ -243,12 +245,15 @@ sequence after EN rises is listed below, in CLK edges after the EN edge.
      - READY rises
 
 READY therefore follows EN by 21 to 22 periods (656 to 688 ns at 32 MHz).
-When READY rises the gain is within 0.2 dB of its final value. Row
-ready_gain judges this at code 15 at every corner (macro bench). The supply
-bench prints the same figure, gain_short_at_ready_db, for every code at tt,
-and no row judges it there. Wake-up, the time from the EN edge until READY
-is high and the VDDA current stays within 2% of its final value, is given
-for every corner in section 4.6 (macro bench).
+When READY rises, the tank's DC current is within 0.2 dB of final at code 15
+at the five corners without mismatch (row ready_gain, macro bench). The
+supply bench prints the same figure, gain_short_at_ready_db, for every code
+at tt, and no row judges it there. The RF gain lags that current. The gain
+is not yet within 0.2 dB of final when READY rises at ss_cold, under
+mismatch, or with a slow pfet and a fast nfet at -40 C (failing). Wake-up,
+the time from the EN edge until READY is high and the VDDA current stays
+within 2% of its final value, is given for every corner in section 4.6
+(macro bench).
 
 3.2 Gain code
 -------------
@@ -284,17 +289,22 @@ lines settle. The bias records, section 9, give the sizing runs.
 EN falling clears every register at once. READY is gated with EN itself and
 falls first, then BIAS_EN turns the bias off and every slice returns to its
 dump cascode. READY's gate carries EN, so READY falls first on transistors
-too (section 6.4). With BIAS_EN low the IREF pin is open and the mirror
-gate, VCAS and VCASW are grounded. The power-down current is given in
-section 4.9.
+too (section 6.4). With BIAS_EN low the IREF pin is open, while it stays at
+or below VDDA (section 3.4), and the mirror gate, VCAS and VCASW are
+grounded. The power-down current is given in section 4.9.
 
 3.4 Requirements on the system
 ------------------------------
 
 The system must hold EN low while the supplies rise, because EN is the
-sequencer's only reset. It must keep CLK running while EN is high, and may
-stop it while EN is low. GAIN must be stable from EN rising until READY.
-The IREF source must hold 100 uA at the pin voltages of section 4.8.
+sequencer's only reset. It must keep CLK running while EN is high. The
+power-down current of section 4.9 is with CLK stopped. With CLK running
+while EN is low, the sequencer's flops draw clock current and the stretch
+limit of 1 uA is failed. GAIN must be stable from EN rising until READY.
+The IREF source must hold 100 uA at the pin voltages of section 4.8. While
+EN is low, the reference must be off or must not pull the IREF pin above
+VDDA, because the lvt pfet switch in series with the pin holds its gate at
+VDDA and a pin above VDDA turns it on.
 
 4. Electrical characteristics
 =============================
@@ -401,7 +411,7 @@ signoff/pending.
      - error of every code against the law
      - ±0.5 dB
    * - ready_gain
-     - gain short of final when READY rises, code 15
+     - the tank's DC current short of final when READY rises, code 15
      - ≤ 0.2 dB
    * - ready_cgs0
      - dip of CGS0 at the code edge

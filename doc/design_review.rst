@@ -494,3 +494,10 @@ signoff/pending is run in CI and printed there as unmet.
      - Now: tests/test_tables.py on the report reader. Record: the records
        themselves, each naming its run, and the marks "record of an earlier
        design" in this table.
+   * - 35
+     - The documents claimed the gain settled at READY, and a power-down
+       current without its CLK and IREF conditions.
+     - medium
+     - The README and datasheet say what row ready_gain binds, and the CLK
+       and IREF conditions of power-down.
+     - None: no row binds the gain at READY.

@@ -21,6 +21,8 @@ WHERE = re.compile(r"\) at ([^;]+?)(?:;|$)")
 STRETCH = re.compile(r"^stretch row ([a-z0-9_]+), (met|missed)\b[^:]*: (.+)$")
 RESULTS_START = "<!-- results: written by doc/tables.py from the CI run's report, do not edit -->"
 RESULTS_END = "<!-- end of results -->"
+# The condition a row's figure holds under, printed beside its worst.
+CONDITIONS = {"standby_current_stretch": "CLK stopped"}
 
 
 class TableError(Exception):
@@ -247,8 +249,9 @@ def results_table(verdict, report_rows, rows, bounds, pending):
         entry = report_rows[name]
         typical = [value for where, value, _ in rows.get(name, []) if where == "tt"]
         limit = f"{bound} {unit}".strip()
+        where = ", ".join([entry["where"]] + ([CONDITIONS[name]] if name in CONDITIONS else []))
         cells = [name, limit, significant(typical[0]) if len(typical) == 1 else "",
-                 f"{significant(entry['value'])} ({entry['where']})", status_of(name, entry, pending, stretch)]
+                 f"{significant(entry['value'])} ({where})", status_of(name, entry, pending, stretch)]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -293,7 +296,7 @@ ROWS = {
     "function":                ("Tone gain after wake-up (dB)", 2),
     "wake_up":                 ("Wake-up (us)", 3),
     "power":                   ("Supply power, worst code (mW)", 2),
-    "standby_current_stretch": ("Power-down current (uA)", 3),
+    "standby_current_stretch": ("Power-down current, CLK stopped (uA)", 3),
     "model_agreement":         ("Model against transistors, code 15 (dB)", 3),
     "logic_bench":             ("Failed checks of the sequencer bench", 0),
     "logic_reset":             ("Unknown outputs after reset", 0),
@@ -374,7 +377,7 @@ def characteristics(spec, rows, name, config=CONFIG_FILE):
             ("wake_us", "Wake-up (us)", 3),
             ("ready_us", "EN to READY (us)", 3),
             ("gain_db", "Tone gain at 2.44 GHz, code 15 (dB)", 2),
-            ("gain_short_at_ready_db", "Gain short of final at READY (dB)", 3),
+            ("gain_short_at_ready_db", "Tank DC current short of final at READY (dB)", 3),
             ("cgs0_dip_mv", "CGS0 dip at the code edge (mV)", 3),
             ("idda_final_ma", "VDDA current after wake-up (mA)", 3)]) + [tone_gap(spec)])
 
@@ -387,9 +390,10 @@ def characteristics(spec, rows, name, config=CONFIG_FILE):
     out += section(
         "4.7 Power at each code",
         "The supply bench wakes the macro to each code at tt and sums the VDDA, VDDD and IREF pin "
-        "currents times the supply voltage, and prints the gain short of final when READY rises. "
+        "currents times the supply voltage, and prints how far the tank's DC current is short of final "
+        "when READY rises. "
         f"Source: {EXTRACTED}.",
-        ["Code", "Power at tt (mW)", "Gain short at READY (dB)"], power)
+        ["Code", "Power at tt (mW)", "Tank DC current short at READY (dB)"], power)
 
     out += section(
         "4.8 IREF pin",

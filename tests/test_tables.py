@@ -147,6 +147,13 @@ def test_the_results_table_of_a_known_report():
     assert "| nf_rise_6_units_stretch | ≤ 4.5 dB | 2.41 | 2.79 (ss_hot) | met (stretch) |" in lines
 
 
+def test_the_power_down_row_names_its_stopped_clock():
+    rows = {"standby_current_stretch": {"status": "pass", "value": 0.1641, "where": "ff_hot"}}
+    bounds = {"standby_current_stretch": ("≤ 1", "uA", True)}
+    lines = tables.results_table("OPEN", rows, {}, bounds, set()).splitlines()
+    assert "| standby_current_stretch | ≤ 1 uA |  | 0.1641 (ff_hot, CLK stopped) | met (stretch) |" in lines
+
+
 def test_a_row_missed_off_the_pending_list_says_so():
     verdict, rows = tables.read_report_file(CASE)
     text = tables.results_table(verdict, rows, VALUES, BOUNDS, set())

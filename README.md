@@ -9,8 +9,7 @@ gain code steers current between them while every unit keeps its bias. The input
 current and the tank capacitance therefore stay fixed, and S21 falls by
 20·log10(units/16). A wake-up sequencer on sky130_fd_sc_hd cells turns the
 bias on, holds every switchable slice on its dump for 16 clock cycles,
-applies the latched gain code, and raises READY three cycles later, once the
-gain has settled.
+applies the latched gain code, and raises READY three cycles later.
 
 ```
 make macro     # builds the sequencer netlist, the drawn core and a Python venv, runs the whole macro at tt
@@ -85,11 +84,11 @@ The macro's ports are listed below.
 | VSS | ground | common ground and substrate |
 | RFIN | input | 50 Ohm, DC blocked inside |
 | RFOUT | output | 50 Ohm, DC blocked by Cm |
-| IREF | input | 100 uA into the pin from the system reference, which must comply from 0.8 to 1.0 V; open in power-down, drawing under 0.2 uA |
-| CLK | input | 32 MHz clock, running while EN is high |
+| IREF | input | 100 uA into the pin from the system reference, which must comply from 0.8 to 1.0 V; open in power-down, drawing under 0.2 uA with the pin at or below VDDA |
+| CLK | input | 32 MHz clock, running while EN is high; the power-down current is with CLK stopped, and with CLK running while EN is low the sequencer's flops draw clock current and the stretch limit of 1 uA is failed |
 | EN | input | asynchronous enable and the only reset, low while the supplies rise |
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
-| READY | output | high three CLK cycles after the gain code is applied, with the gain within 0.2 dB of final; never high while the bias is off |
+| READY | output | high three CLK cycles after the gain code is applied, never high while the bias is off |
 
 While the bias is on, rows iref_headroom and iref_compliance hold the IREF
 pin at most 0.15 V above the mirror node and between 0.8 and 1.0 V at every
