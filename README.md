@@ -126,7 +126,7 @@ Verdict of the run: SIGNOFF OPEN.
 | function | ≥ 10 dB | 16.89 | 16.11 (ff_hot) | met |
 | wake_up | ≤ 1 us | 0.6754 | 0.6757 (ss_cold) | met |
 | power | ≤ 12 mW |  | 9.823 (tt code=11) | met |
-| standby_current_stretch | ≤ 1 uA |  | 0.1641 (ff_hot) | met (stretch) |
+| standby_current_stretch | ≤ 1 uA |  | 0.1641 (ff_hot, CLK stopped) | met (stretch) |
 | model_agreement | ≤ 0.7 dB | 0.004761 | 0.006542 (ff_hot) | met |
 | logic_bench | ≤ 0 | 0 | 0 (tt) | met |
 | logic_reset | ≤ 0 | 0 | 0 (tt) | met |
@@ -159,10 +159,8 @@ capacitance-only extraction, and its row on the slice weights (DC current
 of slices 1 to 4 against 1, 2, 4 and 8 times slice 0, at most 2%) at every
 corner. It ends in SIGNOFF PASS.
 
-.ci/run on a fresh clone, which builds everything, runs both
-configurations and the tests, took 715 s (11.9 minutes) on 8 cores, and the
-macro's configuration took 634 s of it. An earlier run of the same circuits
-with an empty HOME took 650 s.
+.ci/run on a fresh clone with an empty HOME, which builds everything, runs
+both configurations and the tests, took 617 s (10.3 minutes) on 8 cores.
 
 ## 4. Benches
 
