@@ -296,7 +296,7 @@ ROWS = {
     "function":                ("Tone gain after wake-up (dB)", 2),
     "wake_up":                 ("Wake-up (us)", 3),
     "power":                   ("Supply power, worst code (mW)", 2),
-    "standby_current_stretch": ("Power-down current, CLK stopped (uA)", 3),
+    "standby_current_stretch": (f"Power-down current, {CONDITIONS['standby_current_stretch']} (uA)", 3),
     "model_agreement":         ("Model against transistors, code 15 (dB)", 3),
     "logic_bench":             ("Failed checks of the sequencer bench", 0),
     "logic_reset":             ("Unknown outputs after reset", 0),

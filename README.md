@@ -84,7 +84,7 @@ The macro's ports are listed below.
 | VSS | ground | common ground and substrate |
 | RFIN | input | 50 Ohm, DC blocked inside |
 | RFOUT | output | 50 Ohm, DC blocked by Cm |
-| IREF | input | 100 uA into the pin from the system reference, which must comply from 0.8 to 1.0 V; open in power-down, drawing under 0.2 uA with the pin at or below VDDA |
+| IREF | input | 100 uA into the pin from the system reference, which must comply from 0.8 to 1.0 V; open in power-down, drawing under 0.2 uA at ff_hot with the pin at or below VDDA |
 | CLK | input | 32 MHz clock, running while EN is high; the power-down current is with CLK stopped, and with CLK running while EN is low the sequencer's flops draw clock current and the stretch limit of 1 uA is failed |
 | EN | input | asynchronous enable and the only reset, low while the supplies rise |
 | GAIN[3:0] | input | gain code, 1 + GAIN units feed the tank, stable from EN rising until READY |
